@@ -1,0 +1,46 @@
+Wento power: whole oscillator at code 255, mean power of every supply over whole cycles
+* Row power (<= 400 nW at tt, 0.6 V, 27 C; stretch 200 nW). Code 255 draws the largest DAC current,
+* so it bounds every trimmed code. The latch starts from a stated state (Q high: ramp A charging);
+* three cycles are discarded and ten whole cycles averaged, between interpolated CLK crossings.
+.include circuits/wento_osc.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+VDD  vdd  0 {vdd}
+VDDD vddd 0 {vdig}
+* The patch's reference, through 10 kohm.
+VREF vrefs 0 {vref}
+RREF vrefs vref 10k
+* Code 255: every trim bit at VDDD through 1 kohm (the trim register's output).
+RT0 vddd t0 1k
+RT1 vddd t1 1k
+RT2 vddd t2 1k
+RT3 vddd t3 1k
+RT4 vddd t4 1k
+RT5 vddd t5 1k
+RT6 vddd t6 1k
+RT7 vddd t7 1k
+Xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 clk vddd wento_osc
+* CLK load: 20 fF and one kit inverter on VDD (R10).
+CL clk 0 20f
+Xload clk 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_1
+
+.ic v(xdut.xlatch.q)={vdd} v(xdut.xlatch.qb)=0
+.tran 0.2u 420u 0 0.2u
+.save v(clk) i(VDD) i(VDDD) i(VREF)
+
+.meas tran t1 when v(clk)='vdd/2' rise=3
+.meas tran t2 when v(clk)='vdd/2' rise=13
+.meas tran qdd  integ i(VDD)  from=t1 to=t2
+.meas tran qddd integ i(VDDD) from=t1 to=t2
+.meas tran qref integ i(VREF) from=t1 to=t2
+* Supply currents flow out of each source's + node, so a drawn charge reads negative.
+.meas tran vdd_nw  param='-qdd*vdd/(t2-t1)*1e9'
+.meas tran vddd_nw param='-qddd*vdig/(t2-t1)*1e9'
+.meas tran vref_nw param='-qref*vref/(t2-t1)*1e9'
+.meas tran power_nw param='vdd_nw + vddd_nw + vref_nw'
+.meas tran f255_khz param='10/(t2-t1)/1e3'
+
+.control
+run
+.endc
+.end

@@ -1,0 +1,81 @@
+* ramp bench: wento_ramp + two wento_cmp + wento_latch + CLK load, fed by a 39 nA stimulus
+* into IOUT (the DAC's typical current) with 0.3 pF on IOUT for the DAC unit drains.
+* Models, .temp and .param vdd/vref are prepended by the sign-off tool; for a run by hand
+* a wrapper includes a corner header, the kit's standard-cell SPICE for the CLK load
+* (sky130_fd_sc_hd__inv_1) and then this deck.
+* Bias lines: until wento_bias is placed here, VBN and VBP come from a 5 nA stimulus into
+* one diode-connected device of the unit size of docs/blocks.md (nfet_01v8_lvt W=1 L=2,
+* pfet_01v8_lvt W=1 L=2).
+* Start: latch state Q = 1 (ramp A charging), both ramps at 0; 3 cycles discarded,
+* averages over the next 10 whole cycles.
+* Prints: period_us freq_khz ca_start_mv cb_start_mv iout_handover_mv td_us i_avg_na.
+.include circuits/wento_ramp.spice
+.include circuits/wento_cmp.spice
+.include circuits/wento_latch.spice
+
+.param iout_dc=39n
+* supplies: VDDC feeds the blocks under test only (its current is i_avg_na); VDDX feeds the
+* stimulus bias and the CLK load inverter
+VDDC vddc 0 {vdd}
+VDDX vddx 0 {vdd}
+* VREF through the patch's 10 kohm source
+VREF vref0 0 {vref}
+RREF vref0 vref 10k
+* bias stimulus: 5 nA into one unit diode each
+IBN vddx vbn 5n
+XBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+IBP vbp 0 5n
+XBP vbp vbp vddx vddx sky130_fd_pr__pfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* DAC stand-in: 39 nA current (1 ns rise from t = 0) and 0.3 pF of unit drains on IOUT
+IDAC vddx iout pwl(0 0 1n {iout_dc})
+CIOUT iout 0 0.3p
+* measurement only: charge drawn from VDDC
+BQ 0 qint i=-i(VDDC)
+CQ qint 0 1n
+RQ qint 0 1e15
+
+Xramp  vddc 0 iout ca cb sa da sb db wento_ramp
+XcmpA  vddc 0 ca vref cmpa vbp vbn wento_cmp
+XcmpB  vddc 0 cb vref cmpb vbp vbn wento_cmp
+Xlatch vddc 0 cmpa cmpb sa da sb db clk wento_latch
+* CLK load (R10): 20 fF plus one kit inverter on VDD
+CCLK clk 0 20f
+XLOAD clk 0 0 vddx vddx clkb sky130_fd_sc_hd__inv_1
+
+.ic v(xlatch.q)={vdd} v(xlatch.qb)=0 v(ca)=0 v(cb)=0 v(iout)=0 v(qint)=0
+.tran 10n 560u
+
+* period and frequency: CLK rising edges 4 to 14 (3 whole cycles discarded)
+.meas tran tr4  when v(clk)='vdd/2' rise=4
+.meas tran tr14 when v(clk)='vdd/2' rise=14
+.meas tran period_us param='(tr14-tr4)/10*1e6'
+.meas tran freq_khz  param='1e-3/((tr14-tr4)/10)'
+* ramp start voltages: each ramp when its steer turns on (its PMOS gate falls through VDD/2)
+.meas tran ca_start find v(ca) when v(sa)='vdd/2' fall=5
+.meas tran cb_start find v(cb) when v(sb)='vdd/2' fall=5
+.meas tran ca_start_mv param='ca_start*1e3'
+.meas tran cb_start_mv param='cb_start*1e3'
+* IOUT at each handover (steer turning on), cycles 5-7 on both sides; worst printed
+.meas tran ih1 find v(iout) when v(sa)='vdd/2' fall=5
+.meas tran ih2 find v(iout) when v(sa)='vdd/2' fall=6
+.meas tran ih3 find v(iout) when v(sa)='vdd/2' fall=7
+.meas tran ih4 find v(iout) when v(sb)='vdd/2' fall=5
+.meas tran ih5 find v(iout) when v(sb)='vdd/2' fall=6
+.meas tran ih6 find v(iout) when v(sb)='vdd/2' fall=7
+.meas tran iout_handover_mv param='1e3*max(max(max(ih1,ih2),max(ih3,ih4)),max(ih5,ih6))'
+* highest IOUT from 120 us to the end (the DAC units need IOUT <= VDD - 0.1 V)
+.meas tran iout_peak max v(iout) from=120u to=560u
+.meas tran iout_peak_mv param='iout_peak*1e3'
+* t_d: ramp A crossing VREF (5th time) to the latch flipping (Q falling through VDD/2),
+* and to steer A opening (SA rising through VDD/2), which ends the charge into CA
+.meas tran tca  when v(ca)=vref rise=5
+.meas tran tq   when v(xlatch.q)='vdd/2' fall=5
+.meas tran tsa  when v(sa)='vdd/2' rise=5
+.meas tran td_us param='(tq-tca)*1e6'
+.meas tran tsteer_us param='(tsa-tca)*1e6'
+* mean supply current of ramps + comparators + latch over the 10 whole cycles: charge
+* drawn from VDDC, integrated on 1 nF (1 V = 1 nC), read at the two CLK edges
+.meas tran q4  find v(qint) when v(clk)='vdd/2' rise=4
+.meas tran q14 find v(qint) when v(clk)='vdd/2' rise=14
+.meas tran i_avg_na param='(q14-q4)*1e-9/(tr14-tr4)*1e9'
+.end

@@ -1,0 +1,1 @@
+"""Wento: measurement, the trim procedure and the whole-circuit command benches."""

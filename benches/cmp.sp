@@ -1,14 +1,14 @@
 * comparator bench: one wento_cmp, loaded by what it drives (the CMPA input of a
 * wento_latch, whose outputs carry their ramp switches and the CLK load), its INP the real
-* ramp: a 39 nA stimulus into a kit 2 pF cap_mim_m3_1 (0.0195 V/us), the ramp's own
+* ramp: a 39 nA stimulus into a kit 2 pF cap_mim_m3_1 (0.019 V/us), the ramp's own
 * source impedance; INN is VREF through the patch's 10 kohm.
 * Models, .temp and .param vdd/vref are prepended by the sign-off tool; for a run by hand
 * a wrapper includes a corner header and then this deck.
 * Bias lines: until wento_bias is placed here, VBN and VBP come from a 5 nA stimulus into
 * one diode-connected device of the unit size of docs/blocks.md.
 * Prints: td_us (INP crossing VREF to OUT crossing VDD/2), iq_na (mean comparator supply
-* current while the ramp is below VREF, 1-8 us), iq_trip_na (mean over 8-20 us, through
-* the crossing and the high output).
+* current while the ramp is below VREF: 1-7 us at 39 nA), iq_trip_na (mean from 8 to 20 us
+* at 39 nA, through the crossing and the high output); windows scale with iramp.
 .include circuits/wento_cmp.spice
 .include circuits/wento_ramp.spice
 .include circuits/wento_latch.spice
@@ -35,12 +35,12 @@ RIOX iox 0 10meg
 CCLK clk 0 20f
 
 .ic v(inp)=0.1 v(xlatch.q)={vdd} v(xlatch.qb)=0
-.tran 5n 20u
+.tran 5n {20u*39n/iramp}
 .meas tran tx when v(inp)=vref cross=1
 .meas tran to when v(out)='vdd/2' cross=1
 .meas tran td_us param='(to-tx)*1e6'
-.meas tran iq avg i(VDDC) from=1u to=8u
+.meas tran iq avg i(VDDC) from=1u to={7u*39n/iramp}
 .meas tran iq_na param='-iq*1e9'
-.meas tran iqt avg i(VDDC) from=8u to=20u
+.meas tran iqt avg i(VDDC) from={8u*39n/iramp} to={20u*39n/iramp}
 .meas tran iq_trip_na param='-iqt*1e9'
 .end

@@ -8,7 +8,8 @@
 * pfet_01v8_lvt W=1 L=2).
 * Start: latch state Q = 1 (ramp A charging), both ramps at 0; 3 cycles discarded,
 * averages over the next 10 whole cycles.
-* Prints: period_us freq_khz ca_start_mv cb_start_mv iout_handover_mv td_us i_avg_na.
+* Prints: period_us freq_khz ca_start_mv cb_start_mv iout_handover_mv td_us i_avg_na, and
+* ca_resid_mv cb_resid_mv iout_peak_mv tsteer_us.  Run length scales with iout_dc.
 .include circuits/wento_ramp.spice
 .include circuits/wento_cmp.spice
 .include circuits/wento_latch.spice
@@ -43,18 +44,25 @@ CCLK clk 0 20f
 XLOAD clk 0 0 vddx vddx clkb sky130_fd_sc_hd__inv_1
 
 .ic v(xlatch.q)={vdd} v(xlatch.qb)=0 v(ca)=0 v(cb)=0 v(iout)=0 v(qint)=0
-.tran 10n 560u
+.tran 5n {560u*39n/iout_dc}
 
 * period and frequency: CLK rising edges 4 to 14 (3 whole cycles discarded)
 .meas tran tr4  when v(clk)='vdd/2' rise=4
 .meas tran tr14 when v(clk)='vdd/2' rise=14
 .meas tran period_us param='(tr14-tr4)/10*1e6'
 .meas tran freq_khz  param='1e-3/((tr14-tr4)/10)'
-* ramp start voltages: each ramp when its steer turns on (its PMOS gate falls through VDD/2)
+* ramp start voltages: each ramp when its steer turns on (its PMOS gate falls through VDD/2);
+* at ff_hot the steer already conducts before its gate reaches VDD/2, so this includes the
+* first part of IOUT's charge moving over; ca_resid/cb_resid are the ramps when their
+* discharge gates fall through VDD/2 (what the discharge left)
 .meas tran ca_start find v(ca) when v(sa)='vdd/2' fall=5
 .meas tran cb_start find v(cb) when v(sb)='vdd/2' fall=5
 .meas tran ca_start_mv param='ca_start*1e3'
 .meas tran cb_start_mv param='cb_start*1e3'
+.meas tran ca_resid find v(ca) when v(da)='vdd/2' fall=5
+.meas tran cb_resid find v(cb) when v(db)='vdd/2' fall=5
+.meas tran ca_resid_mv param='ca_resid*1e3'
+.meas tran cb_resid_mv param='cb_resid*1e3'
 * IOUT at each handover (steer turning on), cycles 5-7 on both sides; worst printed
 .meas tran ih1 find v(iout) when v(sa)='vdd/2' fall=5
 .meas tran ih2 find v(iout) when v(sa)='vdd/2' fall=6
@@ -64,11 +72,19 @@ XLOAD clk 0 0 vddx vddx clkb sky130_fd_sc_hd__inv_1
 .meas tran ih6 find v(iout) when v(sb)='vdd/2' fall=7
 .meas tran iout_handover_mv param='1e3*max(max(max(ih1,ih2),max(ih3,ih4)),max(ih5,ih6))'
 * highest IOUT from 120 us to the end (the DAC units need IOUT <= VDD - 0.1 V)
-.meas tran iout_peak max v(iout) from=120u to=560u
+.meas tran iout_peak max v(iout) from=120u to={560u*39n/iout_dc}
 .meas tran iout_peak_mv param='iout_peak*1e3'
 * t_d: ramp A crossing VREF (5th time) to the latch flipping (Q falling through VDD/2),
-* and to steer A opening (SA rising through VDD/2), which ends the charge into CA
-.meas tran tca  when v(ca)=vref rise=5
+* and to steer A opening (SA rising through VDD/2), which ends the charge into CA.  The
+* crossing is extrapolated from the ramp's VREF - 30 mV and VREF - 10 mV crossings (the
+* slope there already includes IOUT following the ramp), so that a comparator whose offset
+* makes it trip up to 10 mV below VREF still gives a (negative) t_d; tca_direct is the
+* plain crossing, for comparison
+.meas tran ta27 when v(ca)='vref-0.03' rise=5
+.meas tran ta29 when v(ca)='vref-0.01' rise=5
+.meas tran tca  param='ta29+(ta29-ta27)/2'
+.meas tran tcad when v(ca)=vref rise=5
+.meas tran tca_err_ns param='(tca-tcad)*1e9'
 .meas tran tq   when v(xlatch.q)='vdd/2' fall=5
 .meas tran tsa  when v(sa)='vdd/2' rise=5
 .meas tran td_us param='(tq-tca)*1e6'

@@ -1,3 +1,42 @@
 # Design notes: failures met, their causes and fixes
 
 Each entry: symptom, cause, fix, and the run that showed it (command, corner, date).
+
+## Comparator, ramps and latch (first cut; ngspice runs of benches/cmp.sp and benches/ramp.sp by hand at tt, ss_cold, ff_hot, 2026-12-25)
+- **t_d 1.9 us at ss_cold.** Cause: an lvt NMOS pair with its gates at 0.3 V needs Vgs ~ 0.34 V
+  there, so the tail node sat near 0 V. Fix: the pair's p-well on INN (forward body bias; the pair
+  sits in an isolated p-well over deep n-well). Still open: the tail node sits at 18 mV at ss_cold,
+  the tail is in triode and the comparator draws 21 nA instead of 33 nA.
+- **t_d about 1 us at every corner.** Cause: N2 slewed 0.3 V on a few nA with the latch's load on it
+  (cross-coupled loads gave 2.2 us, a longer NMOS mirror 1.4 us). Fix: smaller gate areas on X1/X2,
+  an inverter buffer between N2 and the latch, a 15 nA tail.
+- **ff_hot slowest (0.65 us).** Cause: N2 crossed the first inverter's threshold slowly. Fix: 5 nA
+  of positive feedback limited by one VBP unit.
+- **43 nA at ff_hot.** Cause: pfet_01v8_lvt at L = 0.75 leaked 4.3 nA while off. Fix: L = 1 (38 nA).
+- **C_p 19-22 fF (over 1 % of C).** Cause: in weak inversion the pair's gate-to-body capacitance
+  dominates. Fix: pair W = 6, steer W = 8: C_p 15-17 fF (0.72-0.95 %).
+- **A stage 2 with no idle current gave t_d from 0.15 to 1.7 us by corner.** Cause: offset from Vds
+  differences between the mirrors. Fix: reverted to the mirrored stage 2.
+- **IOUT 482 mV at a handover at ss_cold (units need IOUT <= VDD - 0.1 V).** Cause: the PMOS
+  steer's Vsg is V(IOUT), and IOUT charges its 0.3 pF during the (0,0) gap. Fix: wider steer and
+  pull-ups on the handover path: 435 mV at 39 nA; still 456-460 mV at 52 nA (open).
+- **Both comparators high resolved to QB = 1 at ff_hot.** Cause: whichever comparator released
+  first overrode the latch's dominance. Fix: a dummy gate on CMPB (equal comparator loads) and a
+  weaker discharge switch on B with a dummy that keeps C_p equal: Q = 1 at all three corners.
+- **Steer-off path of four gates (170 ns at ss_cold).** Fix: the SA NAND form (0.65 -> 0.59 us);
+  it lengthened the (0,0) gap.
+- **Comparator offset under mismatch, sigma ~ 14 mV (tt_mismatch, seeds 1-8: t_d from -0.48 to
+  +1.62 us).** Cause: lvt PMOS diode loads and mirrors (A_vt 10.9 mV um). Two to four times the
+  mirror area gave ~9 mV and pushed t_d to 0.87-1.05 us. Open: about 3 % of frequency per part,
+  against 1.3 % left for offsets in the range budget (auto-zero, one shared comparator, or range).
+
+## Measurement and bench drivers (pytest and stand-in runs, 2026-12-25)
+- **A settled run failed the 0.05 % settling check.** Cause: transient timestep error at
+  reltol = 1e-4 alone (single periods 0.2 % short at code 255). Fix: `.options reltol=1e-4 trtol=1`
+  in every whole-circuit deck (spread 0.0014 % at code 255, about 25 % more time a run).
+- **`unknown subckt` under the sign-off tool.** Cause: SIGNOFF_NETLIST holds only the bench's
+  listed cells. Fix: the command benches list all six blocks and the kit inverter.
+- **A glitch at the start of each run.** Cause: in the op, CA sat at VDD through the open steer,
+  so comparator A was high from the start. Fix: the stated start also holds CA = CB = 0.
+- **A misnamed .ic node passed silently.** Cause: ngspice only warns ("IC on non-existent node").
+  Fix: that warning is an error, and the stated nodes are checked in the initial solution.

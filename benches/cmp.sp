@@ -4,9 +4,7 @@
 * source impedance; INN is VREF through the patch's 10 kohm.
 * Models, .temp and .param vdd/vref are prepended by the sign-off tool; for a run by hand
 * a wrapper includes a corner header and then this deck.
-* Bias lines: until wento_bias is placed here, VBN and VBP come from a 5 nA stimulus into
-* one diode-connected device of the unit size of docs/blocks.md.
-* Prints: td_us (INP crossing VREF to OUT crossing VDD/2), iq_na (mean comparator supply
+* Bias lines: VBN and VBP from the circuit's own wento_bias (on VDDX, outside the measured supply).
 * current while the ramp is below VREF: 1-7 us at 39 nA), iq_trip_na (mean from 8 to 20 us
 * at 39 nA, through the crossing and the high output); windows scale with iramp.
 .include circuits/wento_cmp.spice
@@ -17,10 +15,7 @@ VDDC vddc 0 {vdd}
 VDDX vddx 0 {vdd}
 VREF vref0 0 {vref}
 RREF vref0 vref 10k
-IBN vddx vbn 5n
-XBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-IBP vbp 0 5n
-XBP vbp vbp vddx vddx sky130_fd_pr__pfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XBIAS vddx 0 vbp vbn wento_bias
 
 * the ramp: iramp (39 nA, the typical DAC current; 28-52 nA over the codes) into 2 pF,
 * starting at 0.1 V (crosses VREF near 10 us at 39 nA)

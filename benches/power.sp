@@ -26,21 +26,36 @@ Xload clk 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_1
 
 .ic v(xdut.xlatch.q)={vdd} v(xdut.xlatch.qb)=0
 .tran 0.2u 420u 0 0.2u
-.save v(clk) i(VDD) i(VDDD) i(VREF)
+.save v(clk) v(vdd) v(vddd) v(vrefs) i(VDD) i(VDDD) i(VREF)
 
-.meas tran t1 when v(clk)='vdd/2' rise=3
-.meas tran t2 when v(clk)='vdd/2' rise=13
-.meas tran qdd  integ i(VDD)  from=t1 to=t2
-.meas tran qddd integ i(VDDD) from=t1 to=t2
-.meas tran qref integ i(VREF) from=t1 to=t2
-* Supply currents flow out of each source's + node, so a drawn charge reads negative.
-.meas tran vdd_nw  param='-qdd*vdd/(t2-t1)*1e9'
-.meas tran vddd_nw param='-qddd*vdig/(t2-t1)*1e9'
-.meas tran vref_nw param='-qref*vref/(t2-t1)*1e9'
-.meas tran power_nw param='vdd_nw + vddd_nw + vref_nw'
-.meas tran f255_khz param='10/(t2-t1)/1e3'
-
+* Measures run in the control section, where one measure can bound the next; each is checked,
+* since a failed meas keeps its old value.
 .control
 run
+let vddv = v(vdd)[0]
+let vdigv = v(vddd)[0]
+let vrefv = v(vrefs)[0]
+let thr = vddv/2
+meas tran t1 when v(clk)=$&thr rise=3
+meas tran t2 when v(clk)=$&thr rise=13
+if (t2 <= t1)
+  echo "power bench: fewer than 13 CLK edges"
+  quit 1
+end
+meas tran qdd  integ i(VDD)  from=$&t1 to=$&t2
+meas tran qddd integ i(VDDD) from=$&t1 to=$&t2
+meas tran qref integ i(VREF) from=$&t1 to=$&t2
+* Each source's current flows into its + node, so charge drawn from a supply reads negative.
+let span = t2 - t1
+let p_vdd  = -qdd*vddv/span*1e9
+let p_vddd = -qddd*vdigv/span*1e9
+let p_ref  = -qref*vrefv/span*1e9
+let p_all  = p_vdd + p_vddd + p_ref
+let f255   = 10/span/1e3
+echo "power_nw = $&p_all"
+echo "vdd_nw = $&p_vdd"
+echo "vddd_nw = $&p_vddd"
+echo "vref_nw = $&p_ref"
+echo "f255_khz = $&f255"
 .endc
 .end

@@ -3,9 +3,7 @@
 * Models, .temp and .param vdd/vref are prepended by the sign-off tool; for a run by hand
 * a wrapper includes a corner header, the kit's standard-cell SPICE for the CLK load
 * (sky130_fd_sc_hd__inv_1) and then this deck.
-* Bias lines: until wento_bias is placed here, VBN and VBP come from a 5 nA stimulus into
-* one diode-connected device of the unit size of docs/blocks.md (nfet_01v8_lvt W=1 L=2,
-* pfet_01v8_lvt W=1 L=2).
+* Bias lines: VBN and VBP from the circuit's own wento_bias (on VDDX, outside the measured supply).
 * Start: latch state Q = 1 (ramp A charging), both ramps at 0; 3 cycles discarded,
 * averages over the next 10 whole cycles.
 * Prints: period_us freq_khz ca_start_mv cb_start_mv iout_handover_mv td_us i_avg_na, and
@@ -16,17 +14,13 @@
 
 .param iout_dc=39n
 * supplies: VDDC feeds the blocks under test only (its current is i_avg_na); VDDX feeds the
-* stimulus bias and the CLK load inverter
+* bias block and the CLK load inverter
 VDDC vddc 0 {vdd}
 VDDX vddx 0 {vdd}
 * VREF through the patch's 10 kohm source
 VREF vref0 0 {vref}
 RREF vref0 vref 10k
-* bias stimulus: 5 nA into one unit diode each
-IBN vddx vbn 5n
-XBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-IBP vbp 0 5n
-XBP vbp vbp vddx vddx sky130_fd_pr__pfet_01v8_lvt W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XBIAS vddx 0 vbp vbn wento_bias
 * DAC stand-in: 39 nA current (1 ns rise from t = 0) and 0.3 pF of unit drains on IOUT
 IDAC vddx iout pwl(0 0 1n {iout_dc})
 CIOUT iout 0 0.3p
@@ -94,4 +88,12 @@ XLOAD clk 0 0 vddx vddx clkb sky130_fd_sc_hd__inv_1
 .meas tran q4  find v(qint) when v(clk)='vdd/2' rise=4
 .meas tran q14 find v(qint) when v(clk)='vdd/2' rise=14
 .meas tran i_avg_na param='(q14-q4)*1e-9/(tr14-tr4)*1e9'
+* A ramp's steer and its discharge on together (R2; second review, S2): the time, over the run
+* after the first 20 us, in which a steer's gate is on (SA, SB below VDD/2: PMOS) while the same
+* ramp's discharge gate is on (DA, DB above VDD/2). Break-before-make on each ramp makes it 0.
+BOVA ova 0 V = ((v(sa) < {vdd/2}) && (v(da) > {vdd/2})) ? 1 : 0
+BOVB ovb 0 V = ((v(sb) < {vdd/2}) && (v(db) > {vdd/2})) ? 1 : 0
+.meas tran ov_a integ v(ova) from=20u to={560u*39n/iout_dc}
+.meas tran ov_b integ v(ovb) from=20u to={560u*39n/iout_dc}
+.meas tran overlap_ns param='(ov_a+ov_b)*1e9'
 .end

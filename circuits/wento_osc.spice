@@ -42,5 +42,5 @@ Cw_clk  CLK  VSS 10f
 
 * Timing resistor length (um at w = 0.35, about 7.4 kohm/um at tt): set from T/2 at the typical
 * corner so that the trimmed code lands at 116 +/- 3 (R4); RS = R/3.
-.param wento_r_l = 2700
+.param wento_r_l = 2505
 .param wento_rs_l = {wento_r_l/3}

@@ -16,7 +16,11 @@ with slow R and C and a -1 sigma offset can sit outside +/-0.5 % at code 255. Th
 trim_every_corner samples mismatch only at the typical corner, so it would not see this. Steps
 cannot widen the range: 255 steps of at most 0.3 % give at most 1.765.
 
-Status: S1_STATUS
+Status: still open, and listed (``range_bit`` and ``extreme_trim_seeds`` on ``signoff/pending``).
+The first whole-circuit trims agree with the case: with the range centred on code 117 at tt, the
+ss process corner needs code 256.3 before R was set and ends at code 255 after (0.22 % error),
+and ff trims to code 2 (``signoff sim signoff/wento.toml trim``, 2026-12-25). A comparator offset
+of sigma about 14 mV, found since, makes the case stronger.
 
 S2. A ramp's steering and discharge switches overlap
 ----------------------------------------------------
@@ -27,4 +31,7 @@ through ramp A. Up to 2 us of a 15.3 us half period can be lost, moving with cor
 temperature, where the plan claimed it cancels. The (0,0) state of the latch separates ramp A from
 ramp B, not a ramp's own two switches.
 
-Status: S2_STATUS
+Status: fixed. Each ramp's drives are a non-overlapping pair sensed at the switch gates (steer A
+on only while Q is high and discharge A's gate is low; discharge A on only while Q is low and the
+steer's gate is off), and (0,0) still discharges both ramps. The project's own row
+``handover_overlap`` (``ramp.overlap_ns``, at most 0 ns) reads 0 ns at tt, ss_cold and ff_hot.

@@ -1,0 +1,137 @@
+* loop: V-to-I loop gain and phase margin at codes 0 and 255
+* Middlebrook's double injection (exact for an ideal probe; the same result as Tian's method). The
+* probe sits in series between the op-amp output (vo) and the DAC gate line (vg):
+*   run 1, voltage injected (VPRB ac 1):  Tv = -v(vo)/v(vg)
+*   run 2, current injected into vg (IPRB ac 1):  Ti = -i(VPRB)/(1 + i(VPRB))
+*   T = (Tv*Ti - 1)/(Tv + Ti + 2)      (T > 0 at low frequency for negative feedback)
+* The loop is whole: bias, op-amp, the whole DAC with IOUT held at mid-ramp (0.15 V), RS and R,
+* VREF through 10 kohm, trim bits from {vdig} through 1 kohm (all 0 for code 0, all {vdig} for 255).
+* Prints gain_db (|T| at 0.1 mHz, the worse code), pm_deg (180 + phase of T where |T| falls
+* through 1, the worse code), vr_error_mv (VR - VREF at DC, the larger in size of the two codes),
+* and each code's figures (gainN_db, pmN_deg, ugfN_hz, vreN_mv, ioutN_na), and from the voltage-
+* injected run at code 0 and 0.1 mHz the op-amp's own gain amp_a0_db = |v(vo)/(v(vr) - v(vref))|
+* and the MP stage's gain mp_gain_db = |v(vr)/v(vg)|. R1: a loop whose low-frequency T is negative (positive feedback) or
+* that never falls through 0 dB inside 0.1 mHz .. 10 MHz prints pm_deg = -180, gain_db = -100.
+
+* RS and R take their lengths from the top (wento_r_l, wento_rs_l), so they match the circuit.
+.include circuits/wento_osc.spice
+VDD vdd 0 {vdd}
+VREF0 vref0 0 {vref}
+RREF vref0 vref 10k
+XBIAS vdd 0 vbp vbn wento_bias
+XAMP vdd 0 vr vref vo vrp vbp vbn wento_opamp
+VPRB vo vg dc 0 ac 0
+IPRB 0 vg dc 0 ac 0
+XDAC vdd 0 vg vrp iout t0 t1 t2 t3 t4 t5 t6 t7 wento_dac
+XRS vrp vr 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_rs_l}
+XR vr 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_r_l}
+VIOUT iout 0 0.15
+* code select: csel = 0 (code 0) or 1 (code 255), set from the .control block
+VCSEL csel 0 0
+ET0 t0s 0 csel 0 {vdig}
+ET1 t1s 0 csel 0 {vdig}
+ET2 t2s 0 csel 0 {vdig}
+ET3 t3s 0 csel 0 {vdig}
+ET4 t4s 0 csel 0 {vdig}
+ET5 t5s 0 csel 0 {vdig}
+ET6 t6s 0 csel 0 {vdig}
+ET7 t7s 0 csel 0 {vdig}
+RT0 t0s t0 1k
+RT1 t1s t1 1k
+RT2 t2s t2 1k
+RT3 t3s t3 1k
+RT4 t4s t4 1k
+RT5 t5s t5 1k
+RT6 t6s t6 1k
+RT7 t7s t7 1k
+
+.control
+foreach sel 0 1
+  alter vcsel dc = $sel
+  alter @vprb[acmag] = 1
+  alter @iprb[acmag] = 0
+  op
+  let vre = (v(vr) - v(vref))*1000
+  let iout = i(viout)*1e9
+  set pop = $curplot
+  ac dec 20 1e-4 1e7
+  let tv = -v(vo)/v(vg)
+  let a0 = db(abs(v(vo)[0]/(v(vr)[0] - v(vref)[0])))
+  let amp = db(abs(v(vr)[0]/v(vg)[0]))
+  set pv = $curplot
+  alter @vprb[acmag] = 0
+  alter @iprb[acmag] = 1
+  ac dec 20 1e-4 1e7
+  let ti = -i(vprb)/(1 + i(vprb))
+  let tv = {$pv}.tv
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let mag = abs(t)
+  let ph = cph(t)*180/pi
+  let n = length(mag)
+  let g = db(mag[0])
+  let pm = -180
+  let fu = 0
+  if real(t[0]) > 0
+    let m = 0
+    let done = 0
+    while m < n - 1
+      if done = 0
+        if mag[m] >= 1
+          if mag[m+1] < 1
+            let fr = ln(mag[m])/(ln(mag[m]) - ln(mag[m+1]))
+            let pm = 180 + ph[m] + fr*(ph[m+1] - ph[m])
+            let fu = real(frequency[m])*exp(fr*ln(real(frequency[m+1])/real(frequency[m])))
+            let done = 1
+          end
+        end
+      end
+      let m = m + 1
+    end
+    if done = 0
+      let g = -100
+    end
+  else
+    let g = -100
+  end
+  let vre = {$pop}.vre
+  let iout = {$pop}.iout
+  let a0 = {$pv}.a0
+  let amp = {$pv}.amp
+  if $sel = 0
+    set pc0 = $curplot
+  else
+    set pc1 = $curplot
+  end
+end
+let gain0_db = {$pc0}.g
+let pm0_deg = {$pc0}.pm
+let ugf0_hz = {$pc0}.fu
+let vre0_mv = {$pc0}.vre
+let iout0_na = {$pc0}.iout
+let amp_a0_db = {$pc0}.a0
+let mp_gain_db = {$pc0}.amp
+let gain255_db = {$pc1}.g
+let pm255_deg = {$pc1}.pm
+let ugf255_hz = {$pc1}.fu
+let vre255_mv = {$pc1}.vre
+let iout255_na = {$pc1}.iout
+let gain_db = gain0_db
+if gain255_db < gain0_db
+  let gain_db = gain255_db
+end
+let pm_deg = pm0_deg
+if pm255_deg < pm0_deg
+  let pm_deg = pm255_deg
+end
+if pm_deg = -180
+  let gain_db = -100
+end
+let vr_error_mv = vre0_mv
+if abs(vre255_mv) > abs(vre0_mv)
+  let vr_error_mv = vre255_mv
+end
+print gain_db pm_deg vr_error_mv
+print gain0_db pm0_deg ugf0_hz vre0_mv iout0_na gain255_db pm255_deg ugf255_hz vre255_mv iout255_na
+print amp_a0_db mp_gain_db
+.endc
+.end

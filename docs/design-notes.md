@@ -40,3 +40,18 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   so comparator A was high from the start. Fix: the stated start also holds CA = CB = 0.
 - **A misnamed .ic node passed silently.** Cause: ngspice only warns ("IC on non-existent node").
   Fix: that warning is an error, and the stated nodes are checked in the initial solution.
+
+## DAC, loop and integration (2026-12-25)
+- **One whole-circuit run took over 130 s.** Cause: the DAC's 772 unit devices as separate
+  instances. A group of N units as one device of W = N is wrong in this kit (another W bin: at
+  L = 20 a W = 8 device carried 0.44 of 8 units, and a trim at tt read a 0.40 % step at 166 ->
+  167). Fix: each group is one kit device of N fingers (w = N, nf = N), binned as the unit:
+  0.995 (N = 8) and 0.9945 (N = 128) of N units; a run takes 11-13 s at tt.
+- **Trimmed code 150 at tt with R = 2700 um (R4 asks 116 +/- 3).** Cause: R set from R*C alone.
+  Fix: R = 2700 x 452/486 = 2511 um gave code 117 at tt; 2505 um splits the margin between the
+  ss corner (code 255, was 256.3) and ff (code 2) (`signoff sim signoff/wento.toml trim`).
+- **The planted DAC fault was not caught.** Cause: halving bit 7 lowers I(128), which raises the
+  span above code 128 (31.9 %); only the span below falls (16 %). Fix: the fault aims at
+  dac_span_down_dc.
+- **The power bench stopped with "Undefined parameter [t1]".** Cause: a netlist .meas cannot
+  bound another's window. Fix: the measures run in the control section, each checked.

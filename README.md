@@ -1,0 +1,105 @@
+# Wento: a 32.768 kHz RC relaxation oscillator for SKY130
+
+Wento is a hard macro that lets a wearable patch drop its watch crystal: a 32.768 kHz RC
+relaxation oscillator in SKY130 running from 0.55 to 0.65 V over 0 to 70 °C at under 400 nW. Each
+part is trimmed once on the production tester (an 8-bit code); the patch's radio crystal
+recalibrates the sleep count at each wake. A body-driven op-amp forces the 0.3 V reference across
+one res_xhigh_po timing resistor; a current DAC copies that current into two 2 pF MIM capacitors
+that charge in turn; two subthreshold comparators and a NOR latch hand the charge over. f ≈
+k(code)/(2RC), and the reference cancels out. Specification: the customer's, with its locked limits
+in `signoff/wento.limits.toml`.
+
+## Block diagram
+
+```
+              VREF (0.3 V, through the patch's 10 kohm)
+                |
+   VR ──►(+) wento_opamp (−)◄── VREF         VR up → VG up → MP conducts less → VR down (R1)
+              (body-driven pfet_01v8_lvt pair, two-stage Miller)
+                └─► VG ─► MP (pass) ─► VRP ─RS─► VR ─R (res_xhigh_po)─► VSS     I_R = VREF/R
+                     └─► wento_dac: base + 8-bit binary units ◄── T0..T7 (1.8 V gates)
+                                └─► IOUT ─► wento_ramp: steer A | steer B ─► CA | CB (2 pF MIM)
+   CA ─► wento_cmp A (+), VREF (−) ─► CMPA ┐
+   CB ─► wento_cmp B (+), VREF (−) ─► CMPB ┴► wento_latch (NOR, A dominant, non-overlapping
+                                               steer/discharge drives) ─► CLK (0/VDD)
+   wento_bias (weak-inversion beta multiplier with start-up) ─► VBP, VBN to op-amp and comparators
+```
+
+One file a block in `circuits/` (hand-written SPICE subcircuits, reasons for sizes beside the
+devices); the top `circuits/wento_osc.spice` wires them (nets: `docs/blocks.md`).
+
+## Results
+
+Figures from `signoff run signoff/wento.toml` on 2026-12-25 (06:33 UTC, this session's working
+tree, 340 s of benches on 8 cores), all from the schematic with estimated wire loads; no block is
+drawn yet. Own rows (not in the locked file) are marked. That run ended SIGNOFF FAIL for two
+reasons that were mended after it: the planted fault aimed at a row it cannot fail (it now aims at
+dac_span_down_dc; `signoff run --only faults` then caught it, 2026-12-25), and dac_step and drift
+were not yet on `signoff/pending`. After that run the loop, body and dac decks took RS and R from
+the top (835 and 2505 um, where they had 900 and 2700 um) and the comparator and ramp benches
+took the circuit's own bias; those benches were rerun at one corner each (`signoff sim`, loop
+and body at ff_hot: 73.5 deg, 55.6 dB, 124.6 mV; dac at tt: 0.298 %, spans 27.6 and 27.4 %;
+ramp at tt: overlap 0 ns). The whole run on the committed tree is CI's (`bash .ci/run`).
+The whole-circuit trim at tt takes five ngspice runs of 11 to 13 s each on one core (R12's
+budget is 40 s a measurement). The comparator delay (own row cmp_delay, at most 0.8 us) read
+0.47 / 0.66 / 0.35 us at tt / ss_cold / ff_hot (`signoff sim signoff/wento.toml cmp`, 2026-12-25).
+
+| row | figure | limit | value | from | corner | status |
+|---|---|---|---|---|---|---|
+| trim_typical | trim.error_pct | ≤ 0.5 % | 0.095 % (code 117) | schematic | tt, 0.6 V, 27 °C | met |
+| trim_every_corner | trim.error_pct | ≤ 0.5 % | 0.157 % worst (tt sample 8) | schematic | tt, ss_cold, ff_hot at 0.6 V 27 °C; 10 tt mismatch samples | met |
+| trim_span_down | trim.span_down_pct | ≥ 25 % | 26.96 % worst | schematic | ss_cold (27 °C, 0.6 V) | met |
+| trim_span_up | trim.span_up_pct | ≥ 25 % | 26.24 % worst | schematic | ss_cold (27 °C, 0.6 V) | met |
+| dac_step | dac.step_max_pct | ≤ 0.3 % | 0.55 % worst (0.35 to 0.55 %) | schematic | 10 tt mismatch samples | unmet, pending (out of reach by analysis, R5) |
+| loop_phase_margin | loop.pm_deg | ≥ 55° | 73.5° worst | schematic | ff_hot | met |
+| loop_gain | loop.gain_db | ≥ 40 dB | 54.7 dB worst | schematic | ff_hot | met |
+| body_forward_bias | body.forward_mv | ≤ 150 mV | 124.6 mV worst | schematic | ff_hot, 70 °C, 0.65 V | met |
+| drift | drift.drift_pct | ≤ 7 % | 14.05 % worst (12.6 to 14.1 %) | schematic, resistor TC restored | ss_cold | unmet, pending (out of reach by analysis, R14) |
+| drift_stretch | drift.drift_pct | ≤ 4 % (stretch) | 14.05 % | schematic | ss_cold | missed (stretch, gates nothing) |
+| power | power.power_nw | ≤ 400 nW | 123.5 nW at code 255 | schematic | tt, 0.6 V, 27 °C | met |
+| power_stretch | power.power_nw | ≤ 200 nW (stretch) | 123.5 nW | schematic | tt | met |
+| startup | startup.error_pct | ≤ 1 % | 0.0037 % worst | schematic | ss_cold, 0.55 V | met |
+| bias_startup | bias_start.settle_us | ≤ 1000 µs | 113.5 µs worst | schematic | ss_cold, 0.55 V | met |
+| model_agreement | model.error_pct | ≤ 0.5 % | — | model | — | not built, pending |
+| logic_bench, logic_reset | logic.* | 0 | — | RTL | — | not built, pending |
+| flow_route, flow_*_slow/fast | flow.* | 0 / ≥ 0 ns | — | flow | — | not built, pending |
+| dac_span_down_dc (own) | dac.span_down_pct | ≥ 25 % | 27.57 % worst | schematic | ff_hot | met |
+| dac_span_up_dc (own) | dac.span_up_pct | ≥ 25 % | 27.22 % worst | schematic | ss_cold | met |
+| handover_overlap (own, S2) | ramp.overlap_ns | ≤ 0 ns | 0 ns | schematic | tt, ss_cold, ff_hot | met |
+| cmp_delay (own, R11) | cmp.td_us | ≤ 0.8 µs | 0.66 µs worst | schematic | ss_cold | met (signoff sim) |
+
+## On a fresh machine
+
+    make run      # trims the whole circuit at the typical corner; prints code and f_hz
+    make test     # the Python tests of the measurement and trim code
+
+Both build `build/venv` first (the system Python with numpy, scipy and pytest from PyPI). CI runs
+`bash .ci/run`: it installs what it uses, runs `make test`, then `signoff run` on each
+configuration in `signoff/`, and prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the machine's sign-off command, `signoff` (`signoff help`): it runs the benches
+of `signoff/wento.toml` at the locked corners (tt; ss, 0.55 V, 0 °C; ff, 0.65 V, 70 °C) and
+mismatch samples, and holds each figure to the specification. Only a last line `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means every failure stands on `signoff/pending` with its figure and
+reason; the project is not signed off while it does.
+
+| make target | what it runs |
+|---|---|
+| `make signoff` | `signoff run` on every configuration in `signoff/` (several minutes; run it in the background) |
+| `make sim BENCH=loop CORNER=ss_cold` | one bench at one corner, no mismatch samples, while designing |
+| `make run` | the trim bench at tt |
+| `make test` | pytest |
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `circuits/` | the blocks (hand-written ngspice subcircuits) and the top |
+| `benches/` | plain ngspice decks, one a row or design check |
+| `wento/` | Python: `measure.py` (interpolated crossings, mean period, settling check), `trim.py` (the trim procedure), `spice.py` and `bench_*.py` (command benches of the sign-off), `restore_tc.py` (the resistor's stated TC, R14) |
+| `tests/` | pytest, inputs it writes in `tests/cases/`; `tests/faults/` planted faults (patches) |
+| `signoff/` | sign-off configuration, the locked limits (equal copies of the lock), `pending` |
+| `docs/` | `review.md` (findings and the tests that guard them), `design-notes.md` (failures met), `blocks.md` |
+| `doc/design_review.rst` | cases of the second review of the plan |

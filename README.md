@@ -30,29 +30,23 @@ devices); the top `circuits/wento_osc.spice` wires them (nets: `docs/blocks.md`)
 
 ## Results
 
-Figures from `signoff run signoff/wento.toml` on 2026-12-25 (06:33 UTC, this session's working
-tree, 340 s of benches on 8 cores), all from the schematic with estimated wire loads; no block is
-drawn yet. Own rows (not in the locked file) are marked. That run ended SIGNOFF FAIL for two
-reasons that were mended after it: the planted fault aimed at a row it cannot fail (it now aims at
-dac_span_down_dc; `signoff run --only faults` then caught it, 2026-12-25), and dac_step and drift
-were not yet on `signoff/pending`. After that run the loop, body and dac decks took RS and R from
-the top (835 and 2505 um, where they had 900 and 2700 um) and the comparator and ramp benches
-took the circuit's own bias; those benches were rerun at one corner each (`signoff sim`, loop
-and body at ff_hot: 73.5 deg, 55.6 dB, 124.6 mV; dac at tt: 0.298 %, spans 27.6 and 27.4 %;
-ramp at tt: overlap 0 ns). The whole run on the committed tree is CI's (`bash .ci/run`).
-The whole-circuit trim at tt takes five ngspice runs of 11 to 13 s each on one core (R12's
-budget is 40 s a measurement). The comparator delay (own row cmp_delay, at most 0.8 us) read
-0.47 / 0.66 / 0.35 us at tt / ss_cold / ff_hot (`signoff sim signoff/wento.toml cmp`, 2026-12-25).
+Every figure below comes from one run, "CI": `bash .ci/run` on a clean clone of commit 56c6038
+with an empty HOME, 2026-12-25 06:49-06:56 UTC on 8 cores (6 min 24 s in all: apt and pip 16 s,
+pytest 77 passed, `signoff run signoff/wento.toml` 367 s, verdict SIGNOFF OPEN). All are from the
+schematic with estimated wire loads; no block is drawn yet. Rows marked "own" are the project's
+(not in the locked file). One whole-circuit trim measurement takes 11 to 13 s on one core at tt
+(five such runs make a trim; R12's budget is 40 s a measurement; `signoff sim signoff/wento.toml
+trim --corner tt`, 2026-12-25).
 
-| row | figure | limit | value | from | corner | status |
+| row | figure | limit | value | from | corner | status (run: CI) |
 |---|---|---|---|---|---|---|
-| trim_typical | trim.error_pct | ≤ 0.5 % | 0.095 % (code 117) | schematic | tt, 0.6 V, 27 °C | met |
+| trim_typical | trim.error_pct | ≤ 0.5 % | 0.095 % (code 115) | schematic | tt, 0.6 V, 27 °C | met |
 | trim_every_corner | trim.error_pct | ≤ 0.5 % | 0.157 % worst (tt sample 8) | schematic | tt, ss_cold, ff_hot at 0.6 V 27 °C; 10 tt mismatch samples | met |
 | trim_span_down | trim.span_down_pct | ≥ 25 % | 26.96 % worst | schematic | ss_cold (27 °C, 0.6 V) | met |
 | trim_span_up | trim.span_up_pct | ≥ 25 % | 26.24 % worst | schematic | ss_cold (27 °C, 0.6 V) | met |
-| dac_step | dac.step_max_pct | ≤ 0.3 % | 0.55 % worst (0.35 to 0.55 %) | schematic | 10 tt mismatch samples | unmet, pending (out of reach by analysis, R5) |
+| dac_step | dac.step_max_pct | ≤ 0.3 % | 0.550 % worst (0.351 to 0.550 %) | schematic | 10 tt mismatch samples | unmet, pending (out of reach by analysis, R5) |
 | loop_phase_margin | loop.pm_deg | ≥ 55° | 73.5° worst | schematic | ff_hot | met |
-| loop_gain | loop.gain_db | ≥ 40 dB | 54.7 dB worst | schematic | ff_hot | met |
+| loop_gain | loop.gain_db | ≥ 40 dB | 55.6 dB worst | schematic | ff_hot | met |
 | body_forward_bias | body.forward_mv | ≤ 150 mV | 124.6 mV worst | schematic | ff_hot, 70 °C, 0.65 V | met |
 | drift | drift.drift_pct | ≤ 7 % | 14.05 % worst (12.6 to 14.1 %) | schematic, resistor TC restored | ss_cold | unmet, pending (out of reach by analysis, R14) |
 | drift_stretch | drift.drift_pct | ≤ 4 % (stretch) | 14.05 % | schematic | ss_cold | missed (stretch, gates nothing) |
@@ -66,7 +60,7 @@ budget is 40 s a measurement). The comparator delay (own row cmp_delay, at most 
 | dac_span_down_dc (own) | dac.span_down_pct | ≥ 25 % | 27.57 % worst | schematic | ff_hot | met |
 | dac_span_up_dc (own) | dac.span_up_pct | ≥ 25 % | 27.22 % worst | schematic | ss_cold | met |
 | handover_overlap (own, S2) | ramp.overlap_ns | ≤ 0 ns | 0 ns | schematic | tt, ss_cold, ff_hot | met |
-| cmp_delay (own, R11) | cmp.td_us | ≤ 0.8 µs | 0.66 µs worst | schematic | ss_cold | met (signoff sim) |
+| cmp_delay (own, R11) | cmp.td_us | ≤ 0.8 µs | 0.66 µs worst (0.47 at tt, 0.35 at ff_hot) | schematic | ss_cold | met |
 
 ## On a fresh machine
 

@@ -9,7 +9,7 @@ now. "Pending" means that test or run is not built or not met yet; signoff/pendi
 | R1 (O) V-to-I loop wired for positive feedback | benches/loop.sp (rows loop_gain, loop_phase_margin): prints vr_error_mv, and pm_deg = -180, gain_db = -100 when the low-frequency loop gain is negative | met: 54.7 dB and 73.5 deg worst (ff_hot), vr_error -1.2 mV at tt (signoff run, 2026-12-25) |
 | R2 (O) make-before-break handover | benches/ramp.sp: ca_start_mv, cb_start_mv, iout_handover_mv; bit switches on the source side (circuits/wento_dac.spice) | ramp starts within 0.6 mV of 0 at tt, ss_cold, ff_hot; IOUT at handover 329 mV at tt (ramp bench by hand and signoff sim, 2026-12-25) |
 | R3 (O, B) DAC gate line too heavy | C_VG by .ac in the loop (30-31 pF against 50); row loop_phase_margin; row startup (f within 1 % by 2 ms) | met: PM 73.5 deg worst, startup 0.0037 % worst at ss_cold (signoff run, 2026-12-25); the VG preset is not built (vg_preset, pending) |
-| R4 (O, B) R and range centred on R*C alone | R set from the whole-circuit trim at tt (trim bench); rows trim_span_down/up, trim_every_corner | tt code 117 (116 +/- 3), spans 26.96 / 26.24 % worst, every corner within 0.16 % (signoff run, 2026-12-25); ss_cold ends at code 255, see S1 |
+| R4 (O, B) R and range centred on R*C alone | R set from the whole-circuit trim at tt (trim bench); rows trim_span_down/up, trim_every_corner | tt code 115 (116 +/- 3), spans 26.96 / 26.24 % worst, every corner and sample within 0.16 %; ss trims to code 255 and ff to code 1, the ends of the range, see S1 (CI run on 56c6038, 2026-12-25) |
 | R5 (O, L, B) dac_step without mismatch | row dac_step with samples = 10 (benches/dac.sp) | unmet, pending: 0.35-0.55 % over the samples, 0.298 % nominal; out of reach by analysis, attempt 1 of 3 |
 | R6 (L) latch stuck at (0,0) | row startup (all nodes from 0 V, no .ic); latch dominance checked from Q = QB = 0 and from both comparators high (ramp bench by hand, three corners) | startup met at every corner; the listed VREF late / early / dip runs are pending (vref_sequencing) |
 | R7 (L, B) offsets at the range ends | trim at ss_cold and ff_hot over the ten seeds (listed run); op-amp sigma(Vos) | pending: extreme_trim_seeds, opamp_offset, comparator_offset (sigma ~ 14 mV found) |

@@ -42,6 +42,15 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   Fix: that warning is an error, and the stated nodes are checked in the initial solution.
 
 ## DAC, loop and integration (2026-12-25)
+- **Mirror ratios set by W came out wrong.** Cause: the kit's model is binned in W, and wide
+  devices are not proportional at these lengths (a pfet_01v8_lvt W = 11 L = 2 carried 0.36 x 11
+  units at tt; an nfet_01v8_lvt W = 20 L = 4 about 2.2 x what W/L predicts; ngspice .op by hand).
+  Fix: bias copies in the op-amp, the bias block and the comparators are repeated W = 1 L = 2
+  instances; the DAC's groups are fingers of the unit (below).
+- **The beta multiplier sat in its zero-current state for many ms.** Cause: at pA currents its
+  loop gain is only K = 8 and leakage starts it slowly. Fix: a start-up branch (a MIM kick to X
+  from the supply ramp, pulled back to VSS by a VBN copy once running): it settles 101-114 us
+  after a 100 us ramp, and its current once running is under 0.04 nA (bias_start bench).
 - **One whole-circuit run took over 130 s.** Cause: the DAC's 772 unit devices as separate
   instances. A group of N units as one device of W = N is wrong in this kit (another W bin: at
   L = 20 a W = 8 device carried 0.44 of 8 units, and a trim at tt read a 0.40 % step at 166 ->

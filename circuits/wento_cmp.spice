@@ -1,6 +1,7 @@
 * wento_cmp: subthreshold two-stage comparator, one per ramp (hand-written).
 * OUT goes to VDD when INP (the ramp) rises above INN (VREF, 0.3 V).
-*   stage 1: nfet_01v8_lvt pair whose p-well is tied to INN (forward body bias), PMOS
+*   stage 1: nfet_01v8_lvt pair whose p-well is tied to INN (forward body bias; the pair sits in
+*            its own p-well over deep n-well, whose junctions this schematic does not model), PMOS
 *            diode loads: X1/X2 move only tens of mV about VDD - Vsg (log loads, a few fF
 *            each), so they follow the ramp with a lag of about C*n*UT/I (0.05-0.07 us).
 *   stage 2: X1/X2 mirrored (x1.5) into N2 through an NMOS mirror; N2 integrates
@@ -11,7 +12,8 @@
 * ss_cold (tail in triode, below), 38 nA at ff_hot (PMOS leakage): the tail plus ~1.25x
 * of it in the M6/M7 branch.
 .subckt wento_cmp VDD VSS INP INN OUT VBP VBN
-* tail: 3 x the VBN unit (W=1 L=2, 5 nA) = 15 nA
+* tail: one W=3 L=2 device at VBN: 17 nA at tt, 1.16 x three W = 1 units (another W bin of the
+* kit; ngspice .op at tt, 2026-12-25)
 XMT  T   VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=2 as=0.87 ad=0.87 ps=6.58 pd=6.58
 * input pair: L = 0.42 (kit minimum for lvt).  With 0.3 V on the gates an lvt device
 * needs Vgs ~ 0.3 V at ss_cold even with its body at 0.3 V, so T sits at ~20 mV there and

@@ -8,9 +8,11 @@
 *            1.5*(I1 - I2) and swings rail to rail.
 *   output:  inverter N2 -> N3 with a 5 nA positive feedback (MF1/MF2) that snaps N2 once
 *            N3 starts to fall, then an inverter to OUT that drives the latch input.
-* Supply current with I_B = 5 nA (benches/cmp.sp, ramp below VREF): 33 nA at tt, 21 nA at
-* ss_cold (tail in triode, below), 38 nA at ff_hot (PMOS leakage): the tail plus ~1.25x
-* of it in the M6/M7 branch.
+* Supply current, ramp below VREF (benches/cmp.sp): with an ideal 5 nA bias 33 nA at tt, 21 nA
+* at ss_cold (tail in triode, below), 38 nA at ff_hot (PMOS leakage); with the circuit's own
+* wento_bias (CI run on 56c6038, 2026-12-25) 29.9 nA at tt, 16.2 nA at ss_cold and 58.0 nA at
+* ff_hot, where the beta multiplier's PTAT/R current is 9.4 nA a unit: the tail plus ~1.25x of
+* it in the M6/M7 branch.
 .subckt wento_cmp VDD VSS INP INN OUT VBP VBN
 * tail: one W=3 L=2 device at VBN: 17 nA at tt, 1.16 x three W = 1 units (another W bin of the
 * kit; ngspice .op at tt, 2026-12-25)

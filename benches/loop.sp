@@ -10,8 +10,10 @@
 * through 1, the worse code), vr_error_mv (VR - VREF at DC, the larger in size of the two codes),
 * and each code's figures (gainN_db, pmN_deg, ugfN_hz, vreN_mv, ioutN_na), and from the voltage-
 * injected run at code 0 and 0.1 mHz the op-amp's own gain amp_a0_db = |v(vo)/(v(vr) - v(vref))|
-* and the MP stage's gain mp_gain_db = |v(vr)/v(vg)|. R1: a loop whose low-frequency T is negative (positive feedback) or
-* that never falls through 0 dB inside 0.1 mHz .. 10 MHz prints pm_deg = -180, gain_db = -100.
+* and the MP stage's gain mp_gain_db = |v(vr)/v(vg)|.
+* R1: a loop whose low-frequency T is negative (positive feedback) or that never falls through
+* 0 dB inside 0.1 mHz .. 10 MHz prints pm_deg = -180, gain_db = -100 (checked here with INP and
+* INN swapped: both codes print -180 and -100, vr_error_mv = -297).
 
 * RS and R take their lengths from the top (wento_r_l, wento_rs_l), so they match the circuit.
 .include circuits/wento_osc.spice

@@ -5,7 +5,8 @@
 *   (source VDD) at VBP sources I_B; I_B = 5.0 nA at tt (docs/blocks.md). Mirror users should
 *   repeat W=1 L=2 instances: a wider device is not proportional in the kit's model (a
 *   pfet_01v8_lvt W=11 L=2 carries 0.36 x 11 units at tt; an nfet_01v8_lvt W=20 L=4 about 2.2x
-*   what W/L predicts).
+*   what W/L predicts). w=N nf=N is proportional at tt, but the kit scales each corner's Vt
+*   shift by the total width, so at ss and ff it drifts off the W=1 reference.
 *
 * Core: XMN1 (W=1 L=2, diode) gives VBN directly; XMN2A..H are K = 8 copies of it whose common
 * source carries XRB, so I*R_B = n*U_T*ln(8) (about 71 mV at tt). All lvt, all weak inversion.
@@ -28,7 +29,8 @@
 *   XMXP  pfet_01v8 W=0.42 L=1, gate VBN: a weak DC pull-up of X (pA) that stays on while VBN
 *         is low, so a core that stopped with the supply steady still restarts, slowly.
 * Quiet once running: benches/bias_start.sp prints the branch current (XMS + XMXP): under 0.04 nA
-* at every corner, below 1 % of I_B. Settling after a 100 us ramp: about 105 us at every corner.
+* at every corner, below 1 % of I_B. Settling after a 100 us ramp: 101 .. 114 us over the corners
+* at 0.55 and 0.65 V; with a 5 ms ramp it follows the ramp and is settled by its end.
 *
 * Every MOSFET has as, ad, ps, pd (W x 0.29 um, 2(W + 0.29) um).
 

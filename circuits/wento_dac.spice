@@ -5,19 +5,28 @@
 *   IOUT: to the ramp's steering switches; Tk: trim bits, 0 or VDDD (1.6 .. 1.95 V).
 *
 * One unit geometry throughout: pfet_01v8_lvt W=1 L=20, source to VDD (through a bit switch for
-* the bits), n-well at VDD. A group of N units is one kit device of N fingers of the unit
-* (w = N, nf = N): the model bins each finger as the W = 1 unit, and the kit's mismatch term
-* scales as 1/sqrt(total W*L), as the sum of N independent units does. One finger of W = N is
-* not N units in this kit (another W bin: at L = 20 a W = 8 device carries 0.44 of 8 W = 1 units);
-* N fingers carry 0.995 (N = 8) and 0.9945 (N = 128) of N units (ngspice .op at tt, VSG 0.24 V,
-* 2026-12-25). m= on a copy would share one mismatch draw; none is used. The drawn array repeats
-* the unit (the layout's own extraction merges each bit's units into such a device).
+* the bits), n-well at VDD. A group of N units is one kit device of the unit with m = N and the
+* kit's own mult = N: m copies the unit N times (the same model bin and the same corner Vt shift
+* as one unit), and mult divides the kit's mismatch sigma by sqrt(N), so the group's one draw has
+* the spread of N independent units summed. Measured here (ngspice, 2026-12-25): m = 4 mult = 4
+* carries 1.000 of four W = 1 instances at tt, ss_cold and ff_hot, and over 30 tt mismatch seeds
+* its current spreads 2.32 % (sigma/mean) against 2.35 % for four separate instances (m = 4 alone:
+* 4.51 %, one shared draw). m sits on the kit's device, never on a subcircuit of the project's.
+* Forms measured and not used:
+*   - one finger of W = N: another W bin; at L = 20 a W = 8 device carries 0.44-0.48 of 8 units;
+*   - N fingers (w = N, nf = N): right at tt (0.995 of N units), but the kit scales each corner's
+*     Vt shift by (0.008*7/w + 0.992) with w the total width: at ss_cold four fingers carry 1.065
+*     of four units, at ff_hot 0.952, and the array's nominal step_max read 0.394 % at ss_cold
+*     (code 31 -> 32) and 0.327 % at ff_hot, against 0.2945 % and 0.2948 % with 772 separate
+*     instances (signoff sim dac, --samples 0);
+*   - 772 separate instances: right, but each whole-circuit run spends about 6 s expanding them.
 *
 *   MP   181 units (128+32+16+4+1), drain VRP: the pass device and the mirror's input.
 *   base 336 units (256+64+16), drain IOUT, always on.
 *   bit k = 2^k units, drain IOUT, sources S_k switched to VDD by XS_k.
 *   I_dac = Iu*(336 + code) with Iu = I_MP/181: code 0 -> 255 spans 591/336 = 1.759 in steps of
-*   1/(336 + code) <= 0.298 %; k(116) = 452/181 = 2.50. At tt Iu ~ 86 pA and I_dac(116) ~ 39 nA.
+*   1/(336 + code) <= 0.298 %; k(116) = 452/181 = 2.50. At tt Iu ~ 86 pA and I_dac(116) ~ 39 nA
+*   with R of l = 2700 (about 42 nA with the top's l = 2505).
 *
 * Matching (R5): unit W*L = 20 um^2, sigma(Vt) = 10.9/sqrt(20) = 2.4 mV; with the unit's n*U_T
 * of 46 mV (measured slope at this density) sigma(unit) ~ 5.3 % (7.2 % with the plan's 34 mV).
@@ -27,30 +36,30 @@
 * units stay saturated for IOUT up to 0.3 V: VSD >= 0.25 V at 0.55 V (>= 10 U_T).
 *
 * Bit switches (source side, R2): nfet_01v8 between VDD and the bit's common source, gate Tk;
-* W = 2^k x 0.42 um, L = 0.5 um, so every unit sees the same switch drop (~1 uV at VDDD = 1.6 V,
-* 0.002 % of a unit's current). Tk = 0 leaves S_k floating below VDD and the bit off; VDDD off
-* reads as code 0. IOUT's capacitance does not change with code: the drains are always there.
+* W = 2^k x 0.42 um, L = 0.5 um, so every unit sees the same switch drop (estimated ~1 uV at
+* VDDD = 1.6 V). Tk = 0 leaves S_k floating below VDD and the bit off; VDDD off reads as code 0.
+* IOUT's capacitance does not change with code: the drains are always there.
 
 .subckt wento_dac VDD VSS VG VRP IOUT T0 T1 T2 T3 T4 T5 T6 T7
 * MP: 181 units
-XMP0 VRP VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 nf=128 l=20 as=37.12 ad=37.12 ps=330.24 pd=330.24
-XMP1 VRP VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 nf=32 l=20 as=9.28 ad=9.28 ps=82.56 pd=82.56
-XMP2 VRP VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 nf=16 l=20 as=4.64 ad=4.64 ps=41.28 pd=41.28
-XMP3 VRP VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 nf=4 l=20 as=1.16 ad=1.16 ps=10.32 pd=10.32
-XMP4 VRP VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 nf=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMP0 VRP VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=128 mult=128
+XMP1 VRP VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=32 mult=32
+XMP2 VRP VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16
+XMP3 VRP VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4
+XMP4 VRP VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=1 mult=1
 * base mirror: 336 units
-XBA0 IOUT VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=256 nf=256 l=20 as=74.24 ad=74.24 ps=660.48 pd=660.48
-XBA1 IOUT VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 nf=64 l=20 as=18.56 ad=18.56 ps=165.12 pd=165.12
-XBA2 IOUT VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 nf=16 l=20 as=4.64 ad=4.64 ps=41.28 pd=41.28
+XBA0 IOUT VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=256 mult=256
+XBA1 IOUT VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=64 mult=64
+XBA2 IOUT VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16
 * bits: 2^k units each, sources S_k
-XB0 IOUT VG S0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 nf=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XB1 IOUT VG S1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 nf=2 l=20 as=0.58 ad=0.58 ps=5.16 pd=5.16
-XB2 IOUT VG S2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 nf=4 l=20 as=1.16 ad=1.16 ps=10.32 pd=10.32
-XB3 IOUT VG S3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 nf=8 l=20 as=2.32 ad=2.32 ps=20.64 pd=20.64
-XB4 IOUT VG S4 VDD sky130_fd_pr__pfet_01v8_lvt w=16 nf=16 l=20 as=4.64 ad=4.64 ps=41.28 pd=41.28
-XB5 IOUT VG S5 VDD sky130_fd_pr__pfet_01v8_lvt w=32 nf=32 l=20 as=9.28 ad=9.28 ps=82.56 pd=82.56
-XB6 IOUT VG S6 VDD sky130_fd_pr__pfet_01v8_lvt w=64 nf=64 l=20 as=18.56 ad=18.56 ps=165.12 pd=165.12
-XB7 IOUT VG S7 VDD sky130_fd_pr__pfet_01v8_lvt w=128 nf=128 l=20 as=37.12 ad=37.12 ps=330.24 pd=330.24
+XB0 IOUT VG S0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=1 mult=1
+XB1 IOUT VG S1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2
+XB2 IOUT VG S2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4
+XB3 IOUT VG S3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=8 mult=8
+XB4 IOUT VG S4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16
+XB5 IOUT VG S5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=32 mult=32
+XB6 IOUT VG S6 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=64 mult=64
+XB7 IOUT VG S7 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=128 mult=128
 * bit switches, source side
 XS0 VDD T0 S0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XS1 VDD T1 S1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 as=0.244 ad=0.244 ps=2.26 pd=2.26

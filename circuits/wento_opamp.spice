@@ -21,12 +21,14 @@
 * 11 units = 48 nA, replica 0.26 nA: about 57 nA (budget 65 nA). Bias lines: one unit is a
 * pfet_01v8_lvt W=1 L=2 at VBP (docs/blocks.md). Ratios are repeated W=1 instances, not wider
 * devices: in the kit's model a pfet_01v8_lvt W=11 L=2 carries only 0.36 of 11 units at tt
-* (narrow-width and bin terms), so "W = 11" would not give 11 x 5 nA.
+* (narrow-width and bin terms), so "W = 11" would not give 11 x 5 nA; w=11 nf=11 is right at tt
+* but its corner Vt shift is scaled by the total width, unlike the W=1 reference's.
 *
 * Headroom (ss_cold, 0.55 V, pfet_01v8_lvt |Vt| ~ 0.6 V): tail VSD = VDD - VS = 0.14 V; pair
 * VSD = VS - X1 = 0.41 - 0.29 = 0.12 V; NMOS load VGS 0.26 V (W/L = 5 at 2.5 nA keeps it low);
 * XM2 VDS = VG = 0.16 V. At ff_hot VG sits 63 mV under VDD (the DAC units' VSG there), which
-* leaves the second-stage load 2.1 U_T: that is what sets the loop gain at ff_hot (about 53 dB).
+* leaves the second-stage load 2.1 U_T: that is what sets the loop gain at ff_hot (54 dB; the
+* op-amp's own A0 is 56 dB at tt, 53 at ss_cold, 39 at ff_hot, under the plan's 60 dB).
 *
 * Pair gate bias (R13): XMR is a replica of a pair device, its n-well at VREF (INN), its source
 * at VSR = VREF + 0.1 V, diode-connected; its gate/drain VGB is the pair's gate bias. The pair's
@@ -35,14 +37,15 @@
 * pair device (W=0.42 L=8 against W=13.4 L=8) so that a 0.26 nA feed gives the pair's current
 * density; the feed is one long nfet at VBN (XMRS). Cost in k: the replica's current is drawn
 * from VRP, so MP carries I_R + I_rep and the DAC, a copy of MP, gives k*(1 + I_rep/I_R):
-* +1.7 % at tt, +0.9 % at ss_cold, +2.6 % at ff_hot (a fixed offset of k that the trim absorbs;
-* its spread, about +-0.9 %, comes out of the 1.3 % the plan leaves for systematic offsets).
+* I_rep = 0.26 / 0.11 / 0.47 nA at tt / ss_cold / ff_hot, +1.6 %, +0.8 %, +2.5 % of k with R of
+* l = 2505 (an offset of k that the trim absorbs; its spread, about +-0.9 %, comes out of the
+* 1.3 % the plan leaves for systematic offsets).
 *
 * Compensation (R3): Miller XCC (cap_mim_m3_1 55 x 55 um, ~6 pF) in series with the nulling
 * resistor XRZ (res_xhigh_po w=0.35 l=1000, ~7.4 Mohm). The gate line C_VG (MP + base + units)
 * is about 30 pF; gm2 = 48 nA/(1.3 U_T) ~ 1.4 uS at tt, so the second pole is gm2/C_VG ~ 7 kHz;
 * Rz is set near 1.7*(1 + C_VG/Cc)/gm2, which puts the zero a little under that pole and lets
-* the loop cross at 3 .. 6 kHz with 78 .. 91 deg of margin (benches/loop.sp). Slew of VG is
+* the loop cross at 2.7 .. 12.7 kHz with 75 .. 91 deg of margin (benches/loop.sp). Slew of VG is
 * I_tail/Cc ~ 1.4 V/ms at tt, 0.9 V/ms at ss_cold.
 *
 * Matching (R7): pair W*L = 107 um^2 (sigma Vt 1.05 mV, /(n-1) ~ 1.3 mV body-referred per

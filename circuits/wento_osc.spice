@@ -42,8 +42,8 @@ Cw_clk  CLK  VSS 10f
 
 * Timing resistor length (um at w = 0.35, about 7.4 kohm/um at tt): set from the whole circuit's
 * trim, T/2 with C_p and t_d included (R4): 2700 um trimmed to code 150 at tt; 2700 x 452/486 =
-* 2511 um to code 117; 2505 um splits the last margin between the ss corner and ff (`signoff sim
-* signoff/wento.toml trim`, 2026-12-25). With 2505 um the CI run of 2026-12-25 (commit 56c6038)
-* trimmed tt to code 115, ss to code 255 (0.011 %) and ff to code 1. RS = R/3.
-.param wento_r_l = 2505
+* 2511 um to code 117. The process corners at 27 C, 0.6 V then trim to the two ends of the range,
+* so R splits what is left between them: 2508 um gives ss code 255 (0.116 %), tt code 115
+* (0.098 %) and ff code 0 (0.210 %) (`signoff sim signoff/wento.toml trim`, 2026-12-25). RS = R/3.
+.param wento_r_l = 2508
 .param wento_rs_l = {wento_r_l/3}

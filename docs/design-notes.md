@@ -52,13 +52,24 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   from the supply ramp, pulled back to VSS by a VBN copy once running): it settles 101-114 us
   after a 100 us ramp, and its current once running is under 0.04 nA (bias_start bench).
 - **One whole-circuit run took over 130 s.** Cause: the DAC's 772 unit devices as separate
-  instances. A group of N units as one device of W = N is wrong in this kit (another W bin: at
-  L = 20 a W = 8 device carried 0.44 of 8 units, and a trim at tt read a 0.40 % step at 166 ->
-  167). Fix: each group is one kit device of N fingers (w = N, nf = N), binned as the unit:
-  0.995 (N = 8) and 0.9945 (N = 128) of N units; a run takes 11-13 s at tt.
+  instances (8 runs in parallel). A group of N units as one device of W = N is wrong in this kit
+  (another W bin: at L = 20 a W = 8 device carried 0.44 of 8 units, and a trim at tt read a
+  0.40 % step at 166 -> 167). First fix, since replaced: one device of N fingers (w = N, nf = N),
+  0.995 of N units at tt and 11-13 s a run; but the kit scales each corner's Vt shift by the total
+  width, so at ss_cold four fingers carried 1.065 of four units and at ff_hot 0.952, and the
+  nominal dac step_max read 0.394 % at ss_cold and 0.327 % at ff_hot (0.2945 % and 0.2948 % with
+  separate instances). Fix: each group is the unit with m = N and the kit's mult = N: 1.000 of N
+  units at every corner, the mismatch spread of N summed units (30 tt seeds: 2.32 % against
+  2.35 % for four instances; m alone, one shared draw, gave 4.51 %), and the nominal step_max
+  back to 0.2945 / 0.2946 / 0.2948 % at ss_cold / tt / ff_hot (`signoff sim signoff/wento.toml
+  dac`, 2026-12-25). CI's run on 56c6038 used the fingered DAC.
+- **The dac bench's 256-point sweep took 100-230 s a run with 772 instances.** Cause: the DC
+  solution of each code fell back to gmin stepping. With the m/mult groups the full sweep takes
+  2-8 s, so the bench still solves every code.
 - **Trimmed code 150 at tt with R = 2700 um (R4 asks 116 +/- 3).** Cause: R set from R*C alone.
-  Fix: R = 2700 x 452/486 = 2511 um gave code 117 at tt; 2505 um splits the margin between the
-  ss corner (code 255, was 256.3) and ff (code 2) (`signoff sim signoff/wento.toml trim`).
+  Fix: R = 2700 x 452/486 = 2511 um gave code 117 at tt; with the m/mult DAC 2508 um splits
+  what the range leaves between the ss corner (code 255, 0.116 %) and ff (code 0, 0.210 %)
+  (`signoff sim signoff/wento.toml trim`, 2026-12-25).
 - **The planted DAC fault was not caught.** Cause: halving bit 7 lowers I(128), which raises the
   span above code 128 (31.9 %); only the span below falls (16 %). Fix: the fault aims at
   dac_span_down_dc.

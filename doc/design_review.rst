@@ -19,7 +19,8 @@ cannot widen the range: 255 steps of at most 0.3 % give at most 1.765.
 Status: still open, and listed (``range_bit`` and ``extreme_trim_seeds`` on ``signoff/pending``).
 The first whole-circuit trims agree with the case: with the range centred on code 117 at tt, the
 ss process corner needs code 256.3 before R was set and ends at code 255 after (0.22 % error),
-and ff trims to code 2 (``signoff sim signoff/wento.toml trim``, 2026-12-25). A comparator offset
+and ff trims to code 2 (``signoff sim signoff/wento.toml trim``, 2026-12-25); with R at 2508 um
+the CI run on commit 1a3e458 trimmed ss to code 255 (0.116 %) and ff to code 0 (0.210 %). A comparator offset
 of sigma about 14 mV, found since, makes the case stronger.
 
 S2. A ramp's steering and discharge switches overlap

@@ -30,35 +30,35 @@ devices); the top `circuits/wento_osc.spice` wires them (nets: `docs/blocks.md`)
 
 ## Results
 
-Every figure below comes from one run, "CI": `bash .ci/run` on a clean clone of commit 56c6038
-with an empty HOME, 2026-12-25 06:49-06:56 UTC on 8 cores (6 min 24 s in all: apt and pip 16 s,
-pytest 77 passed, `signoff run signoff/wento.toml` 367 s, verdict SIGNOFF OPEN). All are from the
-schematic with estimated wire loads; no block is drawn yet. Rows marked "own" are the project's
-(not in the locked file). One whole-circuit trim measurement takes 11 to 13 s on one core at tt
-(five such runs make a trim; R12's budget is 40 s a measurement; `signoff sim signoff/wento.toml
-trim --corner tt`, 2026-12-25).
+Every figure below comes from one run, "CI": `bash .ci/run` on a clean clone of commit 1a3e458
+with an empty HOME, 2026-12-25 07:21-07:27 UTC on 8 cores (5 min 55 s in all: pytest 77 passed,
+`signoff run signoff/wento.toml` 336 s, verdict SIGNOFF OPEN, the planted fault caught). All are
+from the schematic with estimated wire loads; no block is drawn yet. Rows marked "own" are the
+project's (not in the locked file). One whole-circuit trim measurement takes 8 to 13 s on one
+core at tt (five such runs make a trim; R12's budget is 40 s a measurement; the trim bench's log
+in that run).
 
 | row | figure | limit | value | from | corner | status (run: CI) |
 |---|---|---|---|---|---|---|
-| trim_typical | trim.error_pct | ≤ 0.5 % | 0.095 % (code 115) | schematic | tt, 0.6 V, 27 °C | met |
-| trim_every_corner | trim.error_pct | ≤ 0.5 % | 0.157 % worst (tt sample 8) | schematic | tt, ss_cold, ff_hot at 0.6 V 27 °C; 10 tt mismatch samples | met |
-| trim_span_down | trim.span_down_pct | ≥ 25 % | 26.96 % worst | schematic | ss_cold (27 °C, 0.6 V) | met |
-| trim_span_up | trim.span_up_pct | ≥ 25 % | 26.24 % worst | schematic | ss_cold (27 °C, 0.6 V) | met |
-| dac_step | dac.step_max_pct | ≤ 0.3 % | 0.550 % worst (0.351 to 0.550 %) | schematic | 10 tt mismatch samples | unmet, pending (out of reach by analysis, R5) |
-| loop_phase_margin | loop.pm_deg | ≥ 55° | 73.5° worst | schematic | ff_hot | met |
-| loop_gain | loop.gain_db | ≥ 40 dB | 55.6 dB worst | schematic | ff_hot | met |
+| trim_typical | trim.error_pct | ≤ 0.5 % | 0.098 % (code 115) | schematic | tt, 0.6 V, 27 °C | met |
+| trim_every_corner | trim.error_pct | ≤ 0.5 % | 0.201 % worst (tt sample 8); ss code 255, ff code 0 | schematic | tt, ss_cold, ff_hot at 0.6 V 27 °C; 10 tt mismatch samples | met |
+| trim_span_down | trim.span_down_pct | ≥ 25 % | 26.74 % worst | schematic | ss_cold (27 °C, 0.6 V) | met |
+| trim_span_up | trim.span_up_pct | ≥ 25 % | 26.20 % worst | schematic | ss_cold (27 °C, 0.6 V) | met |
+| dac_step | dac.step_max_pct | ≤ 0.3 % | 0.541 % worst (0.344 to 0.541 %; 0.295 % without mismatch) | schematic | 10 tt mismatch samples | unmet, pending (out of reach by analysis, R5) |
+| loop_phase_margin | loop.pm_deg | ≥ 55° | 75.6° worst | schematic | ff_hot | met |
+| loop_gain | loop.gain_db | ≥ 40 dB | 54.3 dB worst | schematic | ff_hot | met |
 | body_forward_bias | body.forward_mv | ≤ 150 mV | 124.6 mV worst | schematic | ff_hot, 70 °C, 0.65 V | met |
-| drift | drift.drift_pct | ≤ 7 % | 14.05 % worst (12.6 to 14.1 %) | schematic, resistor TC restored | ss_cold | unmet, pending (out of reach by analysis, R14) |
-| drift_stretch | drift.drift_pct | ≤ 4 % (stretch) | 14.05 % | schematic | ss_cold | missed (stretch, gates nothing) |
+| drift | drift.drift_pct | ≤ 7 % | 14.14 % worst (12.5 to 14.1 %) | schematic, resistor TC restored | ss_cold | unmet, pending (out of reach by analysis, R14) |
+| drift_stretch | drift.drift_pct | ≤ 4 % (stretch) | 14.14 % | schematic | ss_cold | missed (stretch, gates nothing) |
 | power | power.power_nw | ≤ 400 nW | 123.5 nW at code 255 | schematic | tt, 0.6 V, 27 °C | met |
 | power_stretch | power.power_nw | ≤ 200 nW (stretch) | 123.5 nW | schematic | tt | met |
-| startup | startup.error_pct | ≤ 1 % | 0.0037 % worst | schematic | ss_cold, 0.55 V | met |
+| startup | startup.error_pct | ≤ 1 % | 0.011 % worst | schematic | ff_hot, 0.55 V | met |
 | bias_startup | bias_start.settle_us | ≤ 1000 µs | 113.5 µs worst | schematic | ss_cold, 0.55 V | met |
 | model_agreement | model.error_pct | ≤ 0.5 % | — | model | — | not built, pending |
 | logic_bench, logic_reset | logic.* | 0 | — | RTL | — | not built, pending |
 | flow_route, flow_*_slow/fast | flow.* | 0 / ≥ 0 ns | — | flow | — | not built, pending |
-| dac_span_down_dc (own) | dac.span_down_pct | ≥ 25 % | 27.57 % worst | schematic | ff_hot | met |
-| dac_span_up_dc (own) | dac.span_up_pct | ≥ 25 % | 27.22 % worst | schematic | ss_cold | met |
+| dac_span_down_dc (own) | dac.span_down_pct | ≥ 25 % | 27.34 % worst | schematic | ss_cold | met |
+| dac_span_up_dc (own) | dac.span_up_pct | ≥ 25 % | 27.13 % worst | schematic | ss_cold | met |
 | handover_overlap (own, S2) | ramp.overlap_ns | ≤ 0 ns | 0 ns | schematic | tt, ss_cold, ff_hot | met |
 | cmp_delay (own, R11) | cmp.td_us | ≤ 0.8 µs | 0.66 µs worst (0.47 at tt, 0.35 at ff_hot) | schematic | ss_cold | met |
 

@@ -71,6 +71,11 @@ end
 let last = length(time) - 1
 let startup_na = (i(vsu)[last] + i(vsx)[last])*1e9
 let iout_na = i(vnb)[last]*1e9
+* R9: a steady copy that never started (unit current under 1 nA; a running bias gives 3.3 to
+* 9.4 nA over the corners) is no reference, so the run reads its full length.
+if iout_na < 1
+  let settle_us = 2000
+end
 print settle_us startup_na iout_na settle_n_us settle_p_us
 .endc
 .end

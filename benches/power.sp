@@ -24,7 +24,8 @@ Xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 clk vddd wento_osc
 CL clk 0 20f
 Xload clk 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_1
 
-.ic v(xdut.xlatch.q)={vdd} v(xdut.xlatch.qb)=0
+* Stated start: latch Q high (ramp A charging) and both ramps empty, as the trim runs start.
+.ic v(xdut.xlatch.q)={vdd} v(xdut.xlatch.qb)=0 v(xdut.ca)=0 v(xdut.cb)=0
 .tran 0.2u 420u 0 0.2u
 .save v(clk) v(vdd) v(vddd) v(vrefs) i(VDD) i(VDDD) i(VREF)
 

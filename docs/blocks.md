@@ -27,7 +27,8 @@ VBN is the gate of an nfet_01v8_lvt W = 1 L = 2 (source at VSS) that sinks I_B =
 is the gate of a pfet_01v8_lvt W = 1 L = 2 (source at VDD) that sources I_B. Every mirror of them
 repeats that W = 1 L = 2 device: a wider device is not proportional in the kit's binned model (a
 pfet_01v8_lvt W = 11 L = 2 carries 0.36 of 11 units at tt; an nfet_01v8_lvt W = 3 L = 2 1.16 of
-three).
+three). The comparator's tail is one such W = 3 device (17 nA at tt); it is listed on
+signoff/pending with the comparator's other open items.
 
 ## Trim bits
 T0..T7 are 0 or VDDD (1.6–1.95 V); only nfet_01v8 gates see them (the DAC's source-side bit

@@ -14,7 +14,7 @@ now. "Pending" means that test or run is not built or not met yet; signoff/pendi
 | R6 (L) latch stuck at (0,0) | row startup (all nodes from 0 V, no .ic); latch dominance checked from Q = QB = 0 and from both comparators high (ramp bench by hand, three corners) | startup met at every corner; the listed VREF late / early / dip runs are pending (vref_sequencing) |
 | R7 (L, B) offsets at the range ends | trim at ss_cold and ff_hot over the ten seeds (listed run); op-amp sigma(Vos) | pending: extreme_trim_seeds, opamp_offset, comparator_offset (sigma ~ 14 mV found) |
 | R8 (L) trim on bad or surprising measurements | tests/test_trim.py, tests/test_measure.py: tables out of range at each end, dead runs, a drifting run, not bracketed, garbled and missing files | pass (pytest) |
-| R9 (L) start-up judged against its own end | benches/bias_start.sp (separate steady run, prints startup_na); wento/bench_startup.py (f_final from a separate steady run, exits non-zero with no crossings) | met: bias 113.5 us worst, start-up 0.011 % worst (CI run on 1a3e458, 2026-12-25) |
+| R9 (L) start-up judged against its own end | benches/bias_start.sp (separate steady run, prints startup_na; a steady copy under 1 nA, one that never started, makes the run read its full length); wento/bench_startup.py (f_final from a separate steady run, exits non-zero with no crossings) | met: bias 113.5 us worst, start-up 0.011 % worst (CI run on 1a3e458, 2026-12-25) |
 | R10 (L) CLK into a 1.8 V domain | power bench and command benches load CLK with 20 fF and a kit inverter on VDD | in place; level shifter listed as later work |
 | R11 (B) comparator stack and delay | benches/cmp.sp, own row cmp_delay (t_d <= 0.8 us) | 0.47 / 0.66 / 0.35 us (signoff sim, 2026-12-25); tail headroom at ss_cold still open (cmp_tail_headroom) |
 | R12 (B) CI time | whole-circuit trim measurement timed in the trim bench's log; CI wall time printed by .ci/run | 8-13 s a measurement on one core; whole CI 5 min 55 s, sign-off 336 s on 8 cores (CI run on 1a3e458, 2026-12-25) |

@@ -32,7 +32,9 @@ devices); the top `circuits/wento_osc.spice` wires them (nets: `docs/blocks.md`)
 
 Every figure below comes from one run, "CI": `bash .ci/run` on a clean clone of commit 1a3e458
 with an empty HOME, 2026-12-25 07:21-07:27 UTC on 8 cores (5 min 55 s in all: pytest 77 passed,
-`signoff run signoff/wento.toml` 336 s, verdict SIGNOFF OPEN, the planted fault caught). All are
+`signoff run signoff/wento.toml` 336 s, verdict SIGNOFF OPEN, the planted fault caught). The same
+CI on commit c5acb7a (07:31-07:37 UTC, 6 min, sign-off 346 s, SIGNOFF OPEN) gave the same figures
+but power, 123.457 against 123.465 nW. All are
 from the schematic with estimated wire loads; no block is drawn yet. Rows marked "own" are the
 project's (not in the locked file). One whole-circuit trim measurement takes 8 to 13 s on one
 core at tt (five such runs make a trim; R12's budget is 40 s a measurement; the trim bench's log

@@ -7,14 +7,14 @@
 * Ports: supplies VDD/VSS (0.55-0.65 V), VREF (0.3 V, the patch's reference), trim code T0..T7
 * (0 or VDDD; only 1.8 V gates see them), CLK (0/VDD, to the sleep counter on VDD), VDDD (the trim
 * register's always-on rail; no analog device of this netlist draws from it).
-.subckt wento_osc VDD VSS VREF T0 T1 T2 T3 T4 T5 T6 T7 CLK VDDD
+.subckt wento_osc VDD VSS VREF T0 T1 T2 T3 T4 T5 T6 T7 RANGE CLK VDDD
 
 * Bias: weak-inversion beta multiplier; VBP/VBN feed the op-amp and the comparators.
 Xbias VDD VSS VBP VBN wento_bias
 
 * V-to-I loop: VR is the non-inverting input (R1): VR up -> VG up -> MP conducts less -> VR down.
 Xamp VDD VSS VR VREF VG VRP VBP VBN wento_opamp
-Xdac VDD VSS VG VRP IOUT T0 T1 T2 T3 T4 T5 T6 T7 wento_dac
+Xdac VDD VSS VG VRP IOUT T0 T1 T2 T3 T4 T5 T6 T7 RANGE wento_dac
 
 * Level shift RS = R/3 between MP's drain (VRP) and VR: VRP = VREF*(1 + RS/R) = VREF + 0.1 V,
 * a resistor ratio, so the pair replica's source sits 0.1 V above VREF at every corner (R13).
@@ -45,5 +45,5 @@ Cw_clk  CLK  VSS 10f
 * 2511 um to code 117. The process corners at 27 C, 0.6 V then trim to the two ends of the range,
 * so R splits what is left between them: 2508 um gives ss code 255 (0.116 %), tt code 115
 * (0.098 %) and ff code 0 (0.210 %) (`signoff sim signoff/wento.toml trim`, 2026-12-25). RS = R/3.
-.param wento_r_l = 2508
+.param wento_r_l = 3067
 .param wento_rs_l = {wento_r_l/3}

@@ -18,20 +18,22 @@ VREF0 vref0 0 {vref}
 RREF vref0 vref 10k
 XBIAS vddb 0 vbp vbn wento_bias
 XAMP vdda 0 vr vref vg vrp vbp vbn wento_opamp
-XDAC vddd 0 vg vrp iout t0 t1 t2 t3 t4 t5 t6 t7 wento_dac
+XDAC vddd 0 vg vrp iout t0 t1 t2 t3 t4 t5 t6 t7 range wento_dac
 XRS vrp vr 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_rs_l}
 XR vr vrl 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_r_l}
 VIR vrl 0 0
 VIOUT iout 0 0.15
-* code 116 = 0111 0100
+* RANGE 0, code 32 = 0010 0000 (near the typical trimmed setting)
 VT0 t0s 0 0
 VT1 t1s 0 0
-VT2 t2s 0 {vdig}
+VT2 t2s 0 0
 VT3 t3s 0 0
-VT4 t4s 0 {vdig}
+VT4 t4s 0 0
 VT5 t5s 0 {vdig}
-VT6 t6s 0 {vdig}
+VT6 t6s 0 0
 VT7 t7s 0 0
+VRG rgs 0 0
+RRG rgs range 1k
 RT0 t0s t0 1k
 RT1 t1s t1 1k
 RT2 t2s t2 1k

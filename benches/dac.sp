@@ -1,28 +1,19 @@
-* dac: V-to-I loop + DAC at DC, IOUT held at mid-ramp (0.15 V), all 256 codes
-* The whole loop as at the top: bias, op-amp, DAC, RS and R; VREF through 10 kohm. The trim bits
-* come from {vdig} through 1 kohm (the register's output); here their levels follow one swept
-* control voltage (code = 0 .. 255, a .dc sweep, each point starting from the last), decoded by
-* bench sources: bit k = {vdig} * (floor((code + 0.5)/2^k) mod 2). DC has no edges.
-* Tolerances are tightened (reltol 1e-5) because a 0.3 % step must be resolved to well under
-* 0.01 %; at the default reltol = 1e-3 the steps read up to 0.01 % wrong.
-* Prints step_max_pct = max over the 255 steps of |I(n+1)/I(n) - 1| * 100 (step_max_code = the
-* lower code n of that step), i0_na, i116_na, i128_na, i255_na, span_down_pct =
-* (1 - I0/I128)*100, span_up_pct = (I255/I128 - 1)*100.
-* Note: ngspice's gmin (1e-12 S across every junction) puts about 0.3 nA of junction "leakage"
-* from the units' n-wells into IOUT at 0.15 V (1 % of I0); real junction leakage is far less.
-
-* RS and R take their lengths from the top (wento_r_l, wento_rs_l), so they match the circuit.
+* dac: V-to-I loop and DAC at DC, IOUT held at mid-ramp, every code of both ranges
 .include circuits/wento_osc.spice
 .options reltol=1e-5 abstol=1e-15 vntol=1e-9
+
+* loop as at the top
 VDD vdd 0 {vdd}
 VREF0 vref0 0 {vref}
 RREF vref0 vref 10k
 XBIAS vdd 0 vbp vbn wento_bias
 XAMP vdd 0 vr vref vg vrp vbp vbn wento_opamp
-XDAC vdd 0 vg vrp iout t0 t1 t2 t3 t4 t5 t6 t7 wento_dac
+XDAC vdd 0 vg vrp iout t0 t1 t2 t3 t4 t5 t6 t7 range wento_dac
 XRS vrp vr 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_rs_l}
 XR vr 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_r_l}
 VIOUT iout 0 0.15
+
+* code decoder, swept as one control voltage
 VCODE cv 0 0
 BT0 t0s 0 V = {vdig}*(floor((v(cv)+0.5)/1)-2*floor((v(cv)+0.5)/2))
 BT1 t1s 0 V = {vdig}*(floor((v(cv)+0.5)/2)-2*floor((v(cv)+0.5)/4))
@@ -41,25 +32,72 @@ RT5 t5s t5 1k
 RT6 t6s t6 1k
 RT7 t7s t7 1k
 
+* range bit, from the register's rail
+VRSEL rsel 0 0
+ERANGE ranges 0 rsel 0 {vdig}
+RRANGE ranges range 1k
+
 .control
-dc vcode 0 255 1
-let idac = i(viout)
-let st = abs(idac[1,255]/idac[0,254] - 1)*100
-let step_max_pct = vecmax(st)
-let step_max_code = 0
-let k = 0
-while k < 255
-  if st[k] = step_max_pct
-    let step_max_code = k
+* step 1: sweep every code in each range
+foreach sel 0 1
+  alter vrsel dc = $sel
+  dc vcode 0 255 1
+  let idac = i(viout)
+  let st = abs(idac[1,255]/idac[0,254] - 1)*100
+  let smax = vecmax(st)
+  let scode = -1
+  let k = 0
+  while k < 255
+    if st[k] = smax
+      let scode = k
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  let i0 = idac[0]*1e9
+  let i128 = idac[128]*1e9
+  let i255 = idac[255]*1e9
+  let sdown = (1 - idac[0]/idac[128])*100
+  let sup = (idac[255]/idac[128] - 1)*100
+  if $sel = 0
+    set p0 = $curplot
+  else
+    set p1 = $curplot
+  end
 end
-let i0_na = idac[0]*1e9
-let i116_na = idac[116]*1e9
-let i128_na = idac[128]*1e9
-let i255_na = idac[255]*1e9
-let span_down_pct = (1 - idac[0]/idac[128])*100
-let span_up_pct = (idac[255]/idac[128] - 1)*100
-print step_max_pct step_max_code i0_na i116_na i128_na i255_na span_down_pct span_up_pct
+
+* step 2: each range's figures
+let step_max_r0_pct = {$p0}.smax
+let step_code_r0 = {$p0}.scode
+let span_down_r0_pct = {$p0}.sdown
+let span_up_r0_pct = {$p0}.sup
+let i0_r0_na = {$p0}.i0
+let i128_r0_na = {$p0}.i128
+let i255_r0_na = {$p0}.i255
+let step_max_r1_pct = {$p1}.smax
+let step_code_r1 = {$p1}.scode
+let span_down_r1_pct = {$p1}.sdown
+let span_up_r1_pct = {$p1}.sup
+let i0_r1_na = {$p1}.i0
+let i128_r1_na = {$p1}.i128
+let i255_r1_na = {$p1}.i255
+let range_ratio = {$p0}.i128/{$p1}.i128
+let overlap_pct = ({$p1}.i255/{$p0}.i0 - 1)*100
+
+* step 3: the worse range
+let step_max_pct = step_max_r0_pct
+if step_max_r1_pct > step_max_pct
+  let step_max_pct = step_max_r1_pct
+end
+let span_down_pct = span_down_r0_pct
+if span_down_r1_pct < span_down_pct
+  let span_down_pct = span_down_r1_pct
+end
+let span_up_pct = span_up_r0_pct
+if span_up_r1_pct < span_up_pct
+  let span_up_pct = span_up_r1_pct
+end
+print step_max_pct span_down_pct span_up_pct range_ratio overlap_pct
+print step_max_r0_pct step_code_r0 span_down_r0_pct span_up_r0_pct i0_r0_na i128_r0_na i255_r0_na
+print step_max_r1_pct step_code_r1 span_down_r1_pct span_up_r1_pct i0_r1_na i128_r1_na i255_r1_na
 .endc
 .end

@@ -24,7 +24,7 @@ XBIAS vdd 0 vbp vbn wento_bias
 XAMP vdd 0 vr vref vo vrp vbp vbn wento_opamp
 VPRB vo vg dc 0 ac 0
 IPRB 0 vg dc 0 ac 0
-XDAC vdd 0 vg vrp iout t0 t1 t2 t3 t4 t5 t6 t7 wento_dac
+XDAC vdd 0 vg vrp iout t0 t1 t2 t3 t4 t5 t6 t7 range wento_dac
 XRS vrp vr 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_rs_l}
 XR vr 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_r_l}
 VIOUT iout 0 0.15
@@ -47,7 +47,16 @@ RT5 t5s t5 1k
 RT6 t6s t6 1k
 RT7 t7s t7 1k
 
+* range select: rsel = 0 (RANGE 0) or 1 (RANGE 1)
+VRSEL rsel 0 0
+ERANGE ranges 0 rsel 0 {vdig}
+RRANGE ranges range 1k
+
+
 .control
+* step 1: codes 0 and 255 in each range, voltage then current injection
+foreach rng 0 1
+alter vrsel dc = $rng
 foreach sel 0 1
   alter vcsel dc = $sel
   alter @vprb[acmag] = 1
@@ -99,41 +108,85 @@ foreach sel 0 1
   let iout = {$pop}.iout
   let a0 = {$pv}.a0
   let amp = {$pv}.amp
-  if $sel = 0
-    set pc0 = $curplot
+  if $rng = 0
+    if $sel = 0
+      set pa = $curplot
+    else
+      set pb = $curplot
+    end
   else
-    set pc1 = $curplot
+    if $sel = 0
+      set pc = $curplot
+    else
+      set pd = $curplot
+    end
   end
 end
-let gain0_db = {$pc0}.g
-let pm0_deg = {$pc0}.pm
-let ugf0_hz = {$pc0}.fu
-let vre0_mv = {$pc0}.vre
-let iout0_na = {$pc0}.iout
-let amp_a0_db = {$pc0}.a0
-let mp_gain_db = {$pc0}.amp
-let gain255_db = {$pc1}.g
-let pm255_deg = {$pc1}.pm
-let ugf255_hz = {$pc1}.fu
-let vre255_mv = {$pc1}.vre
-let iout255_na = {$pc1}.iout
-let gain_db = gain0_db
-if gain255_db < gain0_db
-  let gain_db = gain255_db
 end
-let pm_deg = pm0_deg
-if pm255_deg < pm0_deg
-  let pm_deg = pm255_deg
+
+* step 2: each setting's figures (r0c0: RANGE 0 code 0, ...)
+let gain_r0c0_db = {$pa}.g
+let pm_r0c0_deg = {$pa}.pm
+let ugf_r0c0_hz = {$pa}.fu
+let vre_r0c0_mv = {$pa}.vre
+let iout_r0c0_na = {$pa}.iout
+let gain_r0c255_db = {$pb}.g
+let pm_r0c255_deg = {$pb}.pm
+let ugf_r0c255_hz = {$pb}.fu
+let vre_r0c255_mv = {$pb}.vre
+let iout_r0c255_na = {$pb}.iout
+let gain_r1c0_db = {$pc}.g
+let pm_r1c0_deg = {$pc}.pm
+let ugf_r1c0_hz = {$pc}.fu
+let vre_r1c0_mv = {$pc}.vre
+let iout_r1c0_na = {$pc}.iout
+let gain_r1c255_db = {$pd}.g
+let pm_r1c255_deg = {$pd}.pm
+let ugf_r1c255_hz = {$pd}.fu
+let vre_r1c255_mv = {$pd}.vre
+let iout_r1c255_na = {$pd}.iout
+let amp_a0_db = {$pc}.a0
+let mp_gain_db = {$pc}.amp
+
+* step 3: the worst of the four
+let gain_db = gain_r0c0_db
+let pm_deg = pm_r0c0_deg
+let vr_error_mv = vre_r0c0_mv
+if gain_r0c255_db < gain_db
+  let gain_db = gain_r0c255_db
+end
+if pm_r0c255_deg < pm_deg
+  let pm_deg = pm_r0c255_deg
+end
+if abs(vre_r0c255_mv) > abs(vr_error_mv)
+  let vr_error_mv = vre_r0c255_mv
+end
+if gain_r1c0_db < gain_db
+  let gain_db = gain_r1c0_db
+end
+if pm_r1c0_deg < pm_deg
+  let pm_deg = pm_r1c0_deg
+end
+if abs(vre_r1c0_mv) > abs(vr_error_mv)
+  let vr_error_mv = vre_r1c0_mv
+end
+if gain_r1c255_db < gain_db
+  let gain_db = gain_r1c255_db
+end
+if pm_r1c255_deg < pm_deg
+  let pm_deg = pm_r1c255_deg
+end
+if abs(vre_r1c255_mv) > abs(vr_error_mv)
+  let vr_error_mv = vre_r1c255_mv
 end
 if pm_deg = -180
   let gain_db = -100
 end
-let vr_error_mv = vre0_mv
-if abs(vre255_mv) > abs(vre0_mv)
-  let vr_error_mv = vre255_mv
-end
 print gain_db pm_deg vr_error_mv
-print gain0_db pm0_deg ugf0_hz vre0_mv iout0_na gain255_db pm255_deg ugf255_hz vre255_mv iout255_na
+print gain_r0c0_db pm_r0c0_deg ugf_r0c0_hz vre_r0c0_mv iout_r0c0_na
+print gain_r0c255_db pm_r0c255_deg ugf_r0c255_hz vre_r0c255_mv iout_r0c255_na
+print gain_r1c0_db pm_r1c0_deg ugf_r1c0_hz vre_r1c0_mv iout_r1c0_na
+print gain_r1c255_db pm_r1c255_deg ugf_r1c255_hz vre_r1c255_mv iout_r1c255_na
 print amp_a0_db mp_gain_db
 .endc
 .end

@@ -19,7 +19,8 @@ RT4 vddd t4 1k
 RT5 vddd t5 1k
 RT6 vddd t6 1k
 RT7 vddd t7 1k
-Xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 clk vddd wento_osc
+RRANGE 0 range 1k
+Xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 range clk vddd wento_osc
 * CLK load: 20 fF and one kit inverter on VDD (R10).
 CL clk 0 20f
 Xload clk 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_1

@@ -68,6 +68,7 @@ XLOAD clk 0 0 vddx vddx clkb sky130_fd_sc_hd__inv_1
 * highest IOUT from 120 us to the end (the DAC units need IOUT <= VDD - 0.1 V)
 .meas tran iout_peak max v(iout) from=120u to={560u*39n/iout_dc}
 .meas tran iout_peak_mv param='iout_peak*1e3'
+.meas tran iout_margin_mv param='(vdd - 0.1 - iout_peak)*1e3'
 * t_d: ramp A crossing VREF (5th time) to the latch flipping (Q falling through VDD/2),
 * and to steer A opening (SA rising through VDD/2), which ends the charge into CA.  The
 * crossing is extrapolated from the ramp's VREF - 30 mV and VREF - 10 mV crossings (the

@@ -12,6 +12,9 @@ from . import measure, restore_tc, spice, trim
 
 TRIM_TEMP_C = 27.0
 TRIM_VDD_V = 0.6
+# f(RANGE 0)/f(RANGE 1) at a code: MP's 181 units against 121 (circuits/wento_dac.spice). With t_d
+# the true ratio is a little lower, so a RANGE 1 frequency scaled from RANGE 0 errs low: a longer run.
+RANGE_RATIO = 181 / 121
 
 
 def figure(name: str, value: float) -> None:
@@ -20,26 +23,34 @@ def figure(name: str, value: float) -> None:
 
 
 def simulated_trim(setup: spice.Setup, tag: str = "trim") -> tuple[trim.TrimResult, callable]:
-    """The trim procedure with the whole circuit as its measurement; returns (result, f_of_code)."""
-    seen: dict[int, float] = {}
+    """The trim procedure with the whole circuit as its measurement; returns (result, f_of_setting).
 
-    def guess(code: int) -> float:
-        # run length: long enough at the slowest frequency this code is expected to give
-        if 0 in seen and 255 in seen:
-            return 0.95 * (seen[0] + (seen[255] - seen[0]) * code / 255)
-        return 0.95 * trim.TARGET_HZ * (0.75 + 0.5 * code / 255)
+    f_of_setting(range, code) runs each setting once and keeps its frequency, so a bench that needs
+    more settings after the trim (code 128, the other range's ends) pays only for what is missing."""
+    seen: dict[tuple[int, int], float] = {}
 
-    def f_of_code(code: int) -> float:
-        if code not in seen:
-            seen[code] = spice.steady_frequency(setup, code, tag, guess(code))
-        return seen[code]
+    def expected(range_bit: int, code: int) -> float:
+        # from this range's end codes, else from the other range's scaled by RANGE_RATIO, else a
+        # wide prior about the target; f of a range is about linear in code (k = (B + code)/MP)
+        for source in (range_bit, 1 - range_bit):
+            ends = seen.get((source, 0)), seen.get((source, 255))
+            if None not in ends:
+                return (ends[0] + (ends[1] - ends[0]) * code / 255) * RANGE_RATIO ** (source - range_bit)
+        return trim.TARGET_HZ * (0.75 + 0.5 * code / 255) / RANGE_RATIO ** range_bit
+
+    def f_of_setting(range_bit: int, code: int) -> float:
+        if (range_bit, code) not in seen:
+            # run length: long enough at a little below the frequency this setting is expected to give
+            seen[range_bit, code] = spice.steady_frequency(setup, range_bit, code, tag,
+                                                           0.95 * expected(range_bit, code))
+        return seen[range_bit, code]
 
     with warnings.catch_warnings():
         warnings.simplefilter("ignore", trim.TrimWarning)
-        result = trim.trim(f_of_code)
+        result = trim.trim(f_of_setting)
     for note in result.warnings:
         print(f"warning: {note}", file=sys.stderr)
-    return result, f_of_code
+    return result, f_of_setting
 
 
 def with_restored_tc(setup: spice.Setup) -> spice.Setup:

@@ -5,13 +5,15 @@ The sign-off tool starts a command bench in the project's root with SIGNOFF_HEAD
 folder) set. Each run here writes its own deck in SIGNOFF_DIR, includes the header, the netlist and
 circuits/wento_osc.spice, and instantiates
 
-    Xdut VDD VSS VREF T0 T1 T2 T3 T4 T5 T6 T7 CLK VDDD wento_osc
+    Xdut VDD VSS VREF T0 T1 T2 T3 T4 T5 T6 T7 RANGE CLK VDDD wento_osc
 
-VDD from {vdd}; VREF from {vref} through 10 kohm; VDDD from {vdig}; each trim bit Tk from {vdig} or
-0 through 1 kohm; CLK loaded by CLK_LOAD. A steady run first solves and checks an operating point
-with the latch stated (Q high: ramp A charging), then runs a transient from it (.ic, no uic), and
-returns the frequency that measure.py takes from v(clk). Any ngspice error, a missing operating
-point, a node above 10 V, or a waveform that measure.py refuses raises SimulationError.
+VDD from {vdd}; VREF from {vref} through 10 kohm; VDDD from {vdig}; the range bit RANGE and each
+trim bit Tk from {vdig} or 0 through 1 kohm, as the trim register drives them; CLK loaded by
+CLK_LOAD. A setting is (range, code); RANGE 1 makes the clock about 1.5 times slower. A steady run
+first solves and checks an operating point with the latch stated (Q high: ramp A charging), then
+runs a transient from it (.ic, no uic), and returns the frequency that measure.py takes from
+v(clk). Any ngspice error, a missing operating point, a node above 10 V, or a waveform that
+measure.py refuses raises SimulationError.
 """
 
 from __future__ import annotations
@@ -26,7 +28,7 @@ from pathlib import Path
 
 from . import measure
 
-PORTS = "VDD VSS VREF T0 T1 T2 T3 T4 T5 T6 T7 CLK VDDD"
+PORTS = "VDD VSS VREF T0 T1 T2 T3 T4 T5 T6 T7 RANGE CLK VDDD"
 # The stated start: latch Q high (ramp A charging), both ramps empty. Without the ramps' values the
 # op charges CA to VDD through the open steer and the first half period is a glitch.
 LATCH_STATE = "v(xdut.xlatch.q)={vdd} v(xdut.xlatch.qb)=0 v(xdut.ca)=0 v(xdut.cb)=0"
@@ -125,20 +127,22 @@ def header_at(setup: Setup, temp: float | None = None, vdd: float | None = None,
     return replace(setup, header=path, temp=temp, vdd=vdd)
 
 
-def _code_sources(code: int, vdig: str, ramp: str | None = None) -> str:
+def _setting_sources(range_bit: int, code: int, vdig: str, ramp: str | None = None) -> str:
+    """The trim register's outputs: RANGE and T0..T7, each at vdig (ramped, if given) or 0, through 1 kohm."""
+    if range_bit not in (0, 1):
+        raise SimulationError(f"range {range_bit} is not 0 or 1")
     if not 0 <= code <= 255:
         raise SimulationError(f"code {code} outside 0..255")
-    lines = []
+    high = ramp.format(level=vdig) if ramp else vdig
+    lines = [f"VRANGE range_in 0 {high if range_bit else '0'}\nRRANGE range_in RANGE 1k"]
     for k in range(8):
-        on = (code >> k) & 1
-        value = (ramp.format(level=vdig) if ramp else vdig) if on else "0"
-        lines.append(f"VT{k} t{k}_in 0 {value}\nRT{k} t{k}_in T{k} 1k")
+        lines.append(f"VT{k} t{k}_in 0 {high if (code >> k) & 1 else '0'}\nRT{k} t{k}_in T{k} 1k")
     return "\n".join(lines) + "\n"
 
 
-def deck(setup: Setup, code: int, name: str, stop_s: float, startup: bool = False) -> str:
-    """The deck text of one run. startup: every node from 0 V (uic), supplies ramped in 100 us."""
-    head = (f"* wento_osc at code {code}, {'start-up from 0 V' if startup else 'steady run'}"
+def deck(setup: Setup, range_bit: int, code: int, name: str, stop_s: float, startup: bool = False) -> str:
+    """The deck text of one run. startup: every node from 0 V (uic), supplies and set bits ramped in 100 us."""
+    head = (f"* wento_osc at RANGE {range_bit} code {code}, {'start-up from 0 V' if startup else 'steady run'}"
             f"{f', corner {setup.corner}' if setup.corner else ''}\n"
             f'.include "{setup.header}"\n'
             + "".join(f'.include "{path}"\n' for path in setup.extra)
@@ -148,11 +152,11 @@ def deck(setup: Setup, code: int, name: str, stop_s: float, startup: bool = Fals
         supplies = (f"VDD VDD 0 {ramp.format(level='{vdd}')}\nVSS VSS 0 0\n"
                     f"VVREF vref_in 0 {ramp.format(level='{vref}')}\nRVREF vref_in VREF 10k\n"
                     f"VVDDD VDDD 0 {ramp.format(level='{vdig}')}\n")
-        bits = _code_sources(code, "{vdig}", ramp)
+        bits = _setting_sources(range_bit, code, "{vdig}", ramp)
     else:
         supplies = ("VDD VDD 0 {vdd}\nVSS VSS 0 0\nVVREF vref_in 0 {vref}\nRVREF vref_in VREF 10k\n"
                     "VVDDD VDDD 0 {vdig}\n")
-        bits = _code_sources(code, "{vdig}")
+        bits = _setting_sources(range_bit, code, "{vdig}")
     body = f"{ACCURACY}Xdut {PORTS} wento_osc\n{CLK_LOAD}"
     if startup:
         control = (f".control\nsave v(clk)\ntran {MAX_STEP} {stop_s:.6g} 0 {MAX_STEP} uic\n"
@@ -250,13 +254,16 @@ def unique_name(setup: Setup, name: str) -> str:
     return name
 
 
-def steady_frequency(setup: Setup, code: int, tag: str = "run", f_guess: float = F_GUESS_HZ) -> float:
-    """f of wento_osc at a code, from a checked op with the latch stated; one longer rerun if too short."""
+def steady_frequency(setup: Setup, range_bit: int, code: int, tag: str = "run",
+                     f_guess: float = F_GUESS_HZ) -> float:
+    """f of wento_osc at a setting, from a checked op with the latch stated; one longer rerun if too short.
+
+    f_guess sets the run length: it should not lie above the frequency the run will show."""
     cycles = measure.DISCARD_CYCLES + measure.MIN_CYCLES + 1.5
     stop = cycles / f_guess
     for attempt in (1, 2):
-        name = unique_name(setup, f"{tag}_c{code:03d}")
-        log, _ = run_deck(setup, name, deck(setup, code, name, stop))
+        name = unique_name(setup, f"{tag}_r{range_bit}_c{code:03d}")
+        log, _ = run_deck(setup, name, deck(setup, range_bit, code, name, stop))
         check_op(read_op(setup.run_dir / f"{name}.op.raw"), f"{name} (op)")
         start = read_initial_solution(log)
         check_op(start, f"{name} (transient start)")
@@ -279,10 +286,10 @@ def steady_frequency(setup: Setup, code: int, tag: str = "run", f_guess: float =
     raise AssertionError("unreachable")
 
 
-def startup_waveform(setup: Setup, code: int, stop_s: float = 3.5e-3, tag: str = "startup"):
-    """(t, v(clk)) of a run from every node at 0 V with VDD, VREF, VDDD and the bits ramped in 100 us."""
-    name = unique_name(setup, f"{tag}_c{code:03d}")
-    run_deck(setup, name, deck(setup, code, name, stop_s, startup=True))
+def startup_waveform(setup: Setup, range_bit: int, code: int, stop_s: float = 3.5e-3, tag: str = "startup"):
+    """(t, v(clk)) of a run from every node at 0 V with VDD, VREF, VDDD and the set bits ramped in 100 us."""
+    name = unique_name(setup, f"{tag}_r{range_bit}_c{code:03d}")
+    run_deck(setup, name, deck(setup, range_bit, code, name, stop_s, startup=True))
     try:
         t, v = measure.read_wrdata(setup.run_dir / f"{name}.clk.txt")
     except measure.WaveformError as error:

@@ -1,16 +1,27 @@
-"""The trim procedure (review finding R8).
+"""The trim procedure: choose the range bit and the 8-bit code that bring the clock to 32.768 kHz.
 
-1. Measure the end codes 0 and 255.
-2. Interpolate linearly in frequency against code to the target, 32.768 kHz, and round to a code,
-   clamped to 0..255. A target outside [f(0), f(255)] gives the end code and its error.
+A setting is (range, code): RANGE 1 switches more units into the DAC mirror's input, so at every
+code the frequency is about 1.5 times lower than in RANGE 0; the two ranges overlap. In each range
+the half period is
+
+    T/2 = a / (B + code) + t_d        B = 336, the DAC's base mirror in units,
+
+so T/2 (or 1/f) is exactly linear in x = 1/(B + code), whatever the comparator delay t_d.
+
+1. Measure the end codes 0 and 255 of RANGE 0, the register's reset range. If the target lies
+   beyond them, take RANGE 1 and measure its end codes. A target outside both ranges gives the
+   end setting whose frequency is closest, flagged as clamped and not bracketed; nothing more is
+   measured.
+2. In the range whose ends bracket the target, interpolate 1/f linearly in x between the two end
+   codes to the target and round to a code, clamped to 0..255.
 3. Measure the predicted code and its neighbour toward the error (the code one step in the
-   direction that moves f toward the target), and return the closer of the two.
+   direction that moves f toward the target), and return the closer of the two, with its range.
 4. Say when that pair does not bracket the target (a non-monotonic step, or a prediction more
-   than one code out): the result's `bracketed` is False and a warning line is given.
+   than one code out): the result's `bracketed` is False and a warning is given.
 
 A dead run (no crossings, f = 0, negative, NaN or inf) is refused, never turned into a code.
-Frequencies per code come from a callable (a simulation) or from a measurement file of
-"code frequency_hz" lines (the tester's input).
+Frequencies per setting come from a callable f(range, code) (a simulation) or from a measurement
+file of "range code frequency_hz" lines (the tester's input).
 """
 
 from __future__ import annotations
@@ -23,132 +34,173 @@ from typing import Callable
 
 TARGET_HZ = 32768.0
 CODE_MIN, CODE_MAX = 0, 255
+BASE_UNITS = 336          # B: the DAC's fixed base mirror, in units; k = (B + code) / MP
+RANGES = (0, 1)           # tried in this order: RANGE 0 is the trim register's reset value
+
+FOfSetting = Callable[[int, int], float]
 
 
 class TrimError(RuntimeError):
-    """The procedure cannot give a code: a dead run, a flat table, or an unreadable measurement."""
+    """The procedure cannot give a setting: a dead run, a flat range, or an unreadable measurement."""
 
 
 class TrimWarning(UserWarning):
-    """The returned pair does not bracket the target, or the target lies outside the range."""
+    """The returned pair does not bracket the target, or the target lies outside both ranges."""
 
 
 @dataclass
 class TrimResult:
     code: int
+    range: int                       # the range bit of the returned setting
     f_hz: float
-    error_pct: float                 # signed: (f/target - 1) x 100 at the returned code
+    error_pct: float                 # signed: (f/target - 1) x 100 at the returned setting
     bracketed: bool                  # the predicted code and its neighbour lie on both sides of the target
-    measured: dict[int, float]       # every code measured, in the order measured
-    clamped: bool = False            # the target lies outside [f(0), f(255)]: an end code is returned
+    measured: dict[tuple[int, int], float]  # every (range, code) measured, in the order measured
+    clamped: bool = False            # the target lies outside both ranges: an end setting is returned
     warnings: list[str] = field(default_factory=list)
 
 
-def checked(code: int, f) -> float:
+def checked(range_bit: int, code: int, f) -> float:
     """f as a float, or TrimError for a dead run."""
+    where = f"RANGE {range_bit} code {code}"
     try:
         value = float(f)
     except (TypeError, ValueError):
-        raise TrimError(f"code {code}: dead run, frequency {f!r} is not a number") from None
+        raise TrimError(f"{where}: dead run, frequency {f!r} is not a number") from None
     if not math.isfinite(value) or value <= 0:
-        raise TrimError(f"code {code}: dead run, frequency {value!r}")
+        raise TrimError(f"{where}: dead run, frequency {value!r}")
     return value
 
 
-def trim(f_of_code: Callable[[int], float], target: float = TARGET_HZ, walk: int = 0) -> TrimResult:
-    """Run the procedure on f_of_code(code) -> Hz. Exceptions of f_of_code (a failed run) pass up.
+def predicted_code(f_lo: float, f_hi: float, target: float) -> float:
+    """The code, unrounded, at which 1/f reaches 1/target on the line through the end codes in x.
+
+    1/f = 2 T/2 is linear in x = 1/(B + code): interpolate x, then code = 1/x - B."""
+    x_lo, x_hi = 1 / (BASE_UNITS + CODE_MIN), 1 / (BASE_UNITS + CODE_MAX)
+    x = x_lo + (1 / target - 1 / f_lo) * (x_hi - x_lo) / (1 / f_hi - 1 / f_lo)
+    return 1 / x - BASE_UNITS
+
+
+def trim(f_of_setting: FOfSetting, target: float = TARGET_HZ, walk: int = 0) -> TrimResult:
+    """Run the procedure on f_of_setting(range, code) -> Hz. Exceptions of it (a failed run) pass up.
 
     walk = 0 is the specified procedure. walk = N > 0 is an extension, not the specification's
     procedure: when the pair does not bracket, it goes on stepping one code at a time toward the
-    error, at most N more codes, until two neighbours bracket the target, and returns the closest
-    code measured on that path (bracketed then tells whether the last pair brackets)."""
-    measured: dict[int, float] = {}
+    error within the chosen range, at most N more codes, until two neighbours bracket the target,
+    and returns the closest code measured on that path (bracketed then tells whether the last pair
+    brackets)."""
+    measured: dict[tuple[int, int], float] = {}
 
-    def f(code: int) -> float:
-        if code not in measured:
-            measured[code] = checked(code, f_of_code(code))
-        return measured[code]
+    def f(range_bit: int, code: int) -> float:
+        if (range_bit, code) not in measured:
+            measured[range_bit, code] = checked(range_bit, code, f_of_setting(range_bit, code))
+        return measured[range_bit, code]
 
-    f_lo, f_hi = f(CODE_MIN), f(CODE_MAX)
-    if f_hi == f_lo:
-        raise TrimError(f"codes {CODE_MIN} and {CODE_MAX} both read {f_lo} Hz: the code does not act")
-    slope = (f_hi - f_lo) / (CODE_MAX - CODE_MIN)
-    ideal = CODE_MIN + (target - f_lo) / slope
-    predicted = min(CODE_MAX, max(CODE_MIN, int(math.floor(ideal + 0.5))))
     notes: list[str] = []
-    clamped = not (CODE_MIN <= ideal <= CODE_MAX)
-    if clamped:
-        notes.append(f"target {target} Hz lies outside f({CODE_MIN}) = {f_lo:.6g} Hz .. f({CODE_MAX}) = "
-                     f"{f_hi:.6g} Hz: interpolation gives code {ideal:.1f}, clamped to {predicted}")
+    chosen = None
+    for range_bit in RANGES:
+        f_lo, f_hi = f(range_bit, CODE_MIN), f(range_bit, CODE_MAX)
+        if f_hi == f_lo:
+            raise TrimError(f"RANGE {range_bit}: codes {CODE_MIN} and {CODE_MAX} both read {f_lo} Hz: "
+                            f"the code does not act")
+        if min(f_lo, f_hi) <= target <= max(f_lo, f_hi):
+            chosen = range_bit
+            break
 
-    f_pred = f(predicted)
+    if chosen is None:
+        # outside both ranges (or in a gap between them): the end setting closest to the target
+        ends = list(measured)
+        best = min(ends, key=lambda s: abs(measured[s] - target))     # ties keep the first measured
+        spans = "; ".join(f"RANGE {r}: f({CODE_MIN}) = {measured[r, CODE_MIN]:.6g} Hz, f({CODE_MAX}) = "
+                          f"{measured[r, CODE_MAX]:.6g} Hz" for r in RANGES)
+        notes.append(f"target {target} Hz lies outside both ranges ({spans}): nearest end is RANGE {best[0]} "
+                     f"code {best[1]}")
+        return _result(best, measured, target, False, True, notes)
+
+    range_bit = chosen
+    f_lo, f_hi = measured[range_bit, CODE_MIN], measured[range_bit, CODE_MAX]
+    rising = f_hi > f_lo
+    ideal = predicted_code(f_lo, f_hi, target)
+    predicted = min(CODE_MAX, max(CODE_MIN, int(math.floor(ideal + 0.5))))
+
+    f_pred = f(range_bit, predicted)
     candidates = [predicted]
     if f_pred != target:
-        toward = 1 if (f_pred < target) == (slope > 0) else -1
+        toward = 1 if (f_pred < target) == rising else -1
         neighbour = predicted + toward
         if CODE_MIN <= neighbour <= CODE_MAX:
             candidates.append(neighbour)
     if len(candidates) == 2:
-        f_next = f(candidates[1])
+        f_next = f(range_bit, candidates[1])
         bracketed = (f_pred - target) * (f_next - target) <= 0
     else:
         bracketed = f_pred == target
-    if not bracketed and not clamped:
-        pair = " and ".join(f"f({c}) = {measured[c]:.6g} Hz" for c in candidates)
-        notes.append(f"not bracketed: {pair} lie on one side of the target {target} Hz")
+    if not bracketed:
+        pair = " and ".join(f"f({c}) = {measured[range_bit, c]:.6g} Hz" for c in candidates)
+        notes.append(f"not bracketed: RANGE {range_bit} {pair} lie on one side of the target {target} Hz")
         step = candidates[-1] - candidates[0] if len(candidates) == 2 else 0
         for _ in range(walk if step else 0):
             following = candidates[-1] + step
             if not CODE_MIN <= following <= CODE_MAX:
                 break
             candidates.append(following)
-            bracketed = (measured[candidates[-2]] - target) * (f(following) - target) <= 0
+            bracketed = (measured[range_bit, candidates[-2]] - target) * (f(range_bit, following) - target) <= 0
             if bracketed:
                 notes.append(f"walked to codes {candidates[-2]} and {following}, which bracket the target")
                 break
 
-    code = min(candidates, key=lambda c: abs(measured[c] - target))  # ties keep the prediction
-    result = TrimResult(code, measured[code], (measured[code] / target - 1) * 100, bracketed, measured,
-                        clamped, notes)
+    code = min(candidates, key=lambda c: abs(measured[range_bit, c] - target))  # ties keep the prediction
+    return _result((range_bit, code), measured, target, bracketed, False, notes)
+
+
+def _result(setting, measured, target, bracketed, clamped, notes) -> TrimResult:
+    f_hz = measured[setting]
+    result = TrimResult(code=setting[1], f_hz=f_hz, error_pct=(f_hz / target - 1) * 100, bracketed=bracketed,
+                        measured=measured, clamped=clamped, warnings=notes, range=setting[0])
     for note in notes:
-        warnings.warn(note, TrimWarning, stacklevel=2)
+        warnings.warn(note, TrimWarning, stacklevel=3)
     return result
 
 
-def read_table(path) -> dict[int, float]:
-    """A measurement file: one "code frequency_hz" pair a line; '#' starts a comment. Anything else fails."""
+def read_table(path) -> dict[tuple[int, int], float]:
+    """A measurement file: one "range code frequency_hz" line a setting; '#' starts a comment.
+
+    Anything else fails: another number of words, a range other than 0 or 1, a code outside
+    0..255, a setting given twice, a file with no measurement, a missing file."""
     path = Path(path)
     if not path.is_file():
         raise TrimError(f"measurement file {path} is missing")
-    table: dict[int, float] = {}
+    table: dict[tuple[int, int], float] = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         words = line.split("#", 1)[0].split()
         if not words:
             continue
         where = f"{path}:{number}"
-        if len(words) != 2:
-            raise TrimError(f"{where}: expected 'code frequency_hz', got {line.strip()[:60]!r}")
+        garbled = f"{where}: expected 'range code frequency_hz', got {line.strip()[:60]!r}"
+        if len(words) != 3:
+            raise TrimError(garbled)
         try:
-            code = int(words[0])
-            f = float(words[1])
+            range_bit, code, f = int(words[0]), int(words[1]), float(words[2])
         except ValueError:
-            raise TrimError(f"{where}: expected 'code frequency_hz', got {line.strip()[:60]!r}") from None
+            raise TrimError(garbled) from None
+        if range_bit not in RANGES:
+            raise TrimError(f"{where}: range {range_bit} is not 0 or 1")
         if not CODE_MIN <= code <= CODE_MAX:
             raise TrimError(f"{where}: code {code} outside {CODE_MIN}..{CODE_MAX}")
-        if code in table:
-            raise TrimError(f"{where}: code {code} given twice")
-        table[code] = f
+        if (range_bit, code) in table:
+            raise TrimError(f"{where}: RANGE {range_bit} code {code} given twice")
+        table[range_bit, code] = f
     if not table:
         raise TrimError(f"measurement file {path} holds no measurement")
     return table
 
 
-def from_table(table: dict[int, float]) -> Callable[[int], float]:
-    """f_of_code over a table; a code the procedure asks for and the table lacks is an error."""
-    def f(code: int) -> float:
-        if code not in table:
-            raise TrimError(f"code {code} was not measured")
-        return table[code]
+def from_table(table: dict[tuple[int, int], float]) -> FOfSetting:
+    """f(range, code) over a table; a setting the procedure asks for and the table lacks is an error."""
+    def f(range_bit: int, code: int) -> float:
+        if (range_bit, code) not in table:
+            raise TrimError(f"RANGE {range_bit} code {code} was not measured")
+        return table[range_bit, code]
     return f
 
 
@@ -157,11 +209,11 @@ def trim_file(path, target: float = TARGET_HZ) -> TrimResult:
 
 
 def main(argv=None) -> int:
-    """python3 -m wento.trim FILE: the code for a tester's measurement file."""
+    """python3 -m wento.trim FILE: the range and code for a tester's measurement file."""
     import argparse
     import sys
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("file", help="measurement file of 'code frequency_hz' lines")
+    parser.add_argument("file", help="measurement file of 'range code frequency_hz' lines")
     parser.add_argument("--target", type=float, default=TARGET_HZ)
     args = parser.parse_args(argv)
     try:
@@ -173,6 +225,7 @@ def main(argv=None) -> int:
         return 1
     for note in result.warnings:
         print(f"warning: {note}", file=sys.stderr)
+    print(f"range = {result.range}")
     print(f"code = {result.code}")
     print(f"f_hz = {result.f_hz:.6f}")
     print(f"error_pct = {abs(result.error_pct):.6f}")

@@ -75,3 +75,11 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   dac_span_down_dc.
 - **The power bench stopped with "Undefined parameter [t1]".** Cause: a netlist .meas cannot
   bound another's window. Fix: the measures run in the control section, each checked.
+
+## Trim procedure with the range bit (pytest and `signoff sim signoff/wento.toml trim --corner tt`, 2026-12-25)
+- **The trim returned the second-best code on a table with a 5 % comparator delay.** Cause: with
+  T/2 = a/(336 + code) + t_d, f bends below the straight line through f(0) and f(255), so
+  interpolating f linearly in code predicted 130 for a crossing at 128.3; 130 and its neighbour
+  129 both sat above the target and the rule returned 129 (0.7 of a step off, against 0.3 for
+  128). Fix: interpolate 1/f linearly in x = 1/(336 + code), in which that form is a straight
+  line: the same table gives 128 (tests/test_trim.py, known-answer test).

@@ -83,3 +83,36 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   129 both sat above the target and the rule returned 129 (0.7 of a step off, against 0.3 for
   128). Fix: interpolate 1/f linearly in x = 1/(336 + code), in which that form is a straight
   line: the same table gives 128 (tests/test_trim.py, known-answer test).
+
+## Range bit, corners and mismatch (2026-12-25)
+- **The process corners used the whole 8-bit range; seeds at ss_cold and ff_hot trimmed 4-9 %
+  off.** Cause: the corners alone need k_max/k_min ~ 1.77, the 8-bit array gives 1.759, and the
+  comparator offset spreads each corner's trimmed code by sigma ~ 7 % of f. Fix: a 60-unit
+  segment of MP on a source switch (RANGE; 121 or 181 units), so the two ranges differ by
+  r = 1.490 and overlap by 17.4 % at every corner (`signoff sim signoff/wento.toml dac`, tt,
+  ss_cold, ff_hot). R re-centred from 2508 to 3067 um (x sqrt(4.884 x 1.856)/sqrt(3.265 x 1.856)
+  in k): ss trims to RANGE 0 code 147 (k = 3.99), ff to RANGE 1 code 74 (k = 2.27), whose
+  geometric mean 3.007 sits 0.1 % from the union's 3.011 (`signoff sim signoff/wento.toml trim
+  --corner ss_cold,ff_hot --samples 0`, with the first comparator, 2026-12-25).
+- **Op-amp offset sigma 6.55 mV over ten tt seeds (row opamp_offset: 3 mV).** Cause: a
+  body-driven pair's sigmaVt counts x1/(n - 1) ~ 2.9 at its input; the NMOS load's share is
+  about 3.5 mV, the pair's about 5.5 mV (from runs at x1 and x4 area). Fix: pair W*L 107 -> 643
+  um2 and load 80 -> 461 um2: sigma 2.69 mV (`signoff sim signoff/wento.toml body --corner tt
+  --samples 10`). The larger pair's n-well on VR and the load mirror's pole took the phase margin
+  at ff_hot from 71 to 56 deg; Cc 55 x 55 -> 70 x 70 um brought it to 67 deg (`signoff sim ...
+  loop --corner ff_hot`).
+- **IOUT reached 461 mV at ss_cold, 0.55 V, 52 nA (limit VDD - 0.1 V = 450 mV).** Cause: the PMOS
+  steer's Vsg is V(IOUT). Fix: steer W 8 -> 16 (L = 0.5): 446 mV at 52 nA; W = 12 gave 451 mV.
+  The highest setting at ss_cold (58 nA) still reaches 453 mV (`signoff sim signoff/wento.toml ramp
+  --corner ss_cold --at iout_dc=52n` and `=58n`). The wider steer adds ~3 fF to each ramp (the
+  period at 52 nA moved by 0.16 %).
+- **dac_step_seeds: 0.314-0.556 % over the ten tt seeds with the range bit (all ten above
+  0.3 %).** Cause: the 8-bit binary array's carry DNL (R5). Attempt 2: unit W*L 20 -> 32 um2
+  (W = 1.6, L = 20; L = 32 has no model in the kit): 0.309-0.500 %, all ten above 0.3 %, with
+  C_VG near 48 pF of the 50 pF line; not kept. Attempt 3: a unit of pfet_01v8 (A_vt 5.9 against
+  10.9 mV um, half the spread at equal area): its threshold is too high for the supply, the loop
+  saturates with VG at VSS and I_dac reads 1.8-2.9 nA at tt and 0.28-0.31 nA at ss_cold against
+  ~40 nA (`signoff sim signoff/wento.toml dac --samples 10` and `--samples 0` on copies of the
+  project, 2026-12-25). The nominal step (0.295 % at every corner) already sits at the limit
+  because +-25 % of span with 255 linear steps needs B <= 380, so any mismatch at the 0 -> 1 step
+  or the 127 -> 128 carry exceeds 0.3 %.

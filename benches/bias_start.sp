@@ -1,39 +1,30 @@
-* bias_start: beta multiplier alone, loaded as in the circuit, started by a 100 us supply ramp
-* Copy A: supply ramped 0 -> {vdd} in 100 us with every node at 0 V (the operating point at t = 0
-* has the supply at 0; no .ic). Copy B: the same cell on a steady supply, started from its own
-* operating point, the running state. Both run in one transient of 2000 us.
-* settle_us: time from the start of the ramp after which copy A's output currents (a unit sink at
-* VBN and a unit source at VBP) stay within 1 % of copy B's; a run that never gets there reads its
-* full length, 2000 us (the last time outside the band, so an end outside the band reads 2000).
-* startup_na: current of the start-up branch (XMS and XMXP of wento_bias) at the end of copy A's
-* run, from bench replicas of those two devices driven by the cell's own nets through ideal
-* followers (device probes are renumbered in sign-off runs; keep the replicas in step with the
-* cell). iout_na: copy B's VBN unit current, for reference.
+* bias_start: beta multiplier started by a 100 us supply ramp, settling against a steady copy
 
-VA vdda 0 PWL(0 0 100u {vdd})
-VB vddb 0 {vdd}
+* supplies
+VA vdda 0 PWL(0 0 100u {vdd})  $ copy A: ramped, every node from 0 V
+VB vddb 0 {vdd}  $ copy B: steady, the running state
+
+* devices under test
 XA vdda 0 vbpa vbna wento_bias
 XB vddb 0 vbpb vbnb wento_bias
 
-* Loads on each copy's bias lines, as in the circuit (bench devices, m= on kit devices):
-*   VBP: op-amp 13 units (tail 2, second stage 11) + an estimate of 16 units for the two
-*        comparators (up to 40 nA each) = 29 units of pfet_01v8_lvt W=1 L=2;
-*   VBN: op-amp replica feed (nfet_01v8_lvt W=0.42 L=20) + an estimate of 16 units for the
-*        comparators; 20 fF of wire on each line.
-* The loads' drains sit at the far rail: they take their current from the supply, not the bias.
-XLPA 0 vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=29
-XLNA vdda vbna 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16
-XLRA vdda vbna 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-CWPA vbpa 0 20f
-CWNA vbna 0 20f
+* bias loads, copy A
+* as in the circuit; drains at the far rail, so they draw from the supply
+XLPA 0 vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=29  $ op-amp 13 + comparators ~16
+XLNA vdda vbna 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16  $ comparators ~16
+XLRA vdda vbna 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ op-amp replica feed
+CWPA vbpa 0 20f  $ wire
+CWNA vbna 0 20f  $ wire
+
+* bias loads, copy B
 XLPB 0 vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=29
 XLNB vddb vbnb 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16
 XLRB vddb vbnb 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 CWPB vbpb 0 20f
 CWNB vbnb 0 20f
 
-* Output currents: a unit sink at VBN and a unit source at VBP, each through an ammeter to half
-* the supply.
+* output current probes
+* a unit sink at VBN and a unit source at VBP, each to half the supply
 XONA ona vbna 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XOPA opa vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XONB onb vbnb 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -45,19 +36,21 @@ VPA opa hma 0
 VNB hmb onb 0
 VPB opb hmb 0
 
-* Start-up branch replicas (XMS: nfet_01v8_lvt W=1 L=1, drain VPC, gate X, source VSS;
-* XMXP: pfet_01v8 W=0.42 L=1, source VDD, gate VBN, drain X), on copy A's nets
+* start-up branch replicas
+* XMS and XMXP of wento_bias on copy A's nets; keep in step with the cell
 EGS gs 0 xa.x 0 1
 EDS ds 0 xa.vpc 0 1
 VSU ds dsu 0
-XMSR dsu gs 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMSR dsu gs 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ as XMS
 EXN xg 0 vbna 0 1
 EXX xx 0 xa.x 0 1
 VSX xxd xx 0
-XMXPR xxd xg vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMXPR xxd xg vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ as XMXP
 
 .control
+* transient
 tran 1u 2000u
+* settling: last time outside 1 % of the steady copy
 let errn = abs(i(vna)/i(vnb) - 1)
 let errp = abs(i(vpa)/i(vpb) - 1)
 let badn = errn gt 0.01
@@ -68,11 +61,12 @@ let settle_us = settle_n_us
 if settle_p_us > settle_n_us
   let settle_us = settle_p_us
 end
+* currents at the end
 let last = length(time) - 1
 let startup_na = (i(vsu)[last] + i(vsx)[last])*1e9
 let iout_na = i(vnb)[last]*1e9
-* R9: a steady copy that never started (unit current under 1 nA; a running bias gives 3.3 to
-* 9.4 nA over the corners) is no reference, so the run reads its full length.
+* a steady copy that never started
+* under 1 nA is no reference: the run reads its full length
 if iout_na < 1
   let settle_us = 2000
 end

@@ -1,29 +1,27 @@
-* body: .op of the running V-to-I loop; forward bias of the op-amp's input pair
-* The whole loop as at the top: bias, op-amp (INP = VR, INN = VREF, OUT = VG, VSR = VRP), the
-* whole DAC with IOUT held at mid-ramp (0.15 V) and code 116 (the typical trimmed code), RS and
-* R; VREF through 10 kohm, trim bits from {vdig} through 1 kohm, each block on its own ammeter.
-* forward_mv = the largest of V(p+) - V(its n-well) over the pair's four p+ regions, in mV:
-* XMA's source VS and drain X1 over its well INP (= VR), XMB's source VS and drain Y1 over its
-* well INN (= VREF). Negative when every junction is reverse-biased.
-* Also printed: each p+ figure, the replica's source over its well (VSR - VREF, not a pair
-* device), the op-amp, bias and DAC supply currents, I_R, I_dac, VG and VR - VREF.
+* body: running V-to-I loop at .op; forward bias of the op-amp input pair's p+ over its n-wells
 
-* RS and R take their lengths from the top (wento_r_l, wento_rs_l), so they match the circuit.
+* the top: R and RS lengths
 .include circuits/wento_osc.spice
+
+* supplies, an ammeter a block
 VDD vdd 0 {vdd}
 VIB vdd vddb 0
 VIA vdd vdda 0
 VID vdd vddd 0
 VREF0 vref0 0 {vref}
-RREF vref0 vref 10k
+RREF vref0 vref 10k  $ the patch's source
+
+* loop as at the top
 XBIAS vddb 0 vbp vbn wento_bias
 XAMP vdda 0 vr vref vg vrp vbp vbn wento_opamp
 XDAC vddd 0 vg vrp iout t0 t1 t2 t3 t4 t5 t6 t7 range wento_dac
 XRS vrp vr 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_rs_l}
 XR vr vrl 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_r_l}
 VIR vrl 0 0
-VIOUT iout 0 0.15
-* RANGE 0, code 32 = 0010 0000 (near the typical trimmed setting)
+VIOUT iout 0 0.15  $ mid-ramp
+
+* trim setting
+* RANGE 0, code 32 = 0010 0000: near the typical trimmed setting
 VT0 t0s 0 0
 VT1 t1s 0 0
 VT2 t2s 0 0
@@ -33,7 +31,7 @@ VT5 t5s 0 {vdig}
 VT6 t6s 0 0
 VT7 t7s 0 0
 VRG rgs 0 0
-RRG rgs range 1k
+RRG rgs range 1k  $ the register's output
 RT0 t0s t0 1k
 RT1 t1s t1 1k
 RT2 t2s t2 1k
@@ -44,11 +42,14 @@ RT6 t6s t6 1k
 RT7 t7s t7 1k
 
 .control
+* operating point
 op
+* p+ over n-well, XMA then XMB
 let fa_s = (v(xamp.vs) - v(vr))*1000
 let fa_d = (v(xamp.x1) - v(vr))*1000
 let fb_s = (v(xamp.vs) - v(vref))*1000
 let fb_d = (v(xamp.y1) - v(vref))*1000
+* the largest of the four
 let forward_mv = fa_s
 if fa_d > forward_mv
   let forward_mv = fa_d
@@ -59,6 +60,7 @@ end
 if fb_d > forward_mv
   let forward_mv = fb_d
 end
+* replica, currents, loop nodes
 let replica_mv = (v(vrp) - v(vref))*1000
 let i_amp_na = i(via)*1e9
 let i_bias_na = i(vib)*1e9

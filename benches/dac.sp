@@ -1,19 +1,25 @@
 * dac: V-to-I loop and DAC at DC, IOUT held at mid-ramp, every code of both ranges
+
+* the top: R and RS lengths
 .include circuits/wento_osc.spice
+
+* solver tolerances
+* a 0.3 % step of a few tens of nA
 .options reltol=1e-5 abstol=1e-15 vntol=1e-9
 
 * loop as at the top
 VDD vdd 0 {vdd}
 VREF0 vref0 0 {vref}
-RREF vref0 vref 10k
+RREF vref0 vref 10k  $ the patch's source
 XBIAS vdd 0 vbp vbn wento_bias
 XAMP vdd 0 vr vref vg vrp vbp vbn wento_opamp
 XDAC vdd 0 vg vrp iout t0 t1 t2 t3 t4 t5 t6 t7 range wento_dac
 XRS vrp vr 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_rs_l}
 XR vr 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_r_l}
-VIOUT iout 0 0.15
+VIOUT iout 0 0.15  $ mid-ramp
 
-* code decoder, swept as one control voltage
+* code decoder
+* one control voltage, swept 0 to 255, sets the eight bits
 VCODE cv 0 0
 BT0 t0s 0 V = {vdig}*(floor((v(cv)+0.5)/1)-2*floor((v(cv)+0.5)/2))
 BT1 t1s 0 V = {vdig}*(floor((v(cv)+0.5)/2)-2*floor((v(cv)+0.5)/4))
@@ -23,7 +29,7 @@ BT4 t4s 0 V = {vdig}*(floor((v(cv)+0.5)/16)-2*floor((v(cv)+0.5)/32))
 BT5 t5s 0 V = {vdig}*(floor((v(cv)+0.5)/32)-2*floor((v(cv)+0.5)/64))
 BT6 t6s 0 V = {vdig}*(floor((v(cv)+0.5)/64)-2*floor((v(cv)+0.5)/128))
 BT7 t7s 0 V = {vdig}*(floor((v(cv)+0.5)/128)-2*floor((v(cv)+0.5)/256))
-RT0 t0s t0 1k
+RT0 t0s t0 1k  $ the register's output
 RT1 t1s t1 1k
 RT2 t2s t2 1k
 RT3 t3s t3 1k
@@ -32,17 +38,18 @@ RT5 t5s t5 1k
 RT6 t6s t6 1k
 RT7 t7s t7 1k
 
-* range bit, from the register's rail
+* range bit
 VRSEL rsel 0 0
 ERANGE ranges 0 rsel 0 {vdig}
-RRANGE ranges range 1k
+RRANGE ranges range 1k  $ the register's output
 
 .control
-* step 1: sweep every code in each range
+* every code in each range
 foreach sel 0 1
   alter vrsel dc = $sel
   dc vcode 0 255 1
   let idac = i(viout)
+* largest step and its code
   let st = abs(idac[1,255]/idac[0,254] - 1)*100
   let smax = vecmax(st)
   let scode = -1
@@ -53,6 +60,7 @@ foreach sel 0 1
     end
     let k = k + 1
   end
+* end currents and spans
   let i0 = idac[0]*1e9
   let i128 = idac[128]*1e9
   let i255 = idac[255]*1e9
@@ -65,7 +73,7 @@ foreach sel 0 1
   end
 end
 
-* step 2: each range's figures
+* each range's figures
 let step_max_r0_pct = {$p0}.smax
 let step_code_r0 = {$p0}.scode
 let span_down_r0_pct = {$p0}.sdown
@@ -83,7 +91,7 @@ let i255_r1_na = {$p1}.i255
 let range_ratio = {$p0}.i128/{$p1}.i128
 let overlap_pct = ({$p1}.i255/{$p0}.i0 - 1)*100
 
-* step 3: the worse range
+* the worse range
 let step_max_pct = step_max_r0_pct
 if step_max_r1_pct > step_max_pct
   let step_max_pct = step_max_r1_pct

@@ -1,34 +1,26 @@
-* loop: V-to-I loop gain and phase margin at codes 0 and 255
-* Middlebrook's double injection (exact for an ideal probe; the same result as Tian's method). The
-* probe sits in series between the op-amp output (vo) and the DAC gate line (vg):
-*   run 1, voltage injected (VPRB ac 1):  Tv = -v(vo)/v(vg)
-*   run 2, current injected into vg (IPRB ac 1):  Ti = -i(VPRB)/(1 + i(VPRB))
-*   T = (Tv*Ti - 1)/(Tv + Ti + 2)      (T > 0 at low frequency for negative feedback)
-* The loop is whole: bias, op-amp, the whole DAC with IOUT held at mid-ramp (0.15 V), RS and R,
-* VREF through 10 kohm, trim bits from {vdig} through 1 kohm (all 0 for code 0, all {vdig} for 255).
-* Prints gain_db (|T| at 0.1 mHz, the worse code), pm_deg (180 + phase of T where |T| falls
-* through 1, the worse code), vr_error_mv (VR - VREF at DC, the larger in size of the two codes),
-* and each code's figures (gainN_db, pmN_deg, ugfN_hz, vreN_mv, ioutN_na), and from the voltage-
-* injected run at code 0 and 0.1 mHz the op-amp's own gain amp_a0_db = |v(vo)/(v(vr) - v(vref))|
-* and the MP stage's gain mp_gain_db = |v(vr)/v(vg)|.
-* R1: a loop whose low-frequency T is negative (positive feedback) or that never falls through
-* 0 dB inside 0.1 mHz .. 10 MHz prints pm_deg = -180, gain_db = -100 (checked here with INP and
-* INN swapped: both codes print -180 and -100, vr_error_mv = -297).
+* loop: V-to-I loop gain and phase margin at codes 0 and 255 of both ranges, by double injection
 
-* RS and R take their lengths from the top (wento_r_l, wento_rs_l), so they match the circuit.
+* the top: R and RS lengths
 .include circuits/wento_osc.spice
+
+* supplies
 VDD vdd 0 {vdd}
 VREF0 vref0 0 {vref}
-RREF vref0 vref 10k
+RREF vref0 vref 10k  $ the patch's source
+
+* loop as at the top
+* the probe sits between the op-amp's output (vo) and the DAC gate line (vg)
 XBIAS vdd 0 vbp vbn wento_bias
 XAMP vdd 0 vr vref vo vrp vbp vbn wento_opamp
-VPRB vo vg dc 0 ac 0
-IPRB 0 vg dc 0 ac 0
+VPRB vo vg dc 0 ac 0  $ voltage injection, set in .control
+IPRB 0 vg dc 0 ac 0  $ current injection into vg, set in .control
 XDAC vdd 0 vg vrp iout t0 t1 t2 t3 t4 t5 t6 t7 range wento_dac
 XRS vrp vr 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_rs_l}
 XR vr 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_r_l}
-VIOUT iout 0 0.15
-* code select: csel = 0 (code 0) or 1 (code 255), set from the .control block
+VIOUT iout 0 0.15  $ mid-ramp
+
+* code select
+* csel 0: code 0; csel 1: code 255
 VCSEL csel 0 0
 ET0 t0s 0 csel 0 {vdig}
 ET1 t1s 0 csel 0 {vdig}
@@ -38,7 +30,7 @@ ET4 t4s 0 csel 0 {vdig}
 ET5 t5s 0 csel 0 {vdig}
 ET6 t6s 0 csel 0 {vdig}
 ET7 t7s 0 csel 0 {vdig}
-RT0 t0s t0 1k
+RT0 t0s t0 1k  $ the register's output
 RT1 t1s t1 1k
 RT2 t2s t2 1k
 RT3 t3s t3 1k
@@ -47,18 +39,19 @@ RT5 t5s t5 1k
 RT6 t6s t6 1k
 RT7 t7s t7 1k
 
-* range select: rsel = 0 (RANGE 0) or 1 (RANGE 1)
+* range select
+* rsel 0: RANGE 0; rsel 1: RANGE 1
 VRSEL rsel 0 0
 ERANGE ranges 0 rsel 0 {vdig}
-RRANGE ranges range 1k
-
+RRANGE ranges range 1k  $ the register's output
 
 .control
-* step 1: codes 0 and 255 in each range, voltage then current injection
+* codes 0 and 255 in each range
 foreach rng 0 1
 alter vrsel dc = $rng
 foreach sel 0 1
   alter vcsel dc = $sel
+* voltage injection, and the operating point
   alter @vprb[acmag] = 1
   alter @iprb[acmag] = 0
   op
@@ -70,15 +63,19 @@ foreach sel 0 1
   let a0 = db(abs(v(vo)[0]/(v(vr)[0] - v(vref)[0])))
   let amp = db(abs(v(vr)[0]/v(vg)[0]))
   set pv = $curplot
+* current injection
   alter @vprb[acmag] = 0
   alter @iprb[acmag] = 1
   ac dec 20 1e-4 1e7
   let ti = -i(vprb)/(1 + i(vprb))
+* loop gain T
   let tv = {$pv}.tv
   let t = (tv*ti - 1)/(tv + ti + 2)
   let mag = abs(t)
   let ph = cph(t)*180/pi
   let n = length(mag)
+* unity-gain crossing
+* none, or positive feedback: pm -180, gain -100
   let g = db(mag[0])
   let pm = -180
   let fu = 0
@@ -104,6 +101,7 @@ foreach sel 0 1
   else
     let g = -100
   end
+* keep this setting's plot
   let vre = {$pop}.vre
   let iout = {$pop}.iout
   let a0 = {$pv}.a0
@@ -124,7 +122,8 @@ foreach sel 0 1
 end
 end
 
-* step 2: each setting's figures (r0c0: RANGE 0 code 0, ...)
+* each setting's figures
+* r0c0: RANGE 0 code 0, and so on
 let gain_r0c0_db = {$pa}.g
 let pm_r0c0_deg = {$pa}.pm
 let ugf_r0c0_hz = {$pa}.fu
@@ -148,7 +147,7 @@ let iout_r1c255_na = {$pd}.iout
 let amp_a0_db = {$pc}.a0
 let mp_gain_db = {$pc}.amp
 
-* step 3: the worst of the four
+* the worst of the four
 let gain_db = gain_r0c0_db
 let pm_deg = pm_r0c0_deg
 let vr_error_mv = vre_r0c0_mv

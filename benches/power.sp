@@ -1,17 +1,16 @@
-Wento power: whole oscillator at code 255, mean power of every supply over whole cycles
-* Row power (<= 400 nW at tt, 0.6 V, 27 C; stretch 200 nW). Code 255 draws the largest DAC current,
-* so it bounds every trimmed code. The latch starts from a stated state (Q high: ramp A charging);
-* three cycles are discarded and ten whole cycles averaged, between interpolated CLK crossings.
+* power: whole oscillator at code 255, mean power of every supply over ten whole cycles
 .include circuits/wento_osc.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* supplies
 VDD  vdd  0 {vdd}
 VDDD vddd 0 {vdig}
-* The patch's reference, through 10 kohm.
 VREF vrefs 0 {vref}
-RREF vrefs vref 10k
-* Code 255: every trim bit at VDDD through 1 kohm (the trim register's output).
-RT0 vddd t0 1k
+RREF vrefs vref 10k  $ the patch's source
+
+* trim setting
+* code 255, RANGE 0: the largest DAC current bounds every trimmed code
+RT0 vddd t0 1k  $ the register's output
 RT1 vddd t1 1k
 RT2 vddd t2 1k
 RT3 vddd t3 1k
@@ -20,20 +19,24 @@ RT5 vddd t5 1k
 RT6 vddd t6 1k
 RT7 vddd t7 1k
 RRANGE 0 range 1k
-Xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 range clk vddd wento_osc
-* CLK load: 20 fF and one kit inverter on VDD (R10).
-CL clk 0 20f
-Xload clk 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_1
 
-* Stated start: latch Q high (ramp A charging) and both ramps empty, as the trim runs start.
+* device under test
+Xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 range clk vddd wento_osc
+
+* CLK load
+CL clk 0 20f  $ wire
+Xload clk 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_1  $ one kit inverter on VDD
+
+* stated start
+* latch Q high (ramp A charging), both ramps empty, as in the trim runs
 .ic v(xdut.xlatch.q)={vdd} v(xdut.xlatch.qb)=0 v(xdut.ca)=0 v(xdut.cb)=0
 .tran 0.2u 420u 0 0.2u
 .save v(clk) v(vdd) v(vddd) v(vrefs) i(VDD) i(VDDD) i(VREF)
 
-* Measures run in the control section, where one measure can bound the next; each is checked,
-* since a failed meas keeps its old value.
 .control
 run
+* window: CLK rising edges 3 to 13
+* in .control so one measure can bound the next; a failed meas keeps its old value
 let vddv = v(vdd)[0]
 let vdigv = v(vddd)[0]
 let vrefv = v(vrefs)[0]
@@ -44,10 +47,12 @@ if (t2 <= t1)
   echo "power bench: fewer than 13 CLK edges"
   quit 1
 end
+* charge from each supply
 meas tran qdd  integ i(VDD)  from=$&t1 to=$&t2
 meas tran qddd integ i(VDDD) from=$&t1 to=$&t2
 meas tran qref integ i(VREF) from=$&t1 to=$&t2
-* Each source's current flows into its + node, so charge drawn from a supply reads negative.
+* mean power
+* a source's current flows into its + node: drawn charge reads negative
 let span = t2 - t1
 let p_vdd  = -qdd*vddv/span*1e9
 let p_vddd = -qddd*vdigv/span*1e9

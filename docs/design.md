@@ -192,3 +192,175 @@ extremes keep the same room for mismatch; the typical part lands in the overlap.
   127 → 128 carry, about 40 times the unit area the gate line allows; the units are sized for trim
   accuracy and the trim takes non-monotonic steps.
 - **Junctions**: the comparator pair's p-well over deep n-well is not modelled in the schematic.
+
+## Benches
+
+Plain ngspice decks in `benches/`, run by `signoff sim signoff/wento.toml BENCH` (or `make sim
+BENCH=...`): the sign-off tool prepends the models, `.temp` and the parameters `vdd`, `vref` and
+`vdig` of each corner, and supplies the cells. Every bench feeds VREF through the patch's 10 kΩ and,
+where it sets trim bits, drives each bit and RANGE from `{vdig}` through 1 kΩ, the trim register's
+output. The rows that each figure feeds, with their corners, are in `signoff/wento.limits.toml` and
+`signoff/wento.toml`; the review findings that the benches guard are in `docs/review.md`. The
+comparator bench, `benches/cmp.sp`, and the command benches (trim, drift, startup, in `wento/`)
+are not described here yet.
+
+### bias_start: bias start-up
+
+Two copies of `wento_bias`, each loaded as in the circuit, in one transient of 2000 µs at 1 µs.
+Copy A's supply ramps from 0 to `{vdd}` in 100 µs with every node at 0 V (its operating point at
+t = 0 has the supply at 0, and there is no `.ic`); copy B sits on a steady supply and starts from
+its own operating point, the running state. Each copy's bias lines carry 20 fF of wire and the
+users' devices, drains at the far rail so that they draw from the supply, not from the bias:
+
+- VBP: 29 units of pfet_01v8_lvt W = 1 L = 2, the op-amp's 13 (tail 2, second stage 11) and an
+  estimate of 16 for the two comparators (up to 40 nA each);
+- VBN: an estimate of 16 units for the comparators and the op-amp's replica feed (nfet_01v8_lvt
+  W = 0.42 L = 20).
+
+The output current is read through a unit sink on VBN and a unit source on VBP, each through an
+ammeter to half the supply. The start-up branch (XMS and XMXP of `wento_bias`) is read through
+bench replicas of those two devices, driven from copy A's own nets by ideal followers: device
+probes are renumbered in sign-off runs, so the replicas must be kept in step with the cell.
+
+| figure | unit | meaning |
+|---|---|---|
+| settle_us | µs | from the start of the ramp, the last time at which either of copy A's output currents lies outside 1 % of copy B's; the row bias_startup (≤ 1000 µs, half of the start-up row's 2 ms) |
+| settle_n_us, settle_p_us | µs | the same for the VBN sink and the VBP source alone |
+| startup_na | nA | current of the start-up branch (XMS plus XMXP) at the end of copy A's run: it must be quiet once the core runs |
+| iout_na | nA | copy B's VBN unit current at the end, for reference |
+
+A run whose end lies outside the band reads 2000 µs, its full length. A steady copy that never
+started (unit current under 1 nA, against 3.3 to 9.4 nA for a running bias over the corners) is
+no reference, so that run also reads 2000 µs (R9). The row runs at both ends of the supply,
+0.55 and 0.65 V, at every corner.
+
+### body: forward bias of the op-amp's input pair
+
+One `.op` of the whole V-to-I loop as at the top: bias, op-amp (INP = VR, INN = VREF, OUT = VG,
+VSR = VRP), the whole DAC with IOUT held at mid-ramp (0.15 V), RS and R with the top's lengths
+(`wento_r_l`, `wento_rs_l`, from `circuits/wento_osc.spice`), at RANGE 0, code 32 (0010 0000),
+near the typical trimmed setting. Bias, op-amp and DAC each have their own ammeter from VDD.
+
+The pair's p+ regions sit in n-wells that carry the signal: XMA's source VS and drain X1 over its
+well INP (= VR), XMB's source VS and drain Y1 over its well INN (= VREF).
+
+| figure | unit | meaning |
+|---|---|---|
+| forward_mv | mV | the largest of the four p+-over-well voltages below; negative when every junction is reverse-biased; the row body_forward_bias (≤ 150 mV) |
+| fa_s, fa_d, fb_s, fb_d | mV | V(VS) − V(VR), V(X1) − V(VR), V(VS) − V(VREF), V(Y1) − V(VREF) |
+| replica_mv | mV | the replica's source over its well, VSR − VREF (not a pair device; ~100 mV by design) |
+| vs_v, vg_v | V | the pair's common source and the DAC gate line |
+| vr_error_mv | mV | VR − VREF: the loop's error, the op-amp's offset under mismatch; row opamp_offset (σ ≤ 3 mV over ten tt samples) |
+| i_amp_na, i_bias_na, i_dac_na | nA | supply current of the op-amp, the bias and the DAC (with MP) |
+| i_r_na, i_out_na | nA | current in R and into IOUT |
+
+body_forward_bias holds at 70 °C, 0.55 and 0.65 V, at every corner: the hottest junctions turn on
+at the lowest forward voltage (R13).
+
+### dac: DAC steps and spans at DC
+
+The V-to-I loop as at the top (as in body, without the ammeters), IOUT held at mid-ramp (0.15 V).
+One control voltage, swept by `.dc` from 0 to 255 in steps of 1, sets the eight bits through
+behavioural decoders; the range bit comes from a second control voltage. Tolerances are tight
+(reltol 1e-5, abstol 1e-15 A, vntol 1e-9 V) because a step of 0.3 % of a few tens of nA is
+about 100 pA. The `.control` block sweeps each range, finds each range's figures, then takes the
+worse range.
+
+| figure | unit | meaning |
+|---|---|---|
+| step_max_pct | % | the largest \|I(n+1)/I(n) − 1\| × 100 over the 255 steps, worse range; rows dac_step (≤ 0.3 %) and dac_step_seeds |
+| span_down_pct | % | (1 − I(0)/I(128)) × 100, worse range; row dac_span_down_dc (≥ 25 %) |
+| span_up_pct | % | (I(255)/I(128) − 1) × 100, worse range; row dac_span_up_dc (≥ 25 %) |
+| range_ratio | | I(128) at RANGE 0 over I(128) at RANGE 1 (181/121 by unit count) |
+| overlap_pct | % | (I(255) at RANGE 1 / I(0) at RANGE 0 − 1) × 100: how far RANGE 1's top reaches into RANGE 0 |
+| step_max_rN_pct, step_code_rN | %, code | range N's largest step and the code n at which it starts (n → n + 1) |
+| span_down_rN_pct, span_up_rN_pct | % | range N's spans |
+| i0_rN_na, i128_rN_na, i255_rN_na | nA | range N's output current at codes 0, 128 and 255 |
+
+The current step bounds the frequency step from above, and the DC spans move with the trim's
+(rows trim_span_down/up), so a DAC slip shows here in seconds; the planted fault
+`dac_bit7_half_units` is caught by span_down_pct.
+
+### loop: V-to-I loop gain and phase margin
+
+The whole loop as at the top, at codes 0 and 255 (every bit at 0 or at `{vdig}`) of both ranges:
+bias, op-amp, the whole DAC with IOUT held at mid-ramp (0.15 V), RS and R with the top's lengths.
+The loop is broken by Middlebrook's double injection, exact for an ideal probe and equal to Tian's
+method: the probe sits in series between the op-amp's output (vo) and the DAC gate line (vg).
+
+    run 1, voltage injected (VPRB ac 1):          Tv = −v(vo)/v(vg)
+    run 2, current injected into vg (IPRB ac 1):   Ti = −i(VPRB)/(1 + i(VPRB))
+    T = (Tv·Ti − 1)/(Tv + Ti + 2)                  T > 0 at low frequency for negative feedback
+
+Each setting takes an `.op` (for its DC figures) and two `.ac` runs from 0.1 mHz to 10 MHz at 20
+points a decade. The unity-gain crossing is interpolated between the two points around |T| = 1,
+linearly in ln|T| for the phase and geometrically in frequency.
+
+| figure | unit | meaning |
+|---|---|---|
+| gain_db | dB | \|T\| at 0.1 mHz, the worst of the four settings; row loop_gain (≥ 40 dB) |
+| pm_deg | deg | 180 + phase of T where \|T\| falls through 1, the worst of the four; row loop_phase_margin (≥ 55°) |
+| vr_error_mv | mV | VR − VREF at DC, the largest in size of the four (sign kept) |
+| gain_rRcC_db, pm_rRcC_deg | dB, deg | each setting's gain and margin (r0c0: RANGE 0 code 0, r0c255, r1c0, r1c255) |
+| ugf_rRcC_hz | Hz | each setting's unity-gain frequency |
+| vre_rRcC_mv, iout_rRcC_na | mV, nA | each setting's VR − VREF and output current at DC |
+| amp_a0_db | dB | the op-amp's own gain, \|v(vo)/(v(vr) − v(vref))\| at 0.1 mHz in the voltage-injected run at RANGE 1, code 0 |
+| mp_gain_db | dB | the MP stage's gain, \|v(vr)/v(vg)\|, same run |
+
+A loop whose low-frequency T is negative (positive feedback) or that never falls through 0 dB
+inside 0.1 mHz to 10 MHz prints pm_deg = −180 and gain_db = −100 (R1). A copy of the bench with
+INP and INN swapped printed −180 and −100 at both codes, with vr_error_mv = −297. Codes 0 and 255
+of each range are the ends of the DAC's load on the gate line and of the loop's current; the
+worst of the four sets the rows.
+
+### power: oscillator power
+
+The whole oscillator, `wento_osc`, at code 255 of RANGE 0, the largest DAC current, which bounds
+every trimmed code; CLK loaded by 20 fF and one kit inverter on VDD (R10). The latch starts from a
+stated state, as in the trim runs: Q high (ramp A charging) and both ramps empty. A transient of
+420 µs at a 0.2 µs step; the measures run in `.control`, where one measure can bound the next, and
+each is checked, since a failed `meas` keeps its old value. The window runs from the 3rd to the
+13th rising CLK edge (interpolated crossings of VDD/2): ten whole cycles, after the start's.
+Each source's current flows into its + node, so charge drawn from a supply reads negative and the
+power is −Q·V/window.
+
+| figure | unit | meaning |
+|---|---|---|
+| power_nw | nW | mean power from VDD, VDDD and VREF together; rows power (≤ 400 nW) and power_stretch (≤ 200 nW) |
+| vdd_nw, vddd_nw, vref_nw | nW | each supply's share |
+| f255_khz | kHz | the frequency over the window, at code 255 |
+
+The rows hold at tt, 0.6 V, 27 °C alone, where the specification gives power.
+
+### ramp: ramps, comparators and latch
+
+`wento_ramp`, two `wento_cmp` and `wento_latch` on VDDC, fed by a DAC stand-in: a current
+`iout_dc` (39 nA, the DAC's typical current; 1 ns rise from t = 0) into IOUT with 0.3 pF for the
+DAC units' drains. The bias block and the CLK load (20 fF and one kit inverter on VDD, R10) sit on
+VDDX, so VDDC's current is that of the blocks under test alone; it is integrated on 1 nF
+(1 V = 1 nC). The latch starts with Q = 1 (ramp A charging) and both ramps at 0. The transient
+runs 560 µs × 39 nA/`iout_dc` at 5 ns, so a larger current runs the same number of cycles; the
+first three whole cycles are discarded, and the means are taken over the next ten, between the
+4th and the 14th rising CLK edge.
+
+| figure | unit | meaning |
+|---|---|---|
+| period_us, freq_khz | µs, kHz | mean period and frequency over the ten cycles |
+| ca_start_mv, cb_start_mv | mV | each ramp's voltage as its steer turns on (its PMOS gate falls through VDD/2, 5th time): near 0 when the discharge has finished first (R2, make-before-break) |
+| ca_resid_mv, cb_resid_mv | mV | each ramp's voltage as its discharge gate falls through VDD/2: what the discharge left |
+| iout_handover_mv | mV | the highest IOUT at a steer turning on, cycles 5 to 7 of both ramps |
+| iout_peak_mv | mV | the highest IOUT from 120 µs to the end |
+| iout_margin_mv | mV | VDD − 0.1 V − the highest IOUT: the DAC units need IOUT ≤ VDD − 0.1 V; row iout_headroom (≥ 0) |
+| td_us | µs | ramp A's 5th crossing of VREF to Q falling through VDD/2: comparator and latch delay, t_d in T/2 |
+| tsteer_us | µs | the same crossing to steer A opening (SA rising through VDD/2), which ends the charge into CA |
+| tca_err_ns | ns | the extrapolated crossing (below) minus the plain crossing of VREF |
+| i_avg_na | nA | mean VDDC current of ramps, comparators and latch over the ten cycles |
+| overlap_ns | ns | time after the first 20 µs in which a ramp's steer gate is on (below VDD/2) while its own discharge gate is on (above VDD/2), both ramps summed; row handover_overlap (≤ 0 ns, S2) |
+
+At ff_hot the steer already conducts before its gate reaches VDD/2, so ca_start and cb_start there
+include the first part of IOUT's charge moving over. The VREF crossing for td_us and tsteer_us is
+extrapolated from the ramp's crossings of VREF − 30 mV and VREF − 10 mV (whose slope already
+includes IOUT following the ramp), so that a comparator whose offset trips it up to 10 mV below
+VREF still gives a (negative) t_d. The start, residual and current figures may read slightly
+negative, so the sign-off takes them as printed. iout_headroom runs at ss_cold with `iout_dc` =
+52 nA, the slow corner's trimmed current, where IOUT rises highest.

@@ -12,8 +12,8 @@ XR VR VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l={wento_r_l}  $ the timing resi
 
 * ramps, comparators, latch
 Xramp VDD VSS IOUT CA CB SA DA SB DB wento_ramp
-XcmpA VDD VSS CA VREF CMPA VBP VBN wento_cmp
-XcmpB VDD VSS CB VREF CMPB VBP VBN wento_cmp
+XcmpA VDD VSS CA VREF CMPA VBN wento_cmp
+XcmpB VDD VSS CB VREF CMPB VBN wento_cmp
 Xlatch VDD VSS CMPA CMPB SA DA SB DB CLK wento_latch
 
 * estimated wire loads

@@ -24,8 +24,8 @@ RQ qint 0 1e15
 
 * devices under test
 Xramp  vddc 0 iout ca cb sa da sb db wento_ramp
-XcmpA  vddc 0 ca vref cmpa vbp vbn wento_cmp
-XcmpB  vddc 0 cb vref cmpb vbp vbn wento_cmp
+XcmpA  vddc 0 ca vref cmpa vbn wento_cmp
+XcmpB  vddc 0 cb vref cmpb vbn wento_cmp
 Xlatch vddc 0 cmpa cmpb sa da sb db clk wento_latch
 
 * CLK load

@@ -10,15 +10,15 @@ XB vddb 0 vbpb vbnb wento_bias
 
 * bias loads, copy A
 * as in the circuit; drains at the far rail, so they draw from the supply
-XLPA 0 vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=29  $ op-amp 13 + comparators ~16
-XLNA vdda vbna 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16  $ comparators ~16
+XLPA 0 vbpa vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=13  $ the op-amp's 13
+XLNA vdda vbna 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=26  $ two comparators, 13 each
 XLRA vdda vbna 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ op-amp replica feed
 CWPA vbpa 0 20f  $ wire
 CWNA vbna 0 20f  $ wire
 
 * bias loads, copy B
-XLPB 0 vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=29
-XLNB vddb vbnb 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16
+XLPB 0 vbpb vddb vddb sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=13
+XLNB vddb vbnb 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=26
 XLRB vddb vbnb 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 CWPB vbpb 0 20f
 CWNB vbnb 0 20f

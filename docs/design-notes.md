@@ -116,3 +116,20 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   project, 2026-12-25). The nominal step (0.295 % at every corner) already sits at the limit
   because +-25 % of span with 255 linear steps needs B <= 380, so any mismatch at the 0 -> 1 step
   or the 127 -> 128 carry exceeds 0.3 %.
+
+## Comparator with gain: the first stage that waited at VDD
+- Symptom: the first cut of the comparator with gain (mirror-loaded first stage, 29 dB at tt,
+  output S1 on the ramp's side) had t_d of 1.43 µs at tt and 2.37 µs at ss_cold on the cmp bench
+  (`signoff sim signoff/wento.toml cmp --corner tt,ss_cold,ff_hot`, 2026-12-25), against 0.8 µs;
+  more tail units (five, eight), a smaller second-stage gate on S1 and other load sizes brought
+  ss_cold only to 1.1 to 1.4 µs.
+- Cause: a stage with gain rests against a rail while the ramp is far below VREF. With S1 on the
+  ramp's side it rested at VDD and, after the crossing, had to fall ~0.35 V at ss_cold (to the
+  diode's level, 0.11 to 0.14 V there) on a current that grows only with the overdrive: about
+  sqrt(2·ΔV·C/(g_m·slope)) ≈ 1 µs for 7.5 fF on S1 and the ~10 nA that the starved tail gives.
+- Fix: the diode on the ramp's side and S1 on VREF's side. A low ramp leaves the diode and so the
+  mirror without current: S1 waits near the tail node, 50 to 60 mV under the balance level at
+  ss_cold, and the stage idles. Because it draws its tail only near the crossing, twelve tail units
+  cost little average power (the oscillator's power at code 255 fell from 130 to 120 nW). The
+  second stage's sink is twice its replica, so N2 falls sooner. t_d 0.40 / 0.65 / 0.25 µs at tt /
+  ss_cold / ff_hot; offset σ 6.98 mV over ten tt samples (same command, `--samples 10`).

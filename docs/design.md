@@ -135,9 +135,38 @@ C_p matches): when both ramps sit above VREF, A releases first and the latch res
 | INP | CA or CB | the ramp |
 | INN | VREF | threshold |
 | OUT | CMPA or CMPB | to the latch; high when INP > INN |
-| VBP, VBN | | bias lines |
+| VBN | | bias line: 13 units (tail 12, feedback 1) |
 
-See the comparator section below.
+**First stage.** An nfet_01v8_lvt pair (W = 6, L = 0.42) on twelve VBN units, its p-well on INN so
+that 0.3 V on the gates carries the tail at ss_cold, loaded by a pfet_01v8_lvt mirror (W = 3,
+L = 2). The mirror's diode sits on the ramp's side (D) and the output S1 on VREF's side. Gain from
+INP to S1 at balance: 29 dB at tt, 24 dB at ss_cold, 27 dB at ff_hot (`signoff sim
+signoff/wento.toml cmp`, 2026-12-25); the row cmp_stage1_gain holds it at 20 dB or more. The loads
+carry the tail's own halves, so S1 sits at the diode's level at balance at every corner, also at
+ss_cold where the tail node is at ~20 mV and the tail delivers less than its units.
+
+Why the diode on the ramp's side: a first stage with gain rests against a rail while the ramp is
+far below VREF, and after the crossing its output has to travel from that rail to the balance
+level on a current that grows only with the overdrive. With the output on the ramp's side (first
+cut) S1 rested at VDD and had ~0.35 V to travel at ss_cold: t_d 1.4 to 2.4 µs there. With the diode
+on the ramp's side, a low ramp leaves the diode, and so the mirror, without current: S1 rests near
+the tail node, tens of mV under the balance level, and the whole stage idles (1.3 nA at ss_cold,
+24 nA at tt on the bench's 1 to 7 µs window, when the ramp is 0.1 to 0.2 V). Since it draws its
+tail only near the crossing, the tail can be large (12 units, ~47 nA at tt) at little average
+power: the oscillator's power at code 255 fell from 130 to 120 nW with this comparator.
+
+**Second stage.** XM5 (gate S1) against its replica XM6 (gate D), XM6's current mirrored into N2 by
+XM7/XM8: N2's threshold is S1 = D, whatever the tail's current. XM8 is twice XM7, which trips N2 a
+little early (n·U_T·ln 2 at S1, about 1 mV at the input) and makes N2 fall faster. Before the
+crossing XM5 holds N2 at VDD and XM8 carries XM6's current, nothing while the stage idles.
+
+**Back end.** An inverter (high threshold, so the falling N2 trips it early), a feedback device
+that sinks one VBN unit from N2 once N3 rises, and two inverters to OUT.
+
+**Figures** (`signoff sim signoff/wento.toml cmp --corner tt,ss_cold,ff_hot`, 2026-12-25): t_d 0.40
+/ 0.65 / 0.25 µs at tt / ss_cold / ff_hot on the 39 nA ramp (row cmp_delay, ≤ 0.8 µs); input
+offset σ 6.98 mV over the ten tt mismatch samples (row cmp_offset, ≤ 10 mV; by hand: pair 4.9 mV,
+loads 6.3 mV, the second stage's ~15 mV divided by the gain); ~10 fF of gate on the ramp.
 
 ### wento_latch: NOR latch, switch drives, CLK buffer
 
@@ -201,8 +230,8 @@ BENCH=...`): the sign-off tool prepends the models, `.temp` and the parameters `
 where it sets trim bits, drives each bit and RANGE from `{vdig}` through 1 kΩ, the trim register's
 output. The rows that each figure feeds, with their corners, are in `signoff/wento.limits.toml` and
 `signoff/wento.toml`; the review findings that the benches guard are in `docs/review.md`. The
-comparator bench, `benches/cmp.sp`, and the command benches (trim, drift, startup, in `wento/`)
-are not described here yet.
+command benches (trim, drift, startup) are Python modules in `wento/`; each module's opening
+docstring says what it runs and prints, and The trim above gives the procedure.
 
 ### bias_start: bias start-up
 
@@ -212,10 +241,9 @@ t = 0 has the supply at 0, and there is no `.ic`); copy B sits on a steady suppl
 its own operating point, the running state. Each copy's bias lines carry 20 fF of wire and the
 users' devices, drains at the far rail so that they draw from the supply, not from the bias:
 
-- VBP: 29 units of pfet_01v8_lvt W = 1 L = 2, the op-amp's 13 (tail 2, second stage 11) and an
-  estimate of 16 for the two comparators (up to 40 nA each);
-- VBN: an estimate of 16 units for the comparators and the op-amp's replica feed (nfet_01v8_lvt
-  W = 0.42 L = 20).
+- VBP: 13 units of pfet_01v8_lvt W = 1 L = 2, the op-amp's (tail 2, second stage 11);
+- VBN: 26 units of nfet_01v8_lvt W = 1 L = 2, the two comparators' 13 each (tail 12, feedback 1),
+  and the op-amp's replica feed (nfet_01v8_lvt W = 0.42 L = 20).
 
 The output current is read through a unit sink on VBN and a unit source on VBP, each through an
 ammeter to half the supply. The start-up branch (XMS and XMXP of `wento_bias`) is read through
@@ -364,3 +392,20 @@ includes IOUT following the ramp), so that a comparator whose offset trips it up
 VREF still gives a (negative) t_d. The start, residual and current figures may read slightly
 negative, so the sign-off takes them as printed. iout_headroom runs at ss_cold with `iout_dc` =
 52 nA, the slow corner's trimmed current, where IOUT rises highest.
+
+### cmp: one comparator
+
+One `wento_cmp` whose INP is a 2 pF MIM ramp fed by `iramp` (39 nA: 19.5 mV/µs, the typical DAC
+current), INN at VREF through 10 kΩ, OUT loaded by the latch's CMPA input and its switches, the
+bias from the circuit's own `wento_bias`. The comparator has its own supply (VDDC) so that its
+current is read alone.
+
+| figure | unit | meaning |
+|---|---|---|
+| stage1_out_mv | mV | S1 at the operating point with INP = INN = VREF |
+| stage1_gain_db | dB | low-frequency gain from INP to S1 at that point (row cmp_stage1_gain) |
+| td_us | µs | ramp crossing VREF to OUT crossing VDD/2 (row cmp_delay) |
+| iq_na | nA | mean VDDC current from 1 to 7 µs, the ramp at 0.1 to 0.2 V |
+| iq_trip_na | nA | mean VDDC current from 8 to 20 µs, through the crossing and after it (the bench's ramp is not reset) |
+| offset_mv | mV | on a 1 nA ramp (0.5 mV/µs) from 0.25 V, INP at OUT's rising edge less INN; the delay adds ~0.2 mV (row cmp_offset, σ over ten tt samples) |
+

@@ -34,4 +34,9 @@ XCC Z OUT sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ ~9.8 pF: 67 deg at ff_hot with
 * pair gate replica
 XMR VGB VGB VSR INN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ n-well at VREF, source at VREF + 0.1 V: the pair's gate bias at every corner
 XMRS VGB VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ ~0.26 nA feed: the pair's current density in the narrow replica
+
+* power-on clamp
+XCPO VDD PO sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ ~0.2 pF: the supply ramp lifts PO near VDD
+XMPO PO VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ ~0.26 nA: PO falls over ~0.4 ms at tt
+XMCL VGB PO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ holds VGB low while PO is high, so the gate line never waits above its level
 .ends wento_opamp

@@ -133,3 +133,19 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   cost little average power (the oscillator's power at code 255 fell from 130 to 120 nW). The
   second stage's sink is twice its replica, so N2 falls sooner. t_d 0.40 / 0.65 / 0.25 µs at tt /
   ss_cold / ff_hot; offset σ 6.98 mV over ten tt samples (same command, `--samples 10`).
+
+## Start-up at ss_cold after the op-amp's pair grew
+- Symptom: the locked startup row read 1.16 % at ss_cold, 0.55 V (limit 1 %; f +4.35 % at 1 ms,
+  +1.17 % at 2 ms, +0.27 % at 3.3 ms), with tt and ff_hot at 0.35 % and 0.30 % (`signoff sim
+  signoff/wento.toml startup --corner tt,ss_cold,ff_hot`, 2026-12-25, found first by the listed
+  runs of docs/listed-runs.md).
+- Cause: the op-amp's input pair grew from 107 to 643 µm² a device for the opamp_offset row. Its
+  gate line VGB follows VRP's overshoot up through the replica diode at power-up and comes back
+  down only through the replica's ~0.26 nA feed, which at ss_cold also sits in triode near 23 mV.
+  A larger feed would speed it but it is drawn from VRP, so MP would carry it: 4 nA moved the
+  ss_cold trim from code 146 to 62 and would add its PTAT/R slope to the drift.
+- Fix: a power-on clamp in the op-amp. A 0.2 pF MIM lifts PO with the supply ramp and a
+  0.26 nA VBN sink lets it fall over ~0.4 ms; while PO is high a small nfet_01v8 holds VGB at VSS,
+  so VGB never waits above its level, and the replica diode lifts it to its level once PO falls.
+  startup 0.115 / 0.134 / 0.224 % at tt / ss_cold / ff_hot; loop, body and opamp_offset unchanged
+  (same command, and loop, body, body --samples 10, 2026-12-25).

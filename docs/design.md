@@ -82,6 +82,13 @@ bench give σ(VR − VREF) against the 3 mV (1 % of VREF) row opamp_offset. The 
 loads VR (R ≈ 23 MΩ), a pole near the loop's crossover, so Cc is 70 × 70 µm (~9.8 pF) with the
 nulling resistor XRZ (~7.4 MΩ) putting the zero just under the second pole gm2/C_VG.
 
+Power-on clamp: the large pair makes the gate line VGB heavy, and its only pull-down is the
+replica's ~0.26 nA feed (a larger feed would be drawn from VRP and carried by MP, so it would move
+I_dac and add its PTAT/R slope to the drift). At power-up VRP overshoots and VGB follows it up
+through the replica diode. A 0.2 pF MIM lifts node PO with the supply ramp; a 0.26 nA VBN sink lets
+PO fall over ~0.4 ms, and while PO is high a small nfet_01v8 (XMCL) holds VGB at VSS. The replica
+diode then lifts VGB to its level. In the running state PO sits at VSS and XMCL is off.
+
 ### wento_dac: pass device, range segment, base mirror and 8-bit array
 
 | port | meaning |

@@ -3,6 +3,11 @@
 #   make test                           the Python tests (measurement, trim procedure, TC restore)
 #   make signoff                        the project's sign-off, whole, on every configuration in signoff/
 #   make sim BENCH=loop CORNER=ss_cold  one bench at one corner while designing (no mismatch samples)
+# Listed runs outside CI (benches/listed.toml; record in docs/listed-runs.md), each ending in one table
+# of figures against the limits (build/listed/MODE.md) that lists every failure:
+#   make crossings                      block benches at the four crossing corners
+#   make vref-sequencing                whole circuit powered up with VREF late, early or dipping (R6)
+#   make tc-restored                    rows at 0 or 70 C beside the same with the resistor TC restored (C4)
 # The Python parts run in build/venv (the system Python 3 with numpy, scipy and pytest from PyPI).
 VENV    := build/venv
 CONFIG  ?= signoff/wento.toml
@@ -11,7 +16,15 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: run test signoff sim lock clean
+.PHONY: run test signoff sim lock clean crossings vref-sequencing tc-restored
+
+LISTED   := benches/listed.toml
+JOBS     ?= 3
+CROSSING := ss_0c_550_rclow,ff_70c_650_rchigh,ff_70c_550_rclow,ss_0c_650_rchigh
+# the settings tt and ss_cold trim to (RANGE 0 at both)
+TT_CODE  ?= 32
+SS_CODE  ?= 147
+LOUT     := build/listed
 
 $(VENV)/.installed: pyproject.toml
 	/usr/bin/python3 -m venv $(VENV)
@@ -30,6 +43,28 @@ signoff: $(VENV)/.installed
 
 sim: $(VENV)/.installed
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# Each `signoff sim` may fail on a run ('-'): the table reads every run's log and reports it.
+crossings: $(VENV)/.installed
+	-signoff sim $(LISTED) bias_start loop dac cmp ramp body --corner $(CROSSING) -j $(JOBS) --out $(LOUT)/crossings
+	python3 -m wento.listed_table crossings $(LOUT)/crossings
+
+vref-sequencing: $(VENV)/.installed
+	-signoff sim $(LISTED) vref_seq --corner tt --at rng=0 --at code=$(TT_CODE) --at case=0,1,2,3 \
+	    -j $(JOBS) --out $(LOUT)/vref_seq_tt
+	-signoff sim $(LISTED) vref_seq --corner ss_cold --at rng=0 --at code=$(SS_CODE) --at case=0,1,2,3 \
+	    -j $(JOBS) --out $(LOUT)/vref_seq_ss_cold
+	python3 -m wento.listed_table vref_seq $(LOUT)/vref_seq_tt $(LOUT)/vref_seq_ss_cold
+
+tc-restored: $(VENV)/.installed
+	-signoff sim $(LISTED) loop loop_tc --corner ss_cold,ff_hot -j $(JOBS) --out $(LOUT)/tc_loop
+	-signoff sim $(LISTED) body body_tc --corner tt,ss_cold,ff_hot --at temp=70 --at vdd=0.55,0.65 \
+	    -j $(JOBS) --out $(LOUT)/tc_body
+	-signoff sim $(LISTED) bias_start bias_start_tc --corner ss_cold,ff_hot --at vdd=0.55,0.65 \
+	    -j $(JOBS) --out $(LOUT)/tc_bias_start
+	-signoff sim $(LISTED) startup startup_tc --corner ss_cold,ff_hot --at vdd=0.55 \
+	    -j $(JOBS) --out $(LOUT)/tc_startup
+	python3 -m wento.listed_table tc $(LOUT)/tc_loop $(LOUT)/tc_body $(LOUT)/tc_bias_start $(LOUT)/tc_startup
 
 lock:
 	signoff lock

@@ -7,7 +7,8 @@ ramp from 0 in 100 us to their header values, for 3.5 ms. f(2 ms) is the mean of
 periods (up to 10) that start after 2 ms, crossings at VDD/2; f_final comes from a separate steady
 run at the same setting, corner and supply, started in the running state. Prints error_pct =
 |f(2 ms)/f_final - 1| x 100, f_2ms_hz, f_final_hz, the code and the range, and exits non-zero when
-the start-up run has too few crossings after 2 ms.
+the start-up run has too few crossings after 2 ms. main(setup) runs on a given setup (wento/bench_tc.py
+passes the one with the resistor's TC restored).
 """
 
 from . import bench, measure, spice
@@ -17,8 +18,8 @@ STOP_S = 3.5e-3
 AT_S = 2e-3
 
 
-def main() -> None:
-    setup = spice.Setup.from_env()
+def main(setup: spice.Setup | None = None) -> None:
+    setup = setup or spice.Setup.from_env()
     result, _ = bench.simulated_trim(spice.header_at(setup, bench.TRIM_TEMP_C, bench.TRIM_VDD_V, "trim"),
                                      "startup_trim")
     f_final = spice.steady_frequency(setup, result.range, result.code, "final", result.f_hz * 0.85)

@@ -1,0 +1,105 @@
+"""Command bench: a deck or a command bench with every res_xhigh_po's stated TC restored (C4).
+
+    python3 -m wento.bench_tc benches/loop.sp          a plain deck
+    python3 -m wento.bench_tc wento.bench_startup      a command bench module with main(setup)
+
+With the sign-off tool's environment (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR). For a deck, the
+run deck in SIGNOFF_DIR is: the header, the restored copy of the kit resistor (wento/restore_tc.py,
+generated from the kit's own file), the listed cells' netlist and the deck itself, each with its
+sky130_fd_pr__res_xhigh_po instances pointed at the copy. The deck's .include lines are resolved
+from the project's root: a file whose subcircuits all come in the netlist is dropped (as the
+sign-off tool drops a deck's own copies of listed cells), any other (the top, wento_osc) is
+included as a rewritten copy. ngspice runs in SIGNOFF_DIR and the deck's figures ("name = number"
+lines of its log) are printed as they are. A command bench module runs its main on the setup of
+wento/bench.py with_restored_tc, as the drift bench does. Exits non-zero when a simulation fails,
+when no instance is rewritten, or when the deck prints no figure.
+"""
+
+from __future__ import annotations
+
+import importlib
+import re
+import sys
+from pathlib import Path
+
+from . import bench, restore_tc, spice
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+_INCLUDE = re.compile(r"(?mi)^(\.inc(?:lude)?\s+)(\S+)[ \t]*$")
+_SUBCKT = re.compile(r"(?mi)^\.subckt\s+(\S+)")
+
+
+def subckts(text: str) -> set[str]:
+    return {name.lower() for name in _SUBCKT.findall(text)}
+
+
+def tc_deck(deck: Path, setup: spice.Setup) -> tuple[str, int]:
+    """The run deck's text with every res_xhigh_po pointed at the restored copy; (text, instances)."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise spice.SimulationError(f"deck {deck} is missing")
+    folder = setup.run_dir
+    copy = folder / f"{restore_tc.COPY_NAME}.spice"
+    copy.write_text(restore_tc.restored_subckt())
+    done: dict = {}
+    netlist, count = restore_tc.rewrite_file(setup.netlist, folder, done)
+    listed = subckts(setup.netlist.read_text())
+    title, _, body = deck.read_text().partition("\n")
+
+    def include(match):
+        nonlocal count
+        name = match[2].strip("\"'")
+        path = Path(name) if Path(name).is_absolute() else setup.root / name
+        if not path.is_file():
+            raise spice.SimulationError(f"{deck}: included file {name} is missing")
+        defined = subckts(path.read_text())
+        if defined and defined <= listed:
+            return f"* {name}: its cells come in the netlist"
+        rewritten, n = restore_tc.rewrite_file(path, folder, done)
+        count += n
+        return f'{match[1]}"{rewritten}"'
+
+    body = _INCLUDE.sub(include, body)
+    body, n = restore_tc.rewrite(body)
+    count += n
+    text = (f"{title} (res_xhigh_po TC restored)\n"
+            f'.include "{setup.header}"\n.include "{copy}"\n.include "{netlist}"\n{body}')
+    return text, count
+
+
+def figures(log: str) -> dict[str, float]:
+    """The "name = number" lines of an ngspice log, the last value of each name."""
+    return {name: float(value) for name, value in _FIGURE.findall(log)}
+
+
+def run_deck(deck: Path, setup: spice.Setup) -> dict[str, float]:
+    text, count = tc_deck(deck, setup)
+    print(f"restored TC on {count} res_xhigh_po instances", file=sys.stderr)
+    if count == 0:
+        raise spice.SimulationError("no res_xhigh_po instance found to restore the TC of")
+    log, _ = spice.run_deck(setup, f"{Path(deck).stem}_tc", text)
+    found = figures(log)
+    if not found:
+        raise spice.SimulationError(f"{deck} printed no figure")
+    return found
+
+
+def main(argv: list[str] | None = None) -> None:
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 1:
+        raise spice.SimulationError("usage: python3 -m wento.bench_tc DECK.sp | MODULE")
+    target = args[0]
+    setup = spice.Setup.from_env()
+    if target.endswith((".sp", ".spice", ".cir")):
+        for name, value in run_deck(setup.root / target, setup).items():
+            bench.figure(name, value)
+        return
+    try:
+        module = importlib.import_module(target)
+    except ImportError:
+        raise spice.SimulationError(f"{target}: neither a deck nor a bench module") from None
+    module.main(bench.with_restored_tc(setup))
+
+
+if __name__ == "__main__":
+    bench.run(main)

@@ -56,15 +56,23 @@ vref-sequencing: $(VENV)/.installed
 	    -j $(JOBS) --out $(LOUT)/vref_seq_ss_cold
 	python3 -m wento.listed_table vref_seq $(LOUT)/vref_seq_tt $(LOUT)/vref_seq_ss_cold
 
+# TC_RUNS picks some of the four (make tc-restored TC_RUNS="loop body"); the table reads those.
+TC_RUNS  ?= loop body bias_start startup
+TC_CORNERS_loop       := --corner ss_cold,ff_hot
+TC_CORNERS_body       := --corner tt,ss_cold,ff_hot --at temp=70 --at vdd=0.55,0.65
+TC_CORNERS_bias_start := --corner ss_cold,ff_hot --at vdd=0.55,0.65
+TC_CORNERS_startup    := --corner ss_cold,ff_hot --at vdd=0.55
+
 tc-restored: $(VENV)/.installed
-	-signoff sim $(LISTED) loop loop_tc --corner ss_cold,ff_hot -j $(JOBS) --out $(LOUT)/tc_loop
-	-signoff sim $(LISTED) body body_tc --corner tt,ss_cold,ff_hot --at temp=70 --at vdd=0.55,0.65 \
-	    -j $(JOBS) --out $(LOUT)/tc_body
-	-signoff sim $(LISTED) bias_start bias_start_tc --corner ss_cold,ff_hot --at vdd=0.55,0.65 \
-	    -j $(JOBS) --out $(LOUT)/tc_bias_start
-	-signoff sim $(LISTED) startup startup_tc --corner ss_cold,ff_hot --at vdd=0.55 \
-	    -j $(JOBS) --out $(LOUT)/tc_startup
-	python3 -m wento.listed_table tc $(LOUT)/tc_loop $(LOUT)/tc_body $(LOUT)/tc_bias_start $(LOUT)/tc_startup
+	-@for b in $(TC_RUNS); do \
+	    case $$b in \
+	    loop) args="$(TC_CORNERS_loop)";; body) args="$(TC_CORNERS_body)";; \
+	    bias_start) args="$(TC_CORNERS_bias_start)";; startup) args="$(TC_CORNERS_startup)";; \
+	    *) echo "tc-restored: no run named $$b"; exit 2;; esac; \
+	    echo "signoff sim $(LISTED) $$b $${b}_tc $$args -j $(JOBS) --out $(LOUT)/tc_$$b"; \
+	    signoff sim $(LISTED) $$b $${b}_tc $$args -j $(JOBS) --out $(LOUT)/tc_$$b; \
+	done
+	python3 -m wento.listed_table tc $(foreach b,$(TC_RUNS),$(LOUT)/tc_$(b))
 
 lock:
 	signoff lock

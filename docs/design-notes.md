@@ -116,3 +116,13 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   project, 2026-12-25). The nominal step (0.295 % at every corner) already sits at the limit
   because +-25 % of span with 255 linear steps needs B <= 380, so any mismatch at the 0 -> 1 step
   or the 127 -> 128 carry exceeds 0.3 %.
+
+## Listed runs (docs/listed-runs.md, 2026-12-25)
+- **startup at ss_cold, 0.55 V: 1.167 % at 2 ms (limit 1 %; 0.011 % in the CI run on 1a3e458).**
+  f runs high and settles over ms (+4.35 % at 1 ms, +0.27 % at 3.3 ms); the loop alone from 0 V
+  shows it too (benches/loop_start.sp: I_dac +1.60 % at 2 ms). Cause: the op-amp's pair gate line
+  VGB is pulled down by the replica's ~0.26 nA sink against the gates of the 643 µm² pair (grown
+  from 107 µm² for offset), and at ss_cold that sink ends in triode at VGB = 23 mV; VGB is still
+  170 mV off at 2 ms, and the op-amp's offset and the replica's share of MP's current move with
+  it. The pair alone back at 107 µm² settles to 0.0004 % by 2 ms. Fix: open (op-amp; trades
+  against the opamp_offset row).

@@ -157,5 +157,5 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   VGB is pulled down by the replica's ~0.26 nA sink against the gates of the 643 µm² pair (grown
   from 107 µm² for offset), and at ss_cold that sink ends in triode at VGB = 23 mV; VGB is still
   170 mV off at 2 ms, and the op-amp's offset and the replica's share of MP's current move with
-  it. The pair alone back at 107 µm² settles to 0.0004 % by 2 ms. Fix: open (op-amp; trades
-  against the opamp_offset row).
+  it. The pair alone back at 107 µm² settles to 0.0004 % by 2 ms, but misses opamp_offset. Fix: the
+  op-amp's power-on clamp of VGB (entry "Start-up at ss_cold after the op-amp's pair grew").

@@ -69,7 +69,9 @@ def test_steady_deck(setup):
     assert re.findall(r"^RRANGE range_in RANGE 1k$", text, re.M) == ["RRANGE range_in RANGE 1k"]
     includes = re.findall(r'^\.include "(.*)"$', text, re.M)
     assert [Path(p).name for p in includes] == ["header.spice", "cells.spice", "wento_osc.spice"]
-    assert "tran 0.2u 0.000443 0 0.2u\n" in text and "wrdata run_r1_c165.clk.txt v(clk)" in text
+    assert "tran 0.2u 0.000643 0.0002 0.2u\n" in text and "wrdata run_r1_c165.clk.txt v(clk)" in text
+    # the steady run keeps 200 us of settling out of its waveform and guesses VR and VRP for the op
+    assert ".nodeset v(xdut.vr)={vref} v(xdut.vrp)={vref*4/3}\n" in text
     # RANGE 0 is the register's reset value: its source sits at 0 V, the bits as before
     zero = spice.deck(s, 0, 0b10100101, "run_r0_c165", 443e-6)
     assert re.findall(r"^VRANGE range_in 0 (\S+)$", zero, re.M) == ["0"]

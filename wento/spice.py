@@ -32,6 +32,10 @@ PORTS = "VDD VSS VREF T0 T1 T2 T3 T4 T5 T6 T7 RANGE CLK VDDD"
 # The stated start: latch Q high (ramp A charging), both ramps empty. Without the ramps' values the
 # op charges CA to VDD through the open steer and the first half period is a glitch.
 LATCH_STATE = "v(xdut.xlatch.q)={vdd} v(xdut.xlatch.qb)=0 v(xdut.ca)=0 v(xdut.cb)=0"
+# A guess for the op's Newton start, not a stated state: VR at VREF and VRP at VREF (1 + RS/R).
+# Without it two of thirty mismatch samples sent the op through res_xhigh_po's body at absurd
+# voltages ('Error: ... out of range for ^'); with it they converge.
+LOOP_GUESS = "v(xdut.vr)={vref} v(xdut.vrp)={vref*4/3}"
 # CLK's load (R10): 20 fF of wire and one kit inverter on VDD, as the patch's sleep counter
 # presents. The inverter's subcircuit comes in SIGNOFF_NETLIST: the bench lists it among its cells.
 CLK_LOAD = "CCLK CLK VSS 20f\nXCLKLOAD CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__inv_1\n"
@@ -43,6 +47,11 @@ MAX_STEP = "0.2u"          # max transient step: 150 points a period at 32.768 k
 # settling check on a settled run. reltol = 1e-4 with trtol = 1 gave a spread of 0.003 % and the
 # same mean as reltol = 1e-5, for about 25 % more time (tt, 27 C, codes 0 and 255).
 ACCURACY = ".options reltol=1e-4 trtol=1\n"
+# A steady run keeps no waveform for its first 200 us: the op-amp's pair gate line, which the
+# replica lifts fast and lowers slowly, takes that long after the operating point to follow the
+# running ripple; with 3 cycles discarded alone, 7 of 30 mismatch samples failed the settling check
+# at 0.05 to 0.07 % (VR still moving by 0.3 mV).
+SETTLE_S = 200e-6
 ABSURD_V = 10.0            # res_xhigh_po can give a false op of hundreds of volts
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set ngbehavior=hsa\n")
@@ -162,9 +171,10 @@ def deck(setup: Setup, range_bit: int, code: int, name: str, stop_s: float, star
         control = (f".control\nsave v(clk)\ntran {MAX_STEP} {stop_s:.6g} 0 {MAX_STEP} uic\n"
                    f"wrdata {name}.clk.txt v(clk)\n.endc\n")
     else:
-        body += f".nodeset {LATCH_STATE}\n.ic {LATCH_STATE}\n"
+        body += f".nodeset {LATCH_STATE}\n.nodeset {LOOP_GUESS}\n.ic {LATCH_STATE}\n"
         control = (f".control\nset filetype=ascii\nop\nwrite {name}.op.raw\nsave v(clk)\n"
-                   f"tran {MAX_STEP} {stop_s:.6g} 0 {MAX_STEP}\nwrdata {name}.clk.txt v(clk)\n.endc\n")
+                   f"tran {MAX_STEP} {SETTLE_S + stop_s:.6g} {SETTLE_S:.6g} {MAX_STEP}\n"
+                   f"wrdata {name}.clk.txt v(clk)\n.endc\n")
     return head + supplies + bits + body + control + ".end\n"
 
 

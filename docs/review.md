@@ -1,7 +1,8 @@
 # Wento: the project's review table
 
-One line per finding of the plan's design review (R1-R14) and of its second review (S1, S2; see
-doc/design_review.rst): the test or run that would fail if the finding came back, and its result
+One line per finding of the plan's design review (R1-R14), of its second review (S1, S2; see
+doc/design_review.rst), of the review of the first whole circuit (C1-C6) and of the review of the
+revised plan (V1-V5): the test or run that would fail if the finding came back, and its result
 now. "Pending" means that test or run is not built or not met yet; signoff/pending lists it.
 
 | finding | test or run that fails if it comes back | result now |
@@ -22,3 +23,15 @@ now. "Pending" means that test or run is not built or not met yet; signoff/pendi
 | R14 (plan) resistor TC lost in ngspice | wento/restore_tc.py with tests/test_restore_tc.py (100 um reads 784.1 / 733.7 / 659.5 kohm at 0 / 27 / 70 C); row drift | TC restored; drift unmet, pending: 14.14 % worst, out of reach by analysis, attempt 1 of 3 |
 | S1 trim range has no room for mismatch at the passive extremes | listed run extreme_trim_seeds; the range bit | still open, listed (range_bit) |
 | S2 a ramp's steer and discharge overlap | own row handover_overlap (benches/ramp.sp, ramp.overlap_ns) | fixed: drives gated at the switch gates; 0 ns at every corner (CI run on 1a3e458, 2026-12-25) |
+| C1 two locked rows judged less than they say | the lock's split rows: trim_every_corner and dac_step nominal at every corner, trim_every_seed (ten seeds at each corner) and dac_step_seeds (ten tt seeds), run by `signoff run` from signoff/wento.limits.toml | trim_every_corner met (0.024-0.065 %); trim_every_seed: see @TRIMSEEDS@; dac_step met at every corner (0.2952 % worst); dac_step_seeds unmet, pending, attempt 3 of 3 (0.309-0.556 %) (`signoff sim`, 2026-12-25) |
+| C2 the process corners use the whole 8-bit range | RANGE segment (circuits/wento_dac.spice); rows trim_every_corner and trim_every_seed; the trim bench's range, code and both ranges' spans | tt RANGE 0 code 31, ss_cold RANGE 0 code 146, ff_hot RANGE 1 code 71, every one bracketed (`signoff sim signoff/wento.toml trim --corner tt,ss_cold,ff_hot`, 2026-12-25) |
+| C3 comparator offset ~23 mV sigma | own rows cmp_offset (sigma over ten tt seeds <= 10 mV) and cmp_stage1_gain (>= 20 dB), benches/cmp.sp | met: sigma 6.98 mV; gain 29.1 / 24.0 / 27.1 dB at tt / ss_cold / ff_hot (`signoff sim signoff/wento.toml cmp`, 2026-12-25) |
+| C4 the resistor TC missing outside the drift bench | `make tc-restored` (listed, docs/listed-runs.md): loop, body, bias_start, startup at 0 or 70 C with the TC restored, beside the CI figure | no row moves by a third of its margin (loop_gain at ff_hot +1.29 dB the largest); record in docs/listed-runs.md |
+| C5 IOUT headroom at the slow corner's trimmed current | own row iout_headroom (benches/ramp.sp at ss_cold, 0.55 V, 52 nA: IOUT <= VDD - 0.1 V) | met: 4.2 mV of margin, peak 445.8 mV (`signoff sim signoff/wento.toml ramp --corner ss_cold --at iout_dc=52n`, 2026-12-25) |
+| C6 the power row's largest current moves | power bench at RANGE 0 code 255 (the highest setting); loop at both ranges' codes 0 and 255; dac at every code of both ranges | power 119.6 nW; loop 51.96 dB / 67.2 deg worst (ff_hot); dac spans >= 27.08 % (`signoff sim`, 2026-12-25) |
+| V1 a 4 mV comparator can't stay fast; r = 1.25 too narrow | range segment of 60 of MP's 181 units (r = 1.49); own rows cmp_offset (<= 10 mV) and cmp_delay (<= 0.8 us); rows trim_every_seed | r 1.490, overlap 17.4 % (dac bench); t_d 0.40 / 0.65 / 0.25 us; sigma 6.98 mV (`signoff sim`, 2026-12-25) |
+| V2 linear interpolation in code is biased by t_d | tests/test_trim.py: a table from T/2 = a/(336 + code) + t_d with t_d = 5 % of T/2, whose known answer the linear-in-code rule misses; targets in one range, the other, the overlap, below and above both | pass (pytest, 129 tests) |
+| V3 current-source loads lose their operating point at ss_cold | benches/cmp.sp prints stage1_out_mv and stage1_gain_db; own row cmp_stage1_gain at every corner | mirror loads carry the tail's own halves: S1 at 110 mV and 24.0 dB at ss_cold (`signoff sim`, 2026-12-25) |
+| V4 t_d eats the frequency span at ff | rows trim_span_down and trim_span_up on the range each corner trims to; own row cmp_delay | spans 26.32 % worst (ss_cold, span_up), 26.54 % at ff_hot; t_d 0.25 us at ff_hot (`signoff sim`, 2026-12-25) |
+| V5 VDDD off must not select a range | RANGE's switch is an nfet_01v8 on the segment's source, on only with the bit at VDDD (circuits/wento_dac.spice); the dac bench's RANGE 0 run with the bit at 0 | in place: with the bit at 0 the segment is off and the DAC gives the higher range, k = (336 + code)/121 (the dac bench's RANGE 0 run; ss_cold and tt trim there) |
+

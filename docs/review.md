@@ -9,19 +9,19 @@ now. "Pending" means that test or run is not built or not met yet; signoff/pendi
 |---|---|---|
 | R1 (O) V-to-I loop wired for positive feedback | benches/loop.sp (rows loop_gain, loop_phase_margin): prints vr_error_mv, and pm_deg = -180, gain_db = -100 when the low-frequency loop gain is negative | met: 54.3 dB and 75.6 deg worst (ff_hot), vr_error -1.2 mV at tt (CI run on 1a3e458, 2026-12-25); swapping INP and INN in a copy of the bench printed -180 / -100 |
 | R2 (O) make-before-break handover | benches/ramp.sp: ca_start_mv, cb_start_mv, iout_handover_mv; bit switches on the source side (circuits/wento_dac.spice) | ramp starts within 0.6 mV of 0 at tt, ss_cold, ff_hot; IOUT at handover 329 mV at tt (ramp bench by hand and signoff sim, 2026-12-25) |
-| R3 (O, B) DAC gate line too heavy | C_VG by .ac in the loop (30-31 pF against 50); row loop_phase_margin; row startup (f within 1 % by 2 ms) | met: PM 75.6 deg worst, startup 0.011 % worst (CI run on 1a3e458, 2026-12-25); VG settles within 0.6-0.92 ms of a 100 us ramp without a preset (ramp test by hand); the preset is not built (vg_preset, pending) |
-| R4 (O, B) R and range centred on R*C alone | R set from the whole-circuit trim at tt (trim bench); rows trim_span_down/up, trim_every_corner | tt code 115 (116 +/- 3), spans 26.74 / 26.20 % worst, every corner and sample within 0.20 %; ss trims to code 255 and ff to code 0, the ends of the range, see S1 (CI run on 1a3e458, 2026-12-25) |
+| R3 (O, B) DAC gate line too heavy | C_VG by .ac in the loop (30-31 pF against 50); row loop_phase_margin; row startup (f within 1 % by 2 ms) | met: PM 67.2 deg worst (ff_hot); startup 0.115 / 0.134 / 0.224 % at tt / ss_cold / ff_hot with the op-amp's power-on clamp of its pair gate line (1.16 % at ss_cold without it) (`signoff sim signoff/wento.toml startup`, 2026-12-25); the VG preset is not built (vg_preset, pending) |
+| R4 (O, B) R and range centred on R*C alone | R set from the whole-circuit trims at ss and ff (geometric mean of their needs, R = 3067 um); rows trim_span_down/up, trim_every_corner, trim_every_seed | tt RANGE 0 code 31, ss_cold RANGE 0 code 146, ff_hot RANGE 1 code 71; spans 26.32 % worst (`signoff sim signoff/wento.toml trim --corner tt,ss_cold,ff_hot`, 2026-12-25) |
 | R5 (O, L, B) dac_step without mismatch | row dac_step with samples = 10 (benches/dac.sp) | unmet, pending: 0.344-0.541 % over the samples, 0.295 % nominal at every corner; out of reach by analysis, attempt 1 of 3 |
 | R6 (L) latch stuck at (0,0) | row startup (all nodes from 0 V, no .ic); latch dominance checked from Q = QB = 0 and from both comparators high (ramp bench by hand, three corners) | startup met at every corner; the listed VREF late / early / dip runs are pending (vref_sequencing) |
-| R7 (L, B) offsets at the range ends | trim at ss_cold and ff_hot over the ten seeds (listed run); op-amp sigma(Vos) | pending: extreme_trim_seeds, opamp_offset, comparator_offset (sigma ~ 14 mV found) |
+| R7 (L, B) offsets at the range ends | own rows opamp_offset (sigma(VR - VREF) over ten tt samples <= 3 mV) and cmp_offset (<= 10 mV); row trim_every_seed (ten samples at ss_cold and ff_hot too) | met: op-amp 2.69 mV, comparator 6.98 mV; ss_cold samples trim to codes 126-159, every one within 0.094 % (`signoff sim`, 2026-12-25) |
 | R8 (L) trim on bad or surprising measurements | tests/test_trim.py, tests/test_measure.py: tables out of range at each end, dead runs, a drifting run, not bracketed, garbled and missing files | pass (pytest) |
 | R9 (L) start-up judged against its own end | benches/bias_start.sp (separate steady run, prints startup_na; a steady copy under 1 nA, one that never started, makes the run read its full length); wento/bench_startup.py (f_final from a separate steady run, exits non-zero with no crossings) | met: bias 113.5 us worst, start-up 0.011 % worst (CI run on 1a3e458, 2026-12-25) |
 | R10 (L) CLK into a 1.8 V domain | power bench and command benches load CLK with 20 fF and a kit inverter on VDD | in place; level shifter listed as later work |
-| R11 (B) comparator stack and delay | benches/cmp.sp, own row cmp_delay (t_d <= 0.8 us) | 0.47 / 0.66 / 0.35 us (signoff sim, 2026-12-25); tail headroom at ss_cold still open (cmp_tail_headroom) |
+| R11 (B) comparator stack and delay | benches/cmp.sp, own rows cmp_delay (t_d <= 0.8 us), cmp_stage1_gain, cmp_offset | met: t_d 0.40 / 0.65 / 0.25 us at tt / ss_cold / ff_hot; the tail is twelve W = 1 VBN units and the stage idles while its ramp is low (`signoff sim signoff/wento.toml cmp`, 2026-12-25) |
 | R12 (B) CI time | whole-circuit trim measurement timed in the trim bench's log; CI wall time printed by .ci/run | 8-13 s a measurement on one core; whole CI 5 min 55 s, sign-off 336 s on 8 cores (CI run on 1a3e458, 2026-12-25) |
 | R13 (B) fixed gate bias of the body-driven pair | row body_forward_bias (benches/body.sp; replica source at VRP = VREF + 0.1 V) | met: 124.6 mV worst at ff_hot, 70 C (CI run on 1a3e458, 2026-12-25) |
 | R14 (plan) resistor TC lost in ngspice | wento/restore_tc.py with tests/test_restore_tc.py (100 um reads 784.1 / 733.7 / 659.5 kohm at 0 / 27 / 70 C); row drift | TC restored; drift unmet, pending: 14.14 % worst, out of reach by analysis, attempt 1 of 3 |
-| S1 trim range has no room for mismatch at the passive extremes | listed run extreme_trim_seeds; the range bit | still open, listed (range_bit) |
+| S1 trim range has no room for mismatch at the passive extremes | the range bit (C2); rows trim_every_corner and trim_every_seed | built: r = 1.49, overlap 17.4 %; ss_cold and ff_hot trim inside their ranges (codes 146 and 71) |
 | S2 a ramp's steer and discharge overlap | own row handover_overlap (benches/ramp.sp, ramp.overlap_ns) | fixed: drives gated at the switch gates; 0 ns at every corner (CI run on 1a3e458, 2026-12-25) |
 | C1 two locked rows judged less than they say | the lock's split rows: trim_every_corner and dac_step nominal at every corner, trim_every_seed (ten seeds at each corner) and dac_step_seeds (ten tt seeds), run by `signoff run` from signoff/wento.limits.toml | trim_every_corner met (0.024-0.065 %); trim_every_seed: see @TRIMSEEDS@; dac_step met at every corner (0.2952 % worst); dac_step_seeds unmet, pending, attempt 3 of 3 (0.309-0.556 %) (`signoff sim`, 2026-12-25) |
 | C2 the process corners use the whole 8-bit range | RANGE segment (circuits/wento_dac.spice); rows trim_every_corner and trim_every_seed; the trim bench's range, code and both ranges' spans | tt RANGE 0 code 31, ss_cold RANGE 0 code 146, ff_hot RANGE 1 code 71, every one bracketed (`signoff sim signoff/wento.toml trim --corner tt,ss_cold,ff_hot`, 2026-12-25) |

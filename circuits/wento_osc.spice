@@ -17,8 +17,6 @@ XcmpB VDD VSS CB VREF CMPB VBP VBN wento_cmp
 Xlatch VDD VSS CMPA CMPB SA DA SB DB CLK wento_latch
 
 * estimated wire loads
-Cw_vg   VG   VSS 150f  $ gate line across the DAC array, ~1.5 mm of metal 2 at ~0.1 fF/um
-Cw_iout IOUT VSS 60f   $ IOUT bus along the array's drains to the steering switches
 Cw_vr   VR   VSS 20f   $ VR from the resistor to the op-amp's INP well
 Cw_vrp  VRP  VSS 20f
 Cw_ca   CA   VSS 15f   $ ramp to comparator gate, equal for both ramps

@@ -5,42 +5,48 @@
 # right, column 0 at each row's left:
 #   A base mirror (336)   M pass device, fixed part (121)   R pass device, range segment (60)
 #   7..0 bit k (2^k)      d filler dummy (8)
+#   51 A6A7A4A7A5A6A7A    25 MRMAMRMMMRMMARM
+#   50 7AA3A7A6A7A5AA7    24 MAMRMMRMAMRMMRM
+#   49 5A7AA6A7AdA7A6A    23 RMMRMAMRMMRMAMR
+#   48 A7A6A4A7AA7A6A2    22 MRMAMRMMRMAMRMM
+#   47 6A7AA7A6A7A5A7A    21 MRMMARMMRMMRMAM
+#   46 AA7A5A7A6A4A7AA    20 RMAMRMMRMAMRMMR
+#   45 AA6A7A5A7A1A6A7    19 MMRMAMRMMRMAMRM
+#   44 7A3A7AdA6A7A5A7    18 7A6A7A5A7AA6A7A
+#   43 AA7A6A7A4A7A6AA    17 A4AA7A6A7A5A7AA
+#   42 5A7A6A7AA7A6A7A    16 AA7A6A3A7AdA7A6
+#   41 A67AA7A4A6A7AA5    15 57AA6A7A4A7AA6A
+#   40 A7A5A3A7A6A7AdA    14 A7A2AA7A6A7A5A7
+#   39 7AA6A7A5A7A6A7A    13 6A7A5AA7A6A7A4A
+#   38 A4A7A6A7AA5A7A6    12 A7A6A7A5A7A6AA7
+#   37 7A5A7A6A7AA2A7A    11 AdA7A6A7A3A5A7A
+#   36 A6AA7A4A7A6AA75    10 5AA7A6A4A7AA76A
+#   35 6A7AdA7A3A6A7AA     9 A7A6A7AA7A6A7A5
+#   34 AA7A5A7A6A7AA4A     8 AA6A7A4A7A6A7AA
+#   33 A7A6AA7A5A7A6A7     7 7A5A7A6AdA7A3A7
+#   32 MRMAMRMMRMAMRMM     6 7A6A1A7A5A7A6AA
+#   31 RMMRMAMRMMRMAMR     5 AA7A4A6A7A5A7AA
+#   30 MAMRMMRMMRAMMRM     4 A7A5A7A6A7AA7A6
+#   29 MMRMAMRMMRMAMRM     3 2A6A7AA7A4A6A7A
+#   28 RMAMRMMRMAMRMMR     2 A6A7AdA7A6AA7A5
+#   27 MRMMRMAMRMMRMAM     1 7AA5A7A6A7A3AA7
+#   26 MRAMMRM0MRMAMRM     0 A7A6A5A7A4A7A6A
 # Why: every slot (r, c) pairs with (51 - r, 14 - c), and both slots of a pair carry the same
 # group, so each group's centroid is the array's centre and a linear gradient of Vt or oxide
 # cancels in every ratio (MP : base + code, in both ranges). The odd units (bit 0, MP's 121st)
-# are the one pair split between groups, on the two centre slots. Pairs are dealt along a
-# serpentine through the lower half to the group furthest behind its share, so every group is
-# spread over all rows and interleaved with the others. The dummy ring gives the edge units the
-# same neighbours as the inner ones; dummies and fillers have gate, source and drain on VDD.
-#   51 74AAM7A5AR6AM7A    25 A7MA6ARMA7MA5A7
-#   50 AMA6RA7AMA3A7MA    24 AM7A4AMA7AR6AMA
-#   49 6AMdA7A5AMA7RA6    23 6AR7AMA5A7A6MAR
-#   48 A7RAMA7A6AMA7RA    22 A7AM6A3A7AMdA7A
-#   47 MARA47AMA6A7MA5    21 RAM5A7A6AM7ARAM
-#   46 A7A62AMA7RA5AM7    20 7MA5AR7AMA6A47A
-#   45 5A6AM7ARA7AMA6A    19 A6AMA7ARA7MA2A6
-#   44 A7MARA7AMA64A7A    18 A7A6AM7ARA5AM7A
-#   43 MA5A71A6AM7ARAM    17 M4ARA7AM6A7AMA5
-#   42 AR7AMA6A73AMAd7    16 A7AMAd7A6AMA7RA
-#   41 RA7AMA5A76AMARA    15 R6AMA37AAM5A7AR
-#   40 6AMA7A4MA7ARA6M    14 M6ARA7AM4A7AMA6
-#   39 A7MA6ARA7MA5A7A    13 A7A5AM7ARA6AM7A
-#   38 A7MA6ARA7MA5A7A    12 A7A5AM7ARA6AM7A
-#   37 6AMA7A4MA7ARA6M    11 M6ARA7AM4A7AMA6
-#   36 RA7A5MAA73AMA6R    10 ARAMA67A5AMA7AR
-#   35 AR7AMA6A7dAMA7A     9 7dAMA37A6AMA7RA
-#   34 5AMA7A6MA7ARA4M     8 MARA7MA6A17A5AM
-#   33 A7MA5ARA7MA6A7A     7 A7A46AMA7ARAM7A
-#   32 6A2AM7ARA7AMA6A     6 A6AMA7ARA7MA6A5
-#   31 A74A6AMA7RA5AM7     5 7MA5AR7AMA26A7A
-#   30 MARA7MA6A7A5MAR     4 5AM7A6AMA74ARAM
-#   29 A7AdMA7A3A6MA7A     3 AR7AMA6A7AMAR7A
-#   28 RAM6A7A5AMA7RA6     2 6AR7AMA5A7AdMA6
-#   27 AMA6RA7AMA4A7MA     1 AM7A3AMA7AR6AMA
-#   26 7A5AM7A0RA6AM7A     0 A7MA6RA5A7MAA47
-# Wiring: unit gate contacts via1 to one m2 VG line a row; each unit's drain and source columns
-# drop on m1 to the m2 track of their net under the row; tracks reach m3 spines left of the array;
-# the bit, range and VDD spines run down to m2 buses on the switches' columns below the array.
+# are the one pair split between groups, on the two centre slots. MP and its range segment fill
+# the 14 central rows (19..32, topped up with 14 base pairs): their drains, VRP, are the loop's
+# 30 Mohm node, whose pole must stay above the loop's crossover, and VRP then needs no track
+# through the other rows (0.27 pF in all). MP's ratio to the base sets only the centre of the
+# range, which the trim takes out. Elsewhere pairs are dealt along a serpentine to the group
+# furthest behind its share, so the base and every bit are spread over the outer rows and
+# interleaved. The dummy ring gives the edge units the same neighbours as the inner ones;
+# dummies and fillers have gate, source and drain on VDD.
+# Wiring: the gate strips of neighbouring units are joined on m1, and each run's first unit
+# vias to one m2 VG line a row; each unit's source and drain columns drop on m1 to the m2 track of
+# their net under the row, and tracks reach m3 spines left of the array. VRP instead rises on m3
+# straps over the band's drain columns to one m2 track in row 19. The bit, range and VDD spines
+# run down to m2 buses on the switches' columns below the array.
 
 set out [expr {[info exists env(WENTO_LAYOUT_DIR)] ? $env(WENTO_LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
@@ -52,7 +58,7 @@ set groups {A 336 M 121 7 128 6 64 R 60 5 32 4 16 3 8 2 4 1 2 0 1}
 array set drain_of  {A IOUT M VRP R VRP 7 IOUT 6 IOUT 5 IOUT 4 IOUT 3 IOUT 2 IOUT 1 IOUT 0 IOUT}
 array set source_of {A VDD M VDD R SR 7 S7 6 S6 5 S5 4 S4 3 S3 2 S2 1 S1 0 S0}
 
-# the map: point-symmetric pairs dealt by largest deficit along a serpentine
+# the map: point-symmetric pairs dealt by largest deficit along a serpentine, in two zones
 proc make_map {C R groups} {
     set nslot [expr {$C*$R}]
     set total 0
@@ -67,31 +73,43 @@ proc make_map {C R groups} {
         if {$g ne "0"} {dict set need $g [expr {($g eq "M" ? $n-1 : $n)/2}]}
     }
     dict set need d [expr {($nslot-$total)/2}]
-    set np 0
-    dict for {g n} $need {incr np $n}
+    # band: the fewest central rows that hold MP and its range segment, topped up with base pairs
+    set mr [expr {[dict get $need M] + [dict get $need R]}]
+    set nb [expr {($mr + $C) / $C}]
+    set band [dict create M [dict get $need M] R [dict get $need R] A [expr {$nb*$C - 1 - $mr}]]
+    set outer $need
+    dict unset outer M
+    dict unset outer R
+    dict set outer A [expr {[dict get $need A] - [dict get $band A]}]
     set got [dict create]
     dict for {g n} $need {dict set got $g 0}
-    set k 0
-    for {set r 0} {$r < $rm} {incr r} {
-        for {set i 0} {$i < $C} {incr i} {
-            set c [expr {$r % 2 ? $C-1-$i : $i}]
-            if {[dict exists $map $r,$c]} continue
-            set best ""
-            set bs -1e9
-            dict for {g n} $need {
-                if {[dict get $got $g] >= $n} continue
-                set s [expr {($k+0.5)*$n/$np - [dict get $got $g]}]
-                if {$s > $bs + 1e-9} {set bs $s; set best $g}
+    foreach zone {outer band} r0 [list 0 [expr {$rm-$nb}]] r1 [list [expr {$rm-$nb}] $rm] {
+        set quota [set $zone]
+        set np 0
+        dict for {g n} $quota {incr np $n}
+        dict for {g n} $quota {dict set got $g 0}
+        set k 0
+        for {set r $r0} {$r < $r1} {incr r} {
+            for {set i 0} {$i < $C} {incr i} {
+                set c [expr {$r % 2 ? $C-1-$i : $i}]
+                if {[dict exists $map $r,$c]} continue
+                set best ""
+                set bs -1e9
+                dict for {g n} $quota {
+                    if {[dict get $got $g] >= $n} continue
+                    set s [expr {($k+0.5)*$n/$np - [dict get $got $g]}]
+                    if {$s > $bs + 1e-9} {set bs $s; set best $g}
+                }
+                dict incr got $best
+                dict set map $r,$c $best
+                dict set map [expr {$R-1-$r}],[expr {$C-1-$c}] $best
+                incr k
             }
-            dict incr got $best
-            dict set map $r,$c $best
-            dict set map [expr {$R-1-$r}],[expr {$C-1-$c}] $best
-            incr k
         }
     }
-    return $map
+    return [list $map [expr {$rm-$nb}] [expr {$rm+$nb-1}]]
 }
-set map [make_map $C $R $groups]
+lassign [make_map $C $R $groups] map RB0 RB1
 set f [open $out/wento_dac.map w]
 for {set r [expr {$R-1}]} {$r >= 0} {incr r -1} {
     set s ""
@@ -177,6 +195,15 @@ set spines {VG VDD VRP IOUT SR S7 S6 S5 S4 S3 S2 S1 S0}
 set i 0
 foreach n $spines {set xs($n) [expr {$XL - 2.0 - 1.2*$i}]; incr i}
 
+# VRP straps (m3) over the band's drain columns
+set ycoll [expr {$Y0 + ($RB0+1)*$PY + 0.10 - $TP}]
+array set strap {}
+for {set c 0} {$c < $C} {incr c} {
+    for {set r $RB0} {$r <= $RB1} {incr r} {
+        if {$drain_of([dict get $map $r,$c]) eq "VRP"} {set strap($c) [expr {$Y0 + ($r+1)*$PY + 0.10 - $TP}]}
+    }
+}
+
 # units, stubs, taps, tracks
 for {set rr 0} {$rr < $NR} {incr rr} {
     set y0 [expr {$Y0 + $rr*$PY}]
@@ -195,6 +222,7 @@ for {set rr 0} {$rr < $NR} {incr rr} {
     rect nsc [expr {$XL+0.3}] [expr {$y0+$TAPY-0.085}] [expr {$XR-0.3}] [expr {$y0+$TAPY+0.085}]
     rect li  [expr {$XL+0.2}] [expr {$y0+$TAPY-0.085}] [expr {$XR-0.2}] [expr {$y0+$TAPY+0.085}]
     set hasvg 0
+    set prev d
     for {set cc 0} {$cc < $NC} {incr cc} {
         set ux [expr {$X0 + $cc*$PX}]
         set c [expr {$cc-1}]
@@ -220,12 +248,27 @@ for {set rr 0} {$rr < $NR} {incr rr} {
                 v1 $x $yv
                 set xend($n) $x
             }
-            v1 $ux [expr {$y0+$GV}]
-            set xvg $ux
-            set hasvg 1
+            if {$drain_of($g) eq "VRP"} {v2 $dx $ty(VRP)}
+            if {$prev ne "d"} {
+                # gate strip bridged on m1 to the unit on its left
+                rect m1 [expr {$ux-$PX+9.90}] [expr {$y0+0.525}] [expr {$ux-9.90}] [expr {$y0+0.755}]
+            } else {
+                v1 $ux [expr {$y0+$GV}]
+                set xvg $ux
+                set hasvg 1
+            }
+        }
+        set prev $g
+    }
+    if {$r == $RB0} {
+        foreach c [array names strap] {
+            set dx [expr {$X0 + ($c+1)*$PX + $DCOL}]
+            if {$drain_of([dict get $map $r,$c]) ne "VRP"} {v2 $dx $ty(VRP)}
+            if {$dx > $xend(VRP)} {set xend(VRP) $dx}
         }
     }
     foreach n $tr {
+        if {$n eq "VRP" && $r != $RB0} continue
         rect m2 [expr {$xs($n)-0.2}] [expr {$ty($n)-$HW}] [expr {$xend($n)+0.13}] [expr {$ty($n)+$HW}]
         v2 $xs($n) $ty($n)
     }
@@ -233,6 +276,10 @@ for {set rr 0} {$rr < $NR} {incr rr} {
         rect m2 [expr {$xs(VG)-0.2}] [expr {$y0+$GV-$HW}] [expr {$xvg+0.13}] [expr {$y0+$GV+$HW}]
         v2 $xs(VG) [expr {$y0+$GV}]
     }
+}
+foreach c [array names strap] {
+    set dx [expr {$X0 + ($c+1)*$PX + $DCOL}]
+    rect m3 [expr {$dx-0.15}] $ycoll [expr {$dx+0.15}] $strap($c)
 }
 # one n-well over the array and its taps
 rect nwell [expr {$XL-1.0}] [expr {$Y0+$TAPY-1.2}] [expr {$XR+1.0}] [expr {$YT+1.0}]
@@ -283,7 +330,7 @@ foreach n $buses {
     v2 $xs($n) $by($n)
 }
 foreach n $spines {
-    set yb [expr {$n in $buses ? $by($n) - 0.3 : $Y0 + $TAPY}]
+    set yb [expr {$n in $buses ? $by($n) - 0.3 : ($n eq "VRP" ? $ycoll - 0.3 : $Y0 + $TAPY)}]
     rect m3 [expr {$xs($n)-0.3}] $yb [expr {$xs($n)+0.3}] $YT
 }
 

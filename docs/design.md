@@ -34,8 +34,8 @@ One unit is a pfet_01v8_lvt W = 1 L = 20 throughout, so k is a ratio of unit cou
 | CLK | out | 0 / VDD | 32.768 kHz to the patch's sleep counter on VDD; bench load 20 fF plus one kit inverter on VDD |
 | VDDD | supply | 1.6–1.95 V | the trim register's always-on rail; no analog device draws from it |
 
-The top also carries the estimated wire loads of the schematic (gate line, IOUT bus, VR, VREF,
-ramps); a block that is drawn and extracted loses its estimates.
+The top also carries the estimated wire loads of the schematic (VR, VRP, VREF, ramps, CLK). The
+DAC's gate line and IOUT bus have none: the drawn array's extraction carries them.
 
 ### wento_bias: weak-inversion beta multiplier
 

@@ -23,16 +23,16 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install -q -e ".[test]"
 	touch $@
 
-run: $(VENV)/.installed
+run: $(VENV)/.installed layout
 	signoff sim signoff/wento.toml trim --corner tt --samples 0
 
 test: $(VENV)/.installed
 	python3 -m pytest -q tests
 
-signoff: $(VENV)/.installed
+signoff: $(VENV)/.installed layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-sim: $(VENV)/.installed
+sim: $(VENV)/.installed layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 layout: build/layout/wento_dac.gds build/layout/wento_dac_merged.spice
@@ -40,8 +40,9 @@ layout: build/layout/wento_dac.gds build/layout/wento_dac_merged.spice
 build/layout/wento_dac.gds: layout/wento_dac.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wento_dac.tcl
 
-# Magic's extraction (signoff extract), merged into one kit device a group of parallel units
-build/layout/wento_dac_merged.spice: build/layout/wento_dac.gds layout/merge_extracted.py
+# Magic's extraction (signoff extract), merged into one kit device a group of parallel units;
+# signoff/wento_dac.toml signs off on it and signoff/wento.toml simulates it in every bench
+build/layout/wento_dac_merged.spice: build/layout/wento_dac.gds circuits/wento_dac.spice layout/merge_extracted.py
 	signoff extract -j 2 -D merged= signoff/wento_dac.toml wento_dac
 	python3 layout/merge_extracted.py build/extracted/wento_dac.spice $@
 

@@ -37,14 +37,15 @@
 # are the one pair split between groups, on the two centre slots. MP and its range segment fill
 # the 14 central rows (19..32, topped up with 14 base pairs): their drains, VRP, are the loop's
 # 30 Mohm node, whose pole must stay above the loop's crossover, and VRP then needs no track
-# through the other rows (0.27 pF in all). MP's ratio to the base sets only the centre of the
+# through the other rows (0.29 pF in all). MP's ratio to the base sets only the centre of the
 # range, which the trim takes out. Elsewhere pairs are dealt along a serpentine to the group
 # furthest behind its share, so the base and every bit are spread over the outer rows and
 # interleaved. The dummy ring gives the edge units the same neighbours as the inner ones;
 # dummies and fillers have gate, source and drain on VDD.
 # Wiring: the gate strips of neighbouring units are joined on m1, and each run's first unit
 # vias to one m2 VG line a row; each unit's source and drain columns drop on m1 to the m2 track of
-# their net under the row, and tracks reach m3 spines left of the array. VRP instead rises on m3
+# their net under the row, and tracks reach m3 spines left of the array; a VDD line under each
+# IOUT track shields it from the next row's gates (IOUT to VG 0.11 pF). VRP instead rises on m3
 # straps over the band's drain columns to one m2 track in row 19. The bit, range and VDD spines
 # run down to m2 buses on the switches' columns below the array.
 
@@ -163,7 +164,7 @@ set TP 0.5           ;# m2 track pitch
 set HW 0.07          ;# half width of tracks and gate lines: minimum m2, 0.36 um apart, for less coupling
 
 # tracks a row needs: VDD first (dummies), then its units' nets; IOUT last, one empty track
-# above it and the next row's gate line well below, for the least capacitance on the ramp's node
+# above it and a VDD shield below it, for the least capacitance on the ramp's node
 set netorder {VDD VRP SR S7 S6 S5 S4 S3 S2 S1 S0}
 set nmax 1
 for {set r 0} {$r < $R} {incr r} {
@@ -179,7 +180,8 @@ for {set r 0} {$r < $R} {incr r} {
     if {[llength $tr] > $nmax} {set nmax [llength $tr]}
 }
 set KI [expr {$nmax + 1}]
-set PY [expr {round((1.40 + $TP*$KI)*100)/100.0}]   ;# row pitch from the fullest channel
+set IG 1.0           ;# room for a VDD shield between IOUT and the next row's gates
+set PY [expr {round((1.40 + $TP*$KI + $IG)*100)/100.0}]   ;# row pitch from the fullest channel
 
 # origin: column 0 and row 0 of the ring
 set X0 0.0
@@ -271,6 +273,12 @@ for {set rr 0} {$rr < $NR} {incr rr} {
         if {$n eq "VRP" && $r != $RB0} continue
         rect m2 [expr {$xs($n)-0.2}] [expr {$ty($n)-$HW}] [expr {$xend($n)+0.13}] [expr {$ty($n)+$HW}]
         v2 $xs($n) $ty($n)
+    }
+    if {"IOUT" in $tr && $r >= 0} {
+        # shield: a VDD line between IOUT and the next row's gates
+        set ysh [expr {$ty(IOUT) - 0.9}]
+        rect m2 [expr {$xs(VDD)-0.2}] [expr {$ysh-$HW}] [expr {$xend(IOUT)+0.5}] [expr {$ysh+$HW}]
+        v2 $xs(VDD) $ysh
     }
     if {$hasvg} {
         rect m2 [expr {$xs(VG)-0.2}] [expr {$y0+$GV-$HW}] [expr {$xvg+0.13}] [expr {$y0+$GV+$HW}]

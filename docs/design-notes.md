@@ -117,7 +117,7 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   because +-25 % of span with 255 linear steps needs B <= 380, so any mismatch at the 0 -> 1 step
   or the 127 -> 128 carry exceeds 0.3 %.
 
-## Drawn DAC array (layout/wento_dac.tcl; `make layout`, `signoff run signoff/wento_dac.toml`, `signoff sim signoff/wento.toml loop`, 2026-12-25)
+## Drawn DAC array (layout/wento_dac.tcl; `make layout`, `signoff run signoff/wento_dac.toml`, `signoff sim signoff/wento.toml loop` and `trim`, 2026-12-25)
 - **Loop phase margin 49.0 deg at ff_hot with the extracted array (67.2 deg on the schematic;
   unity gain 3.6 kHz against 7.4 kHz).** Cause: MP's 181 units were spread over all 52 rows, so
   VRP ran an m2 track the width of every row, 0.36 um from the VDD and SR tracks: 2.59 pF on the
@@ -125,14 +125,25 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   capacitors removed gave 64.9 deg, scaled to 0.25 gave 57.4 deg, VG's removed gave 54.2 deg.
   Fix: MP and its range segment fill the 14 central rows (still point-symmetric; MP's ratio to
   the base only centres the range, which the trim takes out), and VRP rises on m3 straps over
-  the band's drain columns to one m2 track: 0.27 pF, 60.6 deg. The gate strips of neighbouring
-  units joined on m1, so that a row's m2 VG line only reaches its first unit, took VG from 7.9
-  to 6.4 pF and the margin to 61.0 deg; the rest of VG is the units' own gate contact strips.
-  The array also shrank from 390.6 x 357.1 to 390.6 x 304.1 um (fewer tracks a row).
+  the band's drain columns to one m2 track: 0.27 pF, 60.6 deg. Joining the gate strips of
+  neighbouring units on m1, so that a row's m2 VG line only reaches its first unit, took VG from
+  7.9 to 6.4 pF and the margin to 61.0 deg; the rest of VG is the units' own gate contact strips.
+- **The whole-circuit trim stopped at tt: "trim_r0_c255: not settled" (halves 0.065 % apart,
+  limit 0.05 %); on the schematic it trimmed (code 32).** Cause: 0.42 pF from IOUT to VG, mostly
+  each IOUT track's fringe to the next row's gate strips 0.7 um below it: every handover's step
+  on IOUT kicks the gate line, and the loop takes longer than the run's window to settle. Runs
+  with edited copies: IOUT-VG alone removed settles (code 29, 0.001 %), IOUT-VDD removed does
+  not. One more micron of room (0.23 pF) settled at tt and ss_cold but not at ff_hot (r0 c128,
+  0.053 %); three more (0.15 pF) settled everywhere at 30 % more height. Fix: one micron of room
+  and a VDD line between each IOUT track and the next row: IOUT-VG 0.11 pF, IOUT 2.1 pF in all,
+  the array still 390.6 x 357.1 um; trims at tt (RANGE 0 code 28, 0.097 %), ss_cold (RANGE 0
+  code 143, 0.077 %) and ff_hot (RANGE 1 code 71, 0.036 %), all at 27 C and 0.6 V, nominal.
 - **The layout fault's build failed, which signoff counts as no catch.** Cause: `make layout`
   merges the extraction from `signoff extract`, which refuses a layout that does not match the
   schematic. Fix: the fault's build remakes the GDS alone (`make build/layout/wento_dac.gds`),
   and LVS catches the extra device.
-- **dac_step_drawn over the ten tt seeds: 0.315-0.453 % (limit 0.3 %), nominal 0.295 % at tt,
+- **dac_step_drawn over the ten tt seeds: 0.327-0.514 % (limit 0.3 %), nominal 0.295 % at tt,
   ss_cold and ff_hot.** Cause: the unit's mismatch at the 0 -> 1 step and the 127 -> 128 carry,
-  as dac_step_seeds on the schematic (0.31-0.56 %); the drawn array adds nothing at DC. Open.
+  as dac_step_seeds on the schematic (0.31-0.56 %); the drawn array adds nothing at DC (the
+  seeds' draws follow the order of the merged devices, so each redrawn map reads its own set).
+  Open.

@@ -94,6 +94,7 @@ reason; the project is not signed off while it does.
 |---|---|
 | `circuits/` | the blocks (hand-written ngspice subcircuits) and the top |
 | `benches/` | plain ngspice decks, one a row or design check |
+| `layout/` | the drawn DAC array (Magic Tcl from the kit's generators), the merge of its extraction, its PNG |
 | `wento/` | Python: `measure.py` (interpolated crossings, mean period, settling check), `trim.py` (the trim procedure), `spice.py` and `bench_*.py` (command benches of the sign-off), `restore_tc.py` (the resistor's stated TC, R14) |
 | `tests/` | pytest, inputs it writes in `tests/cases/`; `tests/faults/` planted faults (patches) |
 | `signoff/` | sign-off configuration, the locked limits (equal copies of the lock), `pending` |

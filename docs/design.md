@@ -111,6 +111,18 @@ one device of W = N (another W bin), N fingers (the kit scales each corner's Vt 
 width), 772 separate instances (right, but slow to simulate). Unit W·L = 20 µm² gives σ(unit) ≈
 5 % and a gate line C_VG ≈ 30 pF (limit 50 pF).
 
+**Drawn array** (`layout/wento_dac.tcl`, `make layout`; ![layout](wento_dac_layout.png)). 390.6 ×
+357.1 µm: the 780 unit slots (772 units, 8 filler dummies) in a 15 × 52 array inside one ring of
+dummies, every group point-symmetric about the centre, and the nine switches below it. MP and its
+range segment fill the 14 central rows, so that VRP, the loop's 30 MΩ node, needs no track through
+the other rows; a VDD line under each IOUT track keeps IOUT off the next row's gates. Extracted
+wiring (Magic, capacitance only): VG 6.5 pF (on top of the units' ~30 pF of gate), IOUT 2.1 pF
+(0.11 pF of it to VG), VRP 0.29 pF, SR 0.59 pF. Every bench of `signoff/wento.toml` that holds the
+DAC runs this extraction, with each group of parallel units merged into one kit device with m = N
+and mult = N (`layout/merge_extracted.py`); the schematic's estimated VG and IOUT wire loads are
+gone. Extracted against schematic at 27 °C, 0.6 V (`signoff sim`, 2026-12-25): dac step_max
+0.295 % either way; loop phase margin at ff_hot 60.7° against 67.2°, at tt 69.7°, at ss_cold 78.8°.
+
 ### wento_ramp: timing capacitors and switches
 
 | port | meaning |

@@ -8,6 +8,8 @@
 #   make crossings                      block benches at the four crossing corners
 #   make vref-sequencing                whole circuit powered up with VREF late, early or dipping (R6)
 #   make tc-restored                    rows at 0 or 70 C beside the same with the resistor TC restored (C4)
+#   make layout                         the drawn DAC (build/layout/wento_dac.gds) and its merged extraction
+#   make layout-png                     docs/wento_dac_layout.png from that GDS
 # The Python parts run in build/venv (the system Python 3 with numpy, scipy and pytest from PyPI).
 VENV    := build/venv
 CONFIG  ?= signoff/wento.toml
@@ -16,7 +18,7 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: run test signoff sim lock clean crossings vref-sequencing tc-restored
+.PHONY: run test signoff sim lock clean crossings vref-sequencing tc-restored layout layout-png
 
 LISTED   := benches/listed.toml
 JOBS     ?= 3
@@ -25,6 +27,8 @@ CROSSING := ss_0c_550_rclow,ff_70c_650_rchigh,ff_70c_550_rclow,ss_0c_650_rchigh
 TT_CODE  ?= 32
 SS_CODE  ?= 147
 LOUT     := build/listed
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 $(VENV)/.installed: pyproject.toml
 	/usr/bin/python3 -m venv $(VENV)
@@ -32,16 +36,16 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install -q -e ".[test]"
 	touch $@
 
-run: $(VENV)/.installed
+run: $(VENV)/.installed layout
 	signoff sim signoff/wento.toml trim --corner tt --samples 0
 
 test: $(VENV)/.installed
 	python3 -m pytest -q tests
 
-signoff: $(VENV)/.installed
+signoff: $(VENV)/.installed layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-sim: $(VENV)/.installed
+sim: $(VENV)/.installed layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # Each `signoff sim` may fail on a run ('-'): the table reads every run's log and reports it.
@@ -73,6 +77,19 @@ tc-restored: $(VENV)/.installed
 	    signoff sim $(LISTED) $$b $${b}_tc $$args -j $(JOBS) --out $(LOUT)/tc_$$b; \
 	done
 	python3 -m wento.listed_table tc $(foreach b,$(TC_RUNS),$(LOUT)/tc_$(b))
+layout: build/layout/wento_dac.gds build/layout/wento_dac_merged.spice
+
+build/layout/wento_dac.gds: layout/wento_dac.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wento_dac.tcl
+
+# Magic's extraction (signoff extract), merged into one kit device a group of parallel units;
+# signoff/wento_dac.toml signs off on it and signoff/wento.toml simulates it in every bench
+build/layout/wento_dac_merged.spice: build/layout/wento_dac.gds circuits/wento_dac.spice layout/merge_extracted.py
+	signoff extract -j 2 -D merged= signoff/wento_dac.toml wento_dac
+	python3 layout/merge_extracted.py build/extracted/wento_dac.spice $@
+
+layout-png: build/layout/wento_dac.gds
+	klayout -zz -r layout/wento_dac_png.py -rd gds=$< -rd png=docs/wento_dac_layout.png
 
 lock:
 	signoff lock

@@ -22,8 +22,8 @@ LISTED   := benches/listed.toml
 JOBS     ?= 3
 CROSSING := ss_0c_550_rclow,ff_70c_650_rchigh,ff_70c_550_rclow,ss_0c_650_rchigh
 # the settings tt and ss_cold trim to (RANGE 0 at both)
-TT_CODE  ?= 32
-SS_CODE  ?= 147
+TT_CODE  ?= 31
+SS_CODE  ?= 146
 LOUT     := build/listed
 
 $(VENV)/.installed: pyproject.toml

@@ -33,6 +33,7 @@ LIMITS = {
     ("dac", "span_down_pct"): ("min", 25.0),
     ("dac", "span_up_pct"): ("min", 25.0),
     ("cmp", "td_us"): ("max", 0.8),
+    ("cmp", "stage1_gain_db"): ("min", 20.0),
     ("ramp", "overlap_ns"): ("max", 0.0),
     ("bias_start", "settle_us"): ("max", 1000.0),
     ("body", "forward_mv"): ("max", 150.0),

@@ -7,7 +7,9 @@
 *   case 3  dip: as case 0, then VREF falls to 0.1 V for 50 us at 2 ms (1 us edges)
 * Prints f_hz (mean over 10 whole periods in the last 450 us, rising crossings of CLK at VDD/2,
 * interpolated), edges_after (rising CLK edges after the event ends: VDD and VREF both up, or VREF
-* back from the dip, at tev_us), edges_end (rising edges in the measuring window), and the setting.
+* back from the dip, at tev_us), edges_end (rising edges in the measuring window), f_ev1_hz and
+* f_ev2_hz (10 whole periods from 1 ms and 2 ms after the event, as the startup row reads f at 2 ms;
+* 0 when CLK gives fewer than 11 edges there), and the setting.
 * A case whose CLK gives fewer than 11 rising edges in the window prints f_hz = 0. The error
 * against case 0 is taken by wento/listed_table.py.
 .include circuits/wento_osc.spice
@@ -103,12 +105,40 @@ if f_hz = 0
   echo "vref_seq: CLK gives fewer than 11 rising edges after $&tm s"
 end
 
-* step 9: figures
+* step 9: f over 10 whole periods from 1 ms and 2 ms after the event
+let f_ev1_hz = 0
+let f_ev2_hz = 0
+let ta = -1
+let tb = -1
+let ts = tev + 1m
+if mean(up*(tu gt ts))*(n-1) >= 11
+  meas tran ta when v(clk)=$&thr rise=1 td=$&ts
+  meas tran tb when v(clk)=$&thr rise=11 td=$&ts
+end
+if ta > ts
+  if tb > ta
+    let f_ev1_hz = 10/(tb - ta)
+  end
+end
+let ta = -1
+let tb = -1
+let ts = tev + 2m
+if mean(up*(tu gt ts))*(n-1) >= 11
+  meas tran ta when v(clk)=$&thr rise=1 td=$&ts
+  meas tran tb when v(clk)=$&thr rise=11 td=$&ts
+end
+if ta > ts
+  if tb > ta
+    let f_ev2_hz = 10/(tb - ta)
+  end
+end
+
+* step 10: figures
 let case = v(pcase)[0]
 let code = v(pcode)[0]
 let range = v(prng)[0]
 let tev_us = tev*1e6
 let vref_end_mv = v(vref)[last]*1000
-print f_hz edges_after edges_end tev_us vref_end_mv case code range
+print f_hz f_ev1_hz f_ev2_hz edges_after edges_end tev_us vref_end_mv case code range
 .endc
 .end

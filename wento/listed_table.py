@@ -12,7 +12,8 @@ or that lacks a figure, is a failure with its reason; so is a figure past its li
 table in Markdown, writes it beside the first OUT as MODE.md, and exits 1 when anything failed.
 
 vref_seq: f of each case against case 0 at the same corner and setting, within 1 %, and CLK
-running in the measuring window (edges_end >= 11). tc: each run of BENCH beside the same run of
+running in the measuring window (edges_end >= 11); f at 1 ms and 2 ms after the event, against the
+same, is shown beside it and judged by no limit. tc: each run of BENCH beside the same run of
 BENCH_tc (res_xhigh_po TC restored); a figure that moves by more than a third of its margin to the
 limit is marked.
 """
@@ -114,8 +115,9 @@ def crossings(outs: list[Path]) -> tuple[list[str], int]:
 
 
 def vref_seq(outs: list[Path]) -> tuple[list[str], int]:
-    lines = ["| corner | setting | case | f (Hz) | error vs normal (%) | edges after event | edges in window | status |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| corner | setting | case | f (Hz) | error vs normal (%) | at 1 ms after event (%) | at 2 ms after (%) | "
+             "edges after event | edges in window | status |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     failed = 0
     for out in outs:
         groups: dict[str, dict[int, Run]] = {}
@@ -124,14 +126,14 @@ def vref_seq(outs: list[Path]) -> tuple[list[str], int]:
             case = re.search(r"_case_(\d+)", tag)
             groups.setdefault(corner, {})[int(case[1]) if case else 0] = run
         if not groups:
-            lines.append(f"| - | - | - | - | - | - | - | FAIL: no vref_seq run in {out} |")
+            lines.append(f"| - | - | - | - | - | - | - | - | - | FAIL: no vref_seq run in {out} |")
             failed += 1
         for corner, cases in sorted(groups.items()):
             base = cases[0].get("f_hz")[0] if 0 in cases else None
             for case, label in VREF_CASES.items():
                 run = cases.get(case)
                 if run is None:
-                    lines.append(f"| {corner} | - | {case} {label} | - | - | - | - | FAIL: no run |")
+                    lines.append(f"| {corner} | - | {case} {label} | - | - | - | - | - | - | FAIL: no run |")
                     failed += 1
                     continue
                 f, why = run.get("f_hz")
@@ -139,6 +141,8 @@ def vref_seq(outs: list[Path]) -> tuple[list[str], int]:
                 code, rng = run.figures.get("code"), run.figures.get("range")
                 setting = f"RANGE {rng:g}, code {code:g}" if None not in (code, rng) else "-"
                 err = (f / base - 1) * 100 if f and base else None
+                early = [run.figures.get(k) for k in ("f_ev1_hz", "f_ev2_hz")]
+                early = [(x / base - 1) * 100 if x and base else None for x in early]
                 if not why:
                     if f <= 0 or window is None or window < VREF_MIN_EDGES:
                         why = f"CLK gives fewer than {VREF_MIN_EDGES} edges in the measuring window"
@@ -149,6 +153,7 @@ def vref_seq(outs: list[Path]) -> tuple[list[str], int]:
                 failed += bool(why)
                 show = lambda x, form: format(x, form) if x is not None else "-"
                 lines.append(f"| {corner} | {setting} | {case} {label} | {show(f, '.6g')} | {show(err, '+.3f')} | "
+                             f"{show(early[0], '+.3f')} | {show(early[1], '+.3f')} | "
                              f"{show(edges, 'g')} | {show(window, 'g')} | {'FAIL: ' + why if why else 'pass'} |")
     return lines, failed
 

@@ -114,7 +114,7 @@ def test_crossings_missing_and_failed_runs_fail(tmp_path):
     write_run(out, "cmp", "ff_70c_650_rchigh", "td_us = 0.9\n")
     write_run(out, "cmp", "ff_70c_550_rclow", "Error: measure td_us failed\ntd_us = 0.3\n")
     lines, failed = listed_table.crossings([out])
-    cmp = [line for line in lines if line.startswith("| cmp |")]
+    cmp = [line for line in lines if line.startswith("| cmp |") and "| td_us |" in line]
     assert [line.split("|")[-2].strip()[:4] for line in cmp] == ["pass", "FAIL", "FAIL", "FAIL"]
     assert "no run" in cmp[3]
     # every other bench at every corner has no run: each of its figures is a failure, none skipped
@@ -148,10 +148,12 @@ def test_vref_seq_errors_against_normal(tmp_path):
     out = tmp_path / "vref_seq_tt"
     for case, f in enumerate([32768.0, 32800.0, 0.0, 33500.0]):
         write_run(out, "vref_seq", f"tt_case_{case}.0_code_32.0_rng_0.0",
-                  f"f_hz = {f}\nedges_after = 100\nedges_end = {11 if f else 0}\ncase = {case}\ncode = 32\nrange = 0\n")
+                  f"f_hz = {f}\nedges_after = 100\nedges_end = {11 if f else 0}\ncase = {case}\ncode = 32\nrange = 0\n"
+                  f"f_ev2_hz = {33500.0 if case == 1 else f}\n")
     lines, failed = listed_table.vref_seq([out])
     status = [line.split("|")[-2].strip() for line in lines[2:]]
-    assert status[0] == "pass" and status[1] == "pass"
+    assert status[0] == "pass" and status[1] == "pass"          # 2.2 % at 2 ms after the event is shown, not judged
+    assert lines[3].split("|")[6:8] == [" - ", " +2.234 "]
     assert status[2].startswith("FAIL: CLK gives fewer than 11")
     assert status[3] == "FAIL: error beyond 1 %"
     assert failed == 2

@@ -159,3 +159,15 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   170 mV off at 2 ms, and the op-amp's offset and the replica's share of MP's current move with
   it. The pair alone back at 107 µm² settles to 0.0004 % by 2 ms, but misses opamp_offset. Fix: the
   op-amp's power-on clamp of VGB (entry "Start-up at ss_cold after the op-amp's pair grew").
+- **Comparator current at fast, hot corners: 131 to 170 nA a comparator with its ramp below VREF**
+  (cmp bench at ff_hot and the two ff crossings; plan ≤ 40 nA; 24 nA at tt, 1.3 to 3 nA at ss; no
+  row binds it, the power rows are at tt). Cause (operating point at ff, 70 °C, 0.55 V, INP at
+  0.15 V): S1 is pulled to the tail node, so XM2 sits in triode and XM1, its body forward-biased
+  at VREF, carries 13 of the 32 nA tail; D then rests at 0.405 V, not near VDD, so the replica XM6
+  and the sink XM8 conduct and the second stage draws 58 nA; XM10 leaks 16 nA. The idle that the
+  design counts on holds only where the tail is starved. Fix: open (comparator).
+- **VREF 1 ms late at ss_cold: f overshoots to +1.08 % at 1.4 to 1.6 ms after VREF is up** (+0.66 %
+  at 2 ms, +0.275 % at 3 ms, where R6 reads it and is met). Cause: the op-amp's power-on clamp of
+  VGB follows VDD's ramp alone and has released when VREF arrives; VREF lifts VGB to ~228 mV through
+  the replica diode and the ~0.26 nA feed brings it down at ~55 mV/ms, as in the start-up failure
+  above. Fix: open (op-amp): a clamp that also follows VREF's or VRP's arrival.

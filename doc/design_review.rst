@@ -36,3 +36,59 @@ Status: fixed. Each ramp's drives are a non-overlapping pair sensed at the switc
 on only while Q is high and discharge A's gate is low; discharge A on only while Q is low and the
 steer's gate is off), and (0,0) still discharges both ramps. The project's own row
 ``handover_overlap`` (``ramp.overlap_ns``, at most 0 ns) reads 0 ns at tt, ss_cold and ff_hot.
+
+Review of the first whole circuit (C1-C6)
+-----------------------------------------
+
+Held on the first circuit that trims at tt, by reading its netlists, benches and sign-off report and
+by runs outside CI. Each case, what guards it now, and its result (runs named in ``docs/review.md``;
+``signoff sim`` runs of 2026-12-25 unless said):
+
+C1. *Two locked rows judged less than they say.* The lock now splits them: trim_every_corner and
+dac_step nominal at every corner, trim_every_seed (ten samples at each corner) and dac_step_seeds
+(ten tt samples). Result: trim_every_corner met (0.019-0.065 %); trim_every_seed met on the tt and
+ff_hot samples (0.123 % worst) and on the ss_cold samples (0.094 % worst); dac_step met (0.2953 %
+worst); dac_step_seeds unmet and pending, out of reach by analysis after three attempts.
+
+C2. *The process corners use the whole 8-bit range.* The RANGE segment (60 of MP's 181 units on a
+source switch) and the trim's choice of range. Result: ss_cold trims to RANGE 0 code 146 and
+ff_hot to RANGE 1 code 71; every sample bracketed.
+
+C3. *Comparator offset about 23 mV sigma.* A first stage with gain (mirror loads that carry the
+tail's own halves) and the project's rows cmp_offset (sigma over ten tt samples, at most 10 mV) and
+cmp_stage1_gain (at least 20 dB). Result: sigma 6.98 mV; gain 24.0 dB at ss_cold, 29.1 dB at tt;
+t_d 0.65 us at ss_cold, the slowest corner.
+
+C4. *The resistor TC is missing outside the drift bench.* ``make tc-restored`` runs loop, body,
+bias_start and startup once with the TC restored, beside the CI figure (``docs/listed-runs.md``).
+Result: no row moves by more than a third of its margin, so none takes the restored TC in CI.
+
+C5. *IOUT headroom at the slow corner's trimmed current.* The project's row iout_headroom on the
+ramp bench at ss_cold, 0.55 V and 52 nA. Result: met with the steering PMOS at W = 16 (IOUT peaks
+at 445.8 mV against 450 mV).
+
+C6. *The power row's largest current moves.* The power bench runs RANGE 0 code 255, the highest
+setting; the loop bench runs both ranges at codes 0 and 255; the dac bench every code of both
+ranges. Result: power 119.6 nW on the schematic DAC.
+
+Review of the revised plan (V1-V5)
+----------------------------------
+
+V1. *A 4 mV comparator cannot stay fast, and r = 1.25 is too narrow.* The range is sized for the
+offset instead: r = 1.49 (60 of 181 units), overlap 17.4 %; the comparator holds 10 mV sigma at
+0.8 us. Guarded by cmp_offset, cmp_delay and trim_every_seed.
+
+V2. *Linear interpolation in code is biased by t_d.* The trim interpolates T/2 linearly in
+1/(336 + code). Guarded by ``tests/test_trim.py``: a table built from T/2 = a/(336 + code) + t_d
+with t_d = 5 % of T/2, whose known answer the linear-in-code rule misses. Result: passes.
+
+V3. *Current-source loads lose their operating point at ss_cold.* The mirror loads follow the
+tail's own current; the cmp bench prints the first stage's output level and gain, held by
+cmp_stage1_gain at every corner. Result: S1 at 110 mV, 24.0 dB at ss_cold.
+
+V4. *t_d eats the frequency span at ff.* The trim bench prints the spans of the range that each
+corner trims to and of the other one; rows trim_span_down and trim_span_up. Result: spans 26.3 %
+worst; t_d 0.25 us at ff_hot.
+
+V5. *VDDD off must not select a range.* RANGE = 1 switches the segment on through an nfet_01v8 on
+its sources, which conducts only with the bit at VDDD; VDDD off reads as RANGE 0, code 0.

@@ -267,3 +267,37 @@ def test_drift_and_startup_hold_the_range(monkeypatch, capsys):
     assert [(r, c) for r, c, tag, _ in fake.calls if tag == "final"] == [(1, 151)]
     out = figures(capsys.readouterr().out)
     assert (out["range"], out["code"]) == (1, 151)
+
+
+def test_op_retried_without_the_loop_guess(setup, monkeypatch):
+    s, _ = setup
+    s.run_dir.mkdir(parents=True, exist_ok=True)
+    texts = []
+
+    def run(setup_, name, text):
+        texts.append(text)
+        (s.run_dir / f"{name}.sp").write_text(text)
+        if spice.LOOP_GUESS in text:
+            raise spice.SimulationError("ngspice failed: Error: out of range for ^")
+        return "log", 1.0
+
+    monkeypatch.setattr(spice, "run_deck", run)
+    monkeypatch.setattr(spice, "read_op", lambda path: {"vr": 0.3})
+    monkeypatch.setattr(spice, "read_initial_solution", lambda log: {"xdut.xlatch.q": 0.6})
+    name, start = spice._checked_run(s, 0, 31, "trim", 400e-6)
+    assert len(texts) == 2 and spice.LOOP_GUESS in texts[0] and spice.LOOP_GUESS not in texts[1]
+    assert name == "trim_r0_c031_2" and start == {"xdut.xlatch.q": 0.6}
+
+
+def test_absurd_op_without_the_guess_fails(setup, monkeypatch):
+    s, _ = setup
+    s.run_dir.mkdir(parents=True, exist_ok=True)
+
+    def run(setup_, name, text):
+        (s.run_dir / f"{name}.sp").write_text(text)
+        return "log", 1.0
+
+    monkeypatch.setattr(spice, "run_deck", run)
+    monkeypatch.setattr(spice, "read_op", lambda path: {"xdut.xamp.xma#body": 1.012e4})
+    with pytest.raises(spice.SimulationError, match="absurd operating point"):
+        spice._checked_run(s, 0, 141, "drift_trim", 400e-6)

@@ -149,8 +149,10 @@ def _setting_sources(range_bit: int, code: int, vdig: str, ramp: str | None = No
     return "\n".join(lines) + "\n"
 
 
-def deck(setup: Setup, range_bit: int, code: int, name: str, stop_s: float, startup: bool = False) -> str:
-    """The deck text of one run. startup: every node from 0 V (uic), supplies and set bits ramped in 100 us."""
+def deck(setup: Setup, range_bit: int, code: int, name: str, stop_s: float, startup: bool = False,
+         guess: bool = True) -> str:
+    """The deck text of one run. startup: every node from 0 V (uic), supplies and set bits ramped in 100 us.
+    guess: a steady run's op starts from LOOP_GUESS."""
     head = (f"* wento_osc at RANGE {range_bit} code {code}, {'start-up from 0 V' if startup else 'steady run'}"
             f"{f', corner {setup.corner}' if setup.corner else ''}\n"
             f'.include "{setup.header}"\n'
@@ -171,7 +173,7 @@ def deck(setup: Setup, range_bit: int, code: int, name: str, stop_s: float, star
         control = (f".control\nsave v(clk)\ntran {MAX_STEP} {stop_s:.6g} 0 {MAX_STEP} uic\n"
                    f"wrdata {name}.clk.txt v(clk)\n.endc\n")
     else:
-        body += f".nodeset {LATCH_STATE}\n.nodeset {LOOP_GUESS}\n.ic {LATCH_STATE}\n"
+        body += f".nodeset {LATCH_STATE}\n{f'.nodeset {LOOP_GUESS}' + chr(10) if guess else ''}.ic {LATCH_STATE}\n"
         control = (f".control\nset filetype=ascii\nop\nwrite {name}.op.raw\nsave v(clk)\n"
                    f"tran {MAX_STEP} {SETTLE_S + stop_s:.6g} {SETTLE_S:.6g} {MAX_STEP}\n"
                    f"wrdata {name}.clk.txt v(clk)\n.endc\n")
@@ -264,6 +266,24 @@ def unique_name(setup: Setup, name: str) -> str:
     return name
 
 
+def _checked_run(setup: Setup, range_bit: int, code: int, tag: str, stop: float) -> tuple[str, dict]:
+    """One steady run whose op and transient start are sane: first from LOOP_GUESS, and once more
+    without it if that op fails or is absurd (either start has failed on some mismatch samples)."""
+    for guess in (True, False):
+        name = unique_name(setup, f"{tag}_r{range_bit}_c{code:03d}")
+        try:
+            log, _ = run_deck(setup, name, deck(setup, range_bit, code, name, stop, guess=guess))
+            check_op(read_op(setup.run_dir / f"{name}.op.raw"), f"{name} (op)")
+            start = read_initial_solution(log)
+            check_op(start, f"{name} (transient start)")
+            return name, start
+        except SimulationError as error:
+            if not guess:
+                raise
+            print(f"run {name}: {error}; again without the loop guess", file=sys.stderr)
+    raise AssertionError("unreachable")
+
+
 def steady_frequency(setup: Setup, range_bit: int, code: int, tag: str = "run",
                      f_guess: float = F_GUESS_HZ) -> float:
     """f of wento_osc at a setting, from a checked op with the latch stated; one longer rerun if too short.
@@ -272,11 +292,7 @@ def steady_frequency(setup: Setup, range_bit: int, code: int, tag: str = "run",
     cycles = measure.DISCARD_CYCLES + measure.MIN_CYCLES + 1.5
     stop = cycles / f_guess
     for attempt in (1, 2):
-        name = unique_name(setup, f"{tag}_r{range_bit}_c{code:03d}")
-        log, _ = run_deck(setup, name, deck(setup, range_bit, code, name, stop))
-        check_op(read_op(setup.run_dir / f"{name}.op.raw"), f"{name} (op)")
-        start = read_initial_solution(log)
-        check_op(start, f"{name} (transient start)")
+        name, start = _checked_run(setup, range_bit, code, tag, stop)
         for node, value in re.findall(r"v\((\S+?)\)=(\S+)", LATCH_STATE):
             want = setup.vdd if value == "{vdd}" else float(value)
             if start.get(node) is None or abs(start[node] - want) > 1e-3:

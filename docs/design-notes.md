@@ -201,3 +201,30 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   VGB follows VDD's ramp alone and has released when VREF arrives; VREF lifts VGB to ~228 mV through
   the replica diode and the ~0.26 nA feed brings it down at ~55 mV/ms, as in the start-up failure
   above. Fix: open (op-amp): a clamp that also follows VREF's or VRP's arrival.
+
+## Trim over mismatch samples: unsettled runs and failed operating points
+- Symptom: `signoff sim signoff/wento.toml trim --corner tt,ss_cold,ff_hot --samples 10`
+  (2026-12-25, schematic DAC) gave a value on 23 of 30 samples: five stopped at the settling check
+  (first- and second-half mean periods 0.050 to 0.070 % apart, limit 0.05 %) and two at the op
+  ('Error: ... out of range for ^' in the op-amp's zero resistor, a res_xhigh_po behavioural body,
+  during gmin stepping). A later ss_cold drift trim found a false op of 10 kV on a pair body node.
+- Cause: after the op, VR still moves by ~0.3 mV for ~200 us (one ff_hot sample traced: VR 291.8 mV
+  at 20 us, 292.4 mV at 100 us, 292.1 mV from 300 us): the op-amp's pair gate line is lifted fast
+  by its replica diode and lowered slowly by the 0.26 nA feed, so it follows the running ripple on
+  VRP over that time. The ops that fail depend on the sample and the setting; Newton from all nodes
+  at the default start wanders through the resistor's expression.
+- Fix: a steady run keeps its first 200 us out of the waveform (`tran ... tstart`), then discards 3
+  cycles and averages 10 as before; the op starts from a guess of VR at VREF and VRP at
+  VREF (1 + RS/R), and an op that fails or is absurd from that guess is run once more without it
+  (the 10 kV case converges by source stepping then). The tt and ff_hot samples then all trim,
+  0.123 % worst (`signoff sim signoff/wento.toml trim --corner tt,ff_hot --samples 10`,
+  2026-12-25).
+
+## The DAC's planted fault after extraction
+- Symptom: the circuit fault dac_bit7_half_units no longer applied to circuits/wento_dac.spice once
+  the range segment was added, and with the DAC array extracted in signoff/wento.toml a patch to its
+  schematic moves no simulated figure.
+- Fix: the circuit fault moved to the op-amp (tests/faults/opamp_mirror_diode_swapped.patch: the
+  first-stage mirror's diode on the output side; the loop reads no gain at any corner, row
+  loop_gain); the layout slip (one bit-7 unit in the dummy ring) is the drawn array's fault, caught
+  by LVS in signoff/wento_dac.toml.

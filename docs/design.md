@@ -228,7 +228,11 @@ extremes keep the same room for mismatch; the typical part lands in the overlap.
   both ramps and clears itself; A's stronger discharge and Q's dominant pull-up make it resolve to
   Q = 1 every time.
 - **Start-up**: from all nodes at 0 V the bias starts within ~0.1 ms of a 100 µs ramp; VG settles
-  without a preset at every corner (the start-up row).
+  without a preset at every corner, with the op-amp's power-on clamp holding its pair gate line
+  low for the first ~0.4 ms (the start-up row).
+- **VREF late**: the clamp is set off by VDD's ramp alone; with VREF 1 ms late at ss_cold, f
+  overshoots by about 1 % some 1.5 ms after VREF arrives and is back within 0.3 % by 3 ms
+  (`make vref-sequencing`, docs/listed-runs.md).
 - **VDDD off**: every bit and RANGE read 0, so the oscillator runs at RANGE 0, code 0.
 
 ## Known limits
@@ -240,6 +244,12 @@ extremes keep the same room for mismatch; the typical part lands in the overlap.
   127 → 128 carry, about 40 times the unit area the gate line allows; the units are sized for trim
   accuracy and the trim takes non-monotonic steps.
 - **Junctions**: the comparator pair's p-well over deep n-well is not modelled in the schematic.
+- **Comparator current at ff_hot**: the comparator idles while its ramp is low at tt (24 nA) but
+  not at ff_hot, where the forward-biased pair already conducts with the ramp at 0.1-0.2 V
+  (170 nA on the cmp bench's window); power is judged at tt (119.6 nW).
+- **Settling after an operating point**: VR moves by ~0.3 mV over the first ~200 µs after an op,
+  as the pair gate line follows the running ripple; steady runs keep those 200 µs out of their
+  waveforms.
 
 ## Benches
 

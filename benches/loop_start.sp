@@ -1,13 +1,4 @@
 * loop_start: the V-to-I loop alone, started by a 100 us supply ramp, against a steady copy
-* Copy A: bias, op-amp, the whole DAC, RS and R as at the top, with VDD, VREF and the set bits
-* ramped 0 -> final in 100 us and every node at 0 V (the operating point at t = 0 has the
-* supply at 0; no .ic). Copy B: the same on steady supplies, started from its own operating
-* point, the running state. IOUT is held at mid-ramp (0.15 V) in both; RANGE 0, code 32 (the
-* setting tt trims to). No ramp, comparator or latch: what the loop alone adds to start-up.
-* Prints the DAC current's error err_Nms_pct = (I_A/I_B - 1) x 100 averaged over 200 us
-* windows at 1, 1.5, 2, 2.5 and 3 ms; at 2 ms also VR_A - VR_B and the op-amp's pair gate line
-* VGB_A - VGB_B (mV); and copy B's current, VGB and VR at the end, to check its operating point.
-* Window means are time-weighted (trapezoids); an empty window prints its figure as 1e9.
 
 .include circuits/wento_osc.spice
 .param tstop=3.5m

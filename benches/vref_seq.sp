@@ -1,17 +1,4 @@
 * vref_seq: whole oscillator from 0 V, VREF normal, 1 ms late, up before VDD, or dipping to 0.1 V
-* Every node starts at 0 V (uic, no .ic); VDD, VDDD and the set bits ramp from 0 in 100 us at tvdd;
-* VREF (through 10 kohm) ramps from 0 in 100 us at tvref.
-*   case 0  normal: VDD and VREF together at t = 0
-*   case 1  VREF late: VREF's ramp starts 1 ms after VDD's
-*   case 2  VREF first: VREF up by 100 us, VDD's ramp starts at 150 us
-*   case 3  dip: as case 0, then VREF falls to 0.1 V for 50 us at 2 ms (1 us edges)
-* Prints f_hz (mean over 10 whole periods in the last 450 us, rising crossings of CLK at VDD/2,
-* interpolated), edges_after (rising CLK edges after the event ends: VDD and VREF both up, or VREF
-* back from the dip, at tev_us), edges_end (rising edges in the measuring window), f_ev1_hz and
-* f_ev2_hz (10 whole periods from 1 ms and 2 ms after the event, as the startup row reads f at 2 ms;
-* 0 when CLK gives fewer than 11 edges there), and the setting.
-* A case whose CLK gives fewer than 11 rising edges in the window prints f_hz = 0. The error
-* against case 0 is taken by wento/listed_table.py.
 .include circuits/wento_osc.spice
 
 * step 1: the setting and the case (set from outside: --at rng=0,code=32,case=2)
@@ -57,7 +44,7 @@ RT6 t6s t6 1k
 RT7 t7s t7 1k
 RRG rgs range 1k
 
-* step 4: the oscillator and its CLK load (R10): 20 fF and one kit inverter on VDD
+* step 4: the oscillator and its CLK load: 20 fF and one kit inverter on VDD
 Xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 range clk vddd wento_osc
 CCLK clk 0 20f
 XLOAD clk 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_1

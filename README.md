@@ -2,7 +2,7 @@
 
 Wento is a hard macro that lets a wearable patch drop its watch crystal: a 32.768 kHz RC
 relaxation oscillator in SKY130 running from 0.55 to 0.65 V over 0 to 70 °C at under 400 nW. Each
-part is trimmed once on the production tester (an 8-bit code); the patch's radio crystal
+part is trimmed once on the production tester (a range bit and an 8-bit code); the patch's radio crystal
 recalibrates the sleep count at each wake. A body-driven op-amp forces the 0.3 V reference across
 one res_xhigh_po timing resistor; a current DAC copies that current into two 2 pF MIM capacitors
 that charge in turn; two subthreshold comparators and a NOR latch hand the charge over. f ≈
@@ -18,12 +18,24 @@ in `signoff/wento.limits.toml`.
               (body-driven pfet_01v8_lvt pair, two-stage Miller)
                 └─► VG ─► MP (pass) ─► VRP ─RS─► VR ─R (res_xhigh_po)─► VSS     I_R = VREF/R
                      └─► wento_dac: base + 8-bit binary units ◄── T0..T7 (1.8 V gates)
+                         MP = 121 units, + 60 on RANGE ◄── RANGE (1.8 V gate; 0 = segment off)
                                 └─► IOUT ─► wento_ramp: steer A | steer B ─► CA | CB (2 pF MIM)
    CA ─► wento_cmp A (+), VREF (−) ─► CMPA ┐
    CB ─► wento_cmp B (+), VREF (−) ─► CMPB ┴► wento_latch (NOR, A dominant, non-overlapping
                                                steer/discharge drives) ─► CLK (0/VDD)
-   wento_bias (weak-inversion beta multiplier with start-up) ─► VBP, VBN to op-amp and comparators
+   wento_bias (weak-inversion beta multiplier with start-up) ─► VBP to the op-amp, VBN to op-amp and comparators
 ```
+
+Ports of the macro (`wento_osc`):
+
+| port | direction | meaning |
+|---|---|---|
+| VDD, VSS | supply | 0.55 to 0.65 V |
+| VREF | in | the patch's 0.3 V reference (through its 10 kΩ) |
+| T0..T7 | in | trim code, 0 or VDDD, from the trim register |
+| RANGE | in | range bit, 0 or VDDD, stored with the code: at VDDD it adds the DAC's range segment (60 of MP's 181 units), lowering f by about 1.49×; VDDD off reads as RANGE 0, code 0 |
+| CLK | out | 32.768 kHz, 0 to VDD, to the sleep counter on VDD |
+| VDDD | supply | the trim register's 1.6 to 1.95 V domain (gates of the bit and range switches) |
 
 One file a block in `circuits/` (hand-written SPICE subcircuits, reasons for sizes beside the
 devices); the top `circuits/wento_osc.spice` wires them (nets: `docs/blocks.md`).

@@ -215,3 +215,20 @@ without the TC moved by at most 0.16 mV (body) and 1 µs (bias_start). With the 
 f_final at ff_hot reads 36.7 kHz against 33.3 kHz: the drift of the open item drift, which the
 startup row's error (f at 2 ms against the same part's own final f) does not see. The startup row
 at tt is not in the C4 run (27 °C, where the TC does nothing); its locked figure is 0.115 %.
+
+## The listed benches
+
+### vref_seq (`benches/vref_seq.sp`)
+
+Every node starts at 0 V (uic, no .ic); VDD, VDDD and the set bits ramp from 0 in 100 us at tvdd; VREF (through 10 kohm) ramps from 0 in 100 us at tvref.
+
+- case 0  normal: VDD and VREF together at t = 0
+- case 1  VREF late: VREF's ramp starts 1 ms after VDD's
+- case 2  VREF first: VREF up by 100 us, VDD's ramp starts at 150 us
+- case 3  dip: as case 0, then VREF falls to 0.1 V for 50 us at 2 ms (1 us edges)
+
+Prints f_hz (mean over 10 whole periods in the last 450 us, rising crossings of CLK at VDD/2, interpolated), edges_after (rising CLK edges after the event ends: VDD and VREF both up, or VREF back from the dip, at tev_us), edges_end (rising edges in the measuring window), f_ev1_hz and f_ev2_hz (10 whole periods from 1 ms and 2 ms after the event, as the startup row reads f at 2 ms; 0 when CLK gives fewer than 11 edges there), and the setting. A case whose CLK gives fewer than 11 rising edges in the window prints f_hz = 0. The error against case 0 is taken by wento/listed_table.py.
+
+### loop_start (`benches/loop_start.sp`)
+
+Copy A: bias, op-amp, the whole DAC, RS and R as at the top, with VDD, VREF and the set bits ramped 0 -> final in 100 us and every node at 0 V (the operating point at t = 0 has the supply at 0; no .ic). Copy B: the same on steady supplies, started from its own operating point, the running state. IOUT is held at mid-ramp (0.15 V) in both; RANGE 0, code 32 (the setting tt trims to). No ramp, comparator or latch: what the loop alone adds to start-up. Prints the DAC current's error err_Nms_pct = (I_A/I_B - 1) x 100 averaged over 200 us windows at 1, 1.5, 2, 2.5 and 3 ms; at 2 ms also VR_A - VR_B and the op-amp's pair gate line VGB_A - VGB_B (mV); and copy B's current, VGB and VR at the end, to check its operating point. Window means are time-weighted (trapezoids); an empty window prints its figure as 1e9.

@@ -335,8 +335,9 @@ worse range.
 | i0_rN_na, i128_rN_na, i255_rN_na | nA | range N's output current at codes 0, 128 and 255 |
 
 The current step bounds the frequency step from above, and the DC spans move with the trim's
-(rows trim_span_down/up), so a DAC slip shows here in seconds; the planted fault
-`dac_bit7_half_units` is caught by span_down_pct.
+(rows trim_span_down/up), so a DAC slip shows here in seconds. In signoff/wento.toml the bench runs
+the extracted array; a slip in the drawn array is caught by LVS in signoff/wento_dac.toml (its
+planted fault, one bit-7 unit left in the dummy ring).
 
 ### loop: V-to-I loop gain and phase margin
 

@@ -42,39 +42,53 @@ devices); the top `circuits/wento_osc.spice` wires them (nets: `docs/blocks.md`)
 
 ## Results
 
-Every figure below comes from one run, "CI": `bash .ci/run` on a clean clone of commit 1a3e458
-with an empty HOME, 2026-12-25 07:21-07:27 UTC on 8 cores (5 min 55 s in all: pytest 77 passed,
-`signoff run signoff/wento.toml` 336 s, verdict SIGNOFF OPEN, the planted fault caught). The same
-CI on commit c5acb7a (07:31-07:37 UTC, 6 min, sign-off 346 s, SIGNOFF OPEN) gave the same figures
-but power, 123.457 against 123.465 nW. All are
-from the schematic with estimated wire loads; no block is drawn yet. Rows marked "own" are the
-project's (not in the locked file). One whole-circuit trim measurement takes 8 to 13 s on one
-core at tt (five such runs make a trim; R12's budget is 40 s a measurement; the trim bench's log
-in that run).
+Every figure below comes from one run, "CI": `bash .ci/run` on a clean clone of commit 0d6c039 with
+an empty HOME, 2026-12-25 11:44-12:20 UTC on 8 cores (35 min 40 s in all: pytest 142 passed, `make
+layout` 35 s, `signoff run` 2078 s for both configurations; wento.toml SIGNOFF OPEN, wento_dac.toml
+SIGNOFF OPEN, both planted faults caught, exit 0). One whole-circuit trim measurement took 30 s
+(median of 264 runs, 53.5 s the longest) on one core; a trim is 5 to 8 of them.
 
-| row | figure | limit | value | from | corner | status (run: CI) |
-|---|---|---|---|---|---|---|
-| trim_typical | trim.error_pct | ≤ 0.5 % | 0.098 % (code 115) | schematic | tt, 0.6 V, 27 °C | met |
-| trim_every_corner | trim.error_pct | ≤ 0.5 % | 0.201 % worst (tt sample 8); ss code 255, ff code 0 | schematic | tt, ss_cold, ff_hot at 0.6 V 27 °C; 10 tt mismatch samples | met |
-| trim_span_down | trim.span_down_pct | ≥ 25 % | 26.74 % worst | schematic | ss_cold (27 °C, 0.6 V) | met |
-| trim_span_up | trim.span_up_pct | ≥ 25 % | 26.20 % worst | schematic | ss_cold (27 °C, 0.6 V) | met |
-| dac_step | dac.step_max_pct | ≤ 0.3 % | 0.541 % worst (0.344 to 0.541 %; 0.295 % without mismatch) | schematic | 10 tt mismatch samples | unmet, pending (out of reach by analysis, R5) |
-| loop_phase_margin | loop.pm_deg | ≥ 55° | 75.6° worst | schematic | ff_hot | met |
-| loop_gain | loop.gain_db | ≥ 40 dB | 54.3 dB worst | schematic | ff_hot | met |
-| body_forward_bias | body.forward_mv | ≤ 150 mV | 124.6 mV worst | schematic | ff_hot, 70 °C, 0.65 V | met |
-| drift | drift.drift_pct | ≤ 7 % | 14.14 % worst (12.5 to 14.1 %) | schematic, resistor TC restored | ss_cold | unmet, pending (out of reach by analysis, R14) |
-| drift_stretch | drift.drift_pct | ≤ 4 % (stretch) | 14.14 % | schematic | ss_cold | missed (stretch, gates nothing) |
-| power | power.power_nw | ≤ 400 nW | 123.5 nW at code 255 | schematic | tt, 0.6 V, 27 °C | met |
-| power_stretch | power.power_nw | ≤ 200 nW (stretch) | 123.5 nW | schematic | tt | met |
-| startup | startup.error_pct | ≤ 1 % | 0.011 % worst | schematic | ff_hot, 0.55 V | met |
-| bias_startup | bias_start.settle_us | ≤ 1000 µs | 113.5 µs worst | schematic | ss_cold, 0.55 V | met |
-| model_agreement | model.error_pct | ≤ 0.5 % | — | model | — | not built, pending |
-| logic_bench, logic_reset | logic.* | 0 | — | RTL | — | not built, pending |
-| flow_route, flow_*_slow/fast | flow.* | 0 / ≥ 0 ns | — | flow | — | not built, pending |
-| dac_span_down_dc (own) | dac.span_down_pct | ≥ 25 % | 27.34 % worst | schematic | ss_cold | met |
-| dac_span_up_dc (own) | dac.span_up_pct | ≥ 25 % | 27.13 % worst | schematic | ss_cold | met |
-| handover_overlap (own, S2) | ramp.overlap_ns | ≤ 0 ns | 0 ns | schematic | tt, ss_cold, ff_hot | met |
-| cmp_delay (own, R11) | cmp.td_us | ≤ 0.8 µs | 0.66 µs worst (0.47 at tt, 0.35 at ff_hot) | schematic | ss_cold | met |
+**Extracted or schematic.** The DAC array is drawn (`layout/wento_dac.tcl`, 390.6 × 357.1 µm,
+DRC clean, LVS match) and every bench that holds it runs Magic's capacitance-only extraction:
+dac, loop, body, power, trim, drift and startup ("DAC extracted" below). The bias, op-amp, ramps,
+comparators and latch are schematic, so cmp, ramp and bias_start are schematic alone. Rows marked
+"own" are the project's (not in the locked file).
+
+| row | figure | limit | value | range, code | from | corner | status |
+|---|---|---|---|---|---|---|---|
+| trim_typical | trim.error_pct | ≤ 0.5 % | 0.014 % | RANGE 0, code 28 | DAC extracted | tt, 0.6 V, 27 °C | met |
+| trim_every_corner | trim.error_pct | ≤ 0.5 % | 0.063 % worst | tt 0/28, ss_cold 0/143, ff_hot 1/69 | DAC extracted | tt, ss, ff at 0.6 V, 27 °C | met |
+| trim_every_seed | trim.error_pct | ≤ 0.5 % | 0.130 % worst (tt sample 4) | tt 0/22-37, ss_cold 0/136-155, ff_hot 1/62-78 | DAC extracted | ten samples at each corner | met |
+| trim_span_down | trim.span_down_pct | ≥ 25 % | 26.87 % worst | the range each corner trims to | DAC extracted | ss_cold (27 °C, 0.6 V) | met |
+| trim_span_up | trim.span_up_pct | ≥ 25 % | 26.37 % worst | the range each corner trims to | DAC extracted | ss_cold (27 °C, 0.6 V) | met |
+| dac_step | dac.step_max_pct | ≤ 0.3 % | 0.2953 % worst | every code of both ranges | DAC extracted | tt, ss_cold, ff_hot | met |
+| dac_step_seeds | dac.step_max_pct | ≤ 0.3 % | 0.464 % worst (0.314 to 0.464 %) | every code of both ranges | DAC extracted | ten tt samples | unmet, pending: out of reach by analysis (R5), three attempts |
+| dac_step_drawn (wento_dac.toml) | dac_alone.step_max_pct | ≤ 0.3 % | 0.464 % worst (0.314 to 0.464 %); 0.2952 % nominal | every code of both ranges | DAC extracted | ten tt samples | unmet, pending with dac_step_seeds |
+| loop_phase_margin | loop.pm_deg | ≥ 55° | 60.7° worst (69.7° tt, 78.8° ss_cold) | both ranges, codes 0 and 255 | DAC extracted | ff_hot | met |
+| loop_gain | loop.gain_db | ≥ 40 dB | 52.0 dB worst (72.1 tt, 68.0 ss_cold) | both ranges, codes 0 and 255 | DAC extracted | ff_hot | met |
+| body_forward_bias | body.forward_mv | ≤ 150 mV | 124.6 mV worst | RANGE 0, code 32 | DAC extracted | ff_hot, 70 °C, 0.65 V | met |
+| drift | drift.drift_pct | ≤ 7 % | 14.58 % worst (11.82 ff_hot, 12.52 tt) | trimmed setting held | DAC extracted, resistor TC restored | ss_cold | unmet, pending: out of reach by analysis (R14), three attempts |
+| drift_stretch | drift.drift_pct | ≤ 4 % (stretch) | 14.58 % | | | ss_cold | missed (stretch, gates nothing) |
+| power | power.power_nw | ≤ 400 nW | 129.7 nW | RANGE 0, code 255 (the highest setting) | DAC extracted | tt, 0.6 V, 27 °C | met |
+| power_stretch | power.power_nw | ≤ 200 nW (stretch) | 129.7 nW | RANGE 0, code 255 | DAC extracted | tt | met |
+| startup | startup.error_pct | ≤ 1 % | 0.297 % worst (0.102 tt, 0.168 ss_cold) | trimmed setting | DAC extracted | ff_hot, 0.55 V | met |
+| bias_startup | bias_start.settle_us | ≤ 1000 µs | 114.5 µs worst | | schematic | ss_cold, 0.55 V | met |
+| model_agreement | model.error_pct | ≤ 0.5 % | — | | model | — | not built, pending |
+| logic_bench, logic_reset | logic.* | 0 | — | | RTL | — | not built, pending |
+| flow_route, flow_*_slow/fast | flow.* | 0 / ≥ 0 ns | — | | flow | — | not built, pending |
+| dac_span_down_dc (own) | dac.span_down_pct | ≥ 25 % | 27.29 % worst | each range | DAC extracted | ss_cold | met |
+| dac_span_up_dc (own) | dac.span_up_pct | ≥ 25 % | 27.08 % worst | each range | DAC extracted | ss_cold | met |
+| handover_overlap (own) | ramp.overlap_ns | ≤ 0 ns | 0 ns | 39 nA | schematic | tt, ss_cold, ff_hot | met |
+| iout_headroom (own) | ramp.iout_margin_mv | ≥ 0 mV | 4.2 mV (IOUT 445.8 mV) | 52 nA, the slow corner's trimmed current | schematic | ss_cold, 0.55 V | met |
+| cmp_delay (own) | cmp.td_us | ≤ 0.8 µs | 0.649 µs worst (0.400 tt, 0.248 ff_hot) | 39 nA ramp | schematic | ss_cold | met |
+| cmp_offset (own) | cmp.offset_mv | σ ≤ 10 mV | 6.98 mV | | schematic | ten tt samples | met |
+| cmp_stage1_gain (own) | cmp.stage1_gain_db | ≥ 20 dB | 24.0 dB worst (29.1 tt) | | schematic | ss_cold | met |
+| opamp_offset (own) | body.vr_error_mv | σ ≤ 3 mV | 2.69 mV | RANGE 0, code 32 | DAC extracted | ten tt samples | met |
+
+The range bit: RANGE 1 adds 60 units to MP's 121, so the two ranges differ by 1.490 at every code
+and overlap by 17.4 % (dac bench); tt and ss trim in RANGE 0, ff in RANGE 1. Runs outside CI
+(crossing corners, VREF sequencing, the resistor TC restored) are in `docs/listed-runs.md`, every
+one met. The drawn array: ![DAC layout](docs/wento_dac_layout.png)
 
 ## On a fresh machine
 
@@ -110,5 +124,5 @@ reason; the project is not signed off while it does.
 | `wento/` | Python: `measure.py` (interpolated crossings, mean period, settling check), `trim.py` (the trim procedure), `spice.py` and `bench_*.py` (command benches of the sign-off), `restore_tc.py` (the resistor's stated TC, R14) |
 | `tests/` | pytest, inputs it writes in `tests/cases/`; `tests/faults/` planted faults (patches) |
 | `signoff/` | sign-off configuration, the locked limits (equal copies of the lock), `pending` |
-| `docs/` | `review.md` (findings and the tests that guard them), `design-notes.md` (failures met), `blocks.md` |
-| `doc/design_review.rst` | cases of the second review of the plan |
+| `docs/` | `design.md` (how the design works, its benches), `review.md` (findings and the tests that guard them), `design-notes.md` (failures met), `blocks.md` (nets), `listed-runs.md` (runs outside CI), the layout PNG |
+| `doc/design_review.rst` | cases of the second review of the plan, and of the reviews of the first circuit and the revised plan |

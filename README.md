@@ -92,12 +92,14 @@ one met. The drawn array: ![DAC layout](docs/wento_dac_layout.png)
 
 ## On a fresh machine
 
-    make run      # trims the whole circuit at the typical corner; prints code and f_hz
+    make run      # trims the whole circuit at the typical corner; prints range, code and f_hz
     make test     # the Python tests of the measurement and trim code
 
-Both build `build/venv` first (the system Python with numpy, scipy and pytest from PyPI). CI runs
-`bash .ci/run`: it installs what it uses, runs `make test`, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`.
+Both build `build/venv` first (the system Python with numpy, scipy and pytest from PyPI); `make run`
+also draws the DAC array and merges its extraction (`make layout`, Magic and the kit's tech files).
+CI runs `bash .ci/run`: it installs what it uses, runs `make test` and `make layout`, then `signoff
+run` on each configuration in `signoff/` (`wento.toml`, the whole circuit; `wento_dac.toml`, the
+drawn array's DRC, LVS, extraction and its step row), and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -109,7 +111,9 @@ reason; the project is not signed off while it does.
 
 | make target | what it runs |
 |---|---|
-| `make signoff` | `signoff run` on every configuration in `signoff/` (several minutes; run it in the background) |
+| `make signoff` | `signoff run` on every configuration in `signoff/` (about 35 minutes on 8 cores; run it in the background) |
+| `make layout`, `make layout-png` | the drawn DAC array and its merged extraction under `build/layout/`; the PNG in `docs/` |
+| `make crossings`, `make vref-sequencing`, `make tc-restored` | the listed runs outside CI (`benches/listed.toml`, record in `docs/listed-runs.md`) |
 | `make sim BENCH=loop CORNER=ss_cold` | one bench at one corner, no mismatch samples, while designing |
 | `make run` | the trim bench at tt |
 | `make test` | pytest |

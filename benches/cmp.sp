@@ -79,10 +79,11 @@ reset
 tran 20n 200u
 let tt = -1e30
 let vtrip = -1e30
+let vinn = -1e30
 meas tran tt when v(out)=0.5*v(vddc) cross=1
 meas tran vtrip find v(inp) when v(out)=0.5*v(vddc) cross=1
 meas tran vinn find v(vref) when v(out)=0.5*v(vddc) cross=1
-foreach m tt vtrip
+foreach m tt vtrip vinn
   let chk = $m
   if chk < -1e29
     echo "ERROR: measure $m failed (step 4)"

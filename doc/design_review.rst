@@ -46,13 +46,13 @@ by runs outside CI. Each case, what guards it now, and its result (runs named in
 
 C1. *Two locked rows judged less than they say.* The lock now splits them: trim_every_corner and
 dac_step nominal at every corner, trim_every_seed (ten samples at each corner) and dac_step_seeds
-(ten tt samples). Result: trim_every_corner met (0.019-0.065 %); trim_every_seed met on the tt and
-ff_hot samples (0.123 % worst) and on the ss_cold samples (0.094 % worst); dac_step met (0.2953 %
+(ten tt samples). Result (CI run on commit 0d6c039): trim_every_corner met (0.014-0.063 %); trim_every_seed met
+on all 30 samples (0.130 % worst); dac_step met (0.2953 %
 worst); dac_step_seeds unmet and pending, out of reach by analysis after three attempts.
 
 C2. *The process corners use the whole 8-bit range.* The RANGE segment (60 of MP's 181 units on a
-source switch) and the trim's choice of range. Result: ss_cold trims to RANGE 0 code 146 and
-ff_hot to RANGE 1 code 71; every sample bracketed.
+source switch) and the trim's choice of range. Result: ss_cold trims to RANGE 0 code 143 and
+ff_hot to RANGE 1 code 69; every sample bracketed (CI run on commit 0d6c039).
 
 C3. *Comparator offset about 23 mV sigma.* A first stage with gain (mirror loads that carry the
 tail's own halves) and the project's rows cmp_offset (sigma over ten tt samples, at most 10 mV) and
@@ -69,7 +69,7 @@ at 445.8 mV against 450 mV).
 
 C6. *The power row's largest current moves.* The power bench runs RANGE 0 code 255, the highest
 setting; the loop bench runs both ranges at codes 0 and 255; the dac bench every code of both
-ranges. Result: power 119.6 nW on the schematic DAC.
+ranges. Result: power 129.7 nW with the extracted DAC (CI run on commit 0d6c039).
 
 Review of the revised plan (V1-V5)
 ----------------------------------

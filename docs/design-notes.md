@@ -130,7 +130,7 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
 - Fix: the diode on the ramp's side and S1 on VREF's side. A low ramp leaves the diode and so the
   mirror without current: S1 waits near the tail node, 50 to 60 mV under the balance level at
   ss_cold, and the stage idles. Because it draws its tail only near the crossing, twelve tail units
-  cost little average power (the oscillator's power at code 255 fell from 130 to 120 nW). The
+  cost little average power (the oscillator's power at code 255 fell from 130.1 to 119.6 nW, schematic DAC; `signoff sim signoff/wento.toml power --corner tt`, 2026-12-25). The
   second stage's sink is twice its replica, so N2 falls sooner. t_d 0.40 / 0.65 / 0.25 µs at tt /
   ss_cold / ff_hot; offset σ 6.98 mV over ten tt samples (same command, `--samples 10`).
 

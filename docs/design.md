@@ -172,7 +172,9 @@ on the ramp's side, a low ramp leaves the diode, and so the mirror, without curr
 the tail node, tens of mV under the balance level, and the whole stage idles (1.3 nA at ss_cold,
 24 nA at tt on the bench's 1 to 7 µs window, when the ramp is 0.1 to 0.2 V). Since it draws its
 tail only near the crossing, the tail can be large (12 units, ~47 nA at tt) at little average
-power: the oscillator's power at code 255 fell from 130 to 120 nW with this comparator.
+power: the oscillator's power at code 255 fell from 130.1 to 119.6 nW with this comparator
+(schematic DAC; `signoff sim signoff/wento.toml power --corner tt`, 2026-12-25), and reads 129.7 nW
+with the extracted array (CI run on 0d6c039).
 
 **Second stage.** XM5 (gate S1) against its replica XM6 (gate D), XM6's current mirrored into N2 by
 XM7/XM8: N2's threshold is S1 = D, whatever the tail's current. XM8 is twice XM7, which trips N2 a
@@ -246,7 +248,7 @@ extremes keep the same room for mismatch; the typical part lands in the overlap.
 - **Junctions**: the comparator pair's p-well over deep n-well is not modelled in the schematic.
 - **Comparator current at ff_hot**: the comparator idles while its ramp is low at tt (24 nA) but
   not at ff_hot, where the forward-biased pair already conducts with the ramp at 0.1-0.2 V
-  (170 nA on the cmp bench's window); power is judged at tt (119.6 nW).
+  (170 nA on the cmp bench's window); power is judged at tt (129.7 nW, CI run on 0d6c039).
 - **Settling after an operating point**: VR moves by ~0.3 mV over the first ~200 µs after an op,
   as the pair gate line follows the running ripple; steady runs keep those 200 µs out of their
   waveforms.

@@ -8,7 +8,7 @@ import traceback
 import warnings
 from dataclasses import replace
 
-from . import measure, restore_tc, spice, trim
+from . import measure, model, restore_tc, spice, trim
 
 TRIM_TEMP_C = 27.0
 TRIM_VDD_V = 0.6
@@ -70,7 +70,7 @@ def run(main) -> None:
     """Exit 0 only when main() ran every simulation it needed."""
     try:
         main()
-    except (spice.SimulationError, measure.WaveformError, trim.TrimError, restore_tc.RestoreError,
+    except (spice.SimulationError, measure.WaveformError, trim.TrimError, restore_tc.RestoreError, model.ModelError,
             OSError) as error:
         print(f"FAILED: {error}", file=sys.stderr)
         raise SystemExit(1)

@@ -1,0 +1,55 @@
+"""Command bench `model` (row model_agreement).
+
+python3 -m wento.bench_model, from the project's root, with the sign-off tool's environment. It takes
+every parameter of the real-number model from block simulations at the header's corner
+(wento/model.py), writes them to wento_osc_params.svh in the run folder, runs the model in Icarus at
+codes 0, 128 and 255 in both ranges, simulates the whole transistor circuit at the same settings,
+and prints (figures from the model, against the transistors):
+    error_pct                  largest |f_model/f_transistor - 1| x 100 over the six settings
+    f_model_rR_cCCC, f_tran_rR_cCCC, err_rR_cCCC_pct   each setting
+    the parameters: r_mohm, vr_mv, k_base, k_bit0..7, range_ratio, vth_mv, and for ramps a and b
+    c_pf, cp_ff, v0_mv, td_us at the three slopes (slope_v_per_us)
+"""
+
+from __future__ import annotations
+
+from . import bench, model, spice
+
+
+def main() -> None:
+    setup = spice.Setup.from_env()
+    params = model.block_params(setup)
+    svh = params.svh()
+    (setup.run_dir / "wento_osc_params.svh").write_text(svh)
+    f_model = model.run_model(setup.root, setup.run_dir / "icarus", svh, model.SETTINGS)
+    f_tran = {}
+    for r, c in model.SETTINGS:
+        guess = 0.97 * f_model[r, c]   # the run's length: a little below the frequency expected
+        f_tran[r, c] = spice.steady_frequency(setup, r, c, "model", guess)
+    errors = {s: (f_model[s] / f_tran[s] - 1) * 100 for s in model.SETTINGS}
+    bench.figure("error_pct", max(abs(e) for e in errors.values()))
+    for (r, c), e in errors.items():
+        bench.figure(f"f_model_r{r}_c{c:03d}", f_model[r, c])
+        bench.figure(f"f_tran_r{r}_c{c:03d}", f_tran[r, c])
+        bench.figure(f"err_r{r}_c{c:03d}_pct", e)
+    bench.figure("r_mohm", params.r_ohm * 1e-6)
+    bench.figure("vr_mv", params.vr_v * 1e3)
+    bench.figure("k_base", params.k_base)
+    for b, k in enumerate(params.k_bit):
+        bench.figure(f"k_bit{b}", k)
+    bench.figure("range_ratio", params.range_ratio)
+    bench.figure("vth_mv", params.vth_v * 1e3)
+    for side in "AB":
+        s = side.lower()
+        bench.figure(f"c_{s}_pf", params.c_f[side] * 1e12)
+        bench.figure(f"cp_{s}_ff", params.cp_f[side] * 1e15)
+        bench.figure(f"v0_{s}_mv", params.v0_v[side] * 1e3)
+        for i, (slope, td) in enumerate(zip(params.slope[side], params.td_s[side])):
+            bench.figure(f"slope_{s}{i}_v_per_us", slope * 1e-6)
+            bench.figure(f"td_{s}{i}_us", td * 1e6)
+    for name, value in params.extra.items():
+        bench.figure(name, value)
+
+
+if __name__ == "__main__":
+    bench.run(main)

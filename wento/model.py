@@ -1,0 +1,373 @@
+"""The real-number model's parameters from block simulations, and the model run in Icarus.
+
+The model (model/wento_osc_model.sv) computes each half period as
+
+    T/2 = (C + C_p) (VTH - V0) / (k(code, RANGE) VR/R) + t_d(slope)
+
+and this module gives it every parameter from block simulations at the header's corner:
+    mim        each ramp's MIM alone, .ac: C
+    loop       V-to-I loop and DAC at DC with IOUT held: I_R, VR, R = VR/I_R, I_DAC of code 0, of
+               each bit alone and of code 128 in both ranges (k = I_DAC/I_R, the range ratio), and
+               IOUT's capacitance (.ac at 1 MHz)
+    ramp       ramps, both comparators and the latch, fed the DAC's current by a stand-in source
+               with IOUT's capacitance, at three currents (the lowest, middle and highest of the
+               settings): each ramp's V0 where its steer turns on, C + C_p from the charge of a
+               half period at the middle current (ramp_halves), and t_d at each current as the
+               rest of its half period: comparator, latch and handover together
+The DAC's current is taken at IOUT's mean level over whole periods in the ramp block.
+"""
+
+from __future__ import annotations
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+
+BITS = 8
+AC_HZ = 1e6                # IOUT's and the MIMs' capacitance: far above the loop, below the switches
+SETTINGS = [(r, c) for r in (0, 1) for c in (0, 128, 255)]   # the rows' settings (model_agreement)
+RAMP_HALVES = (3, 6)       # ramp A's charge cycles averaged in the ramp block: 3rd to 6th
+LOW, HIGH = 1 / 3, 5 / 6   # slope between these shares of VTH
+
+
+class ModelError(RuntimeError):
+    """A block result or model run that cannot be used."""
+
+
+# Reading ngspice output
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
+
+
+def figures(log: str, names: list[str]) -> dict[str, float]:
+    """The `name = number` lines of a log; every name asked for must be there once, finite."""
+    found: dict[str, list[float]] = {}
+    for name, value in _FIGURE.findall(log):
+        found.setdefault(name, []).append(float(value))
+    out = {}
+    for name in names:
+        values = found.get(name)
+        if not values:
+            raise ModelError(f"the log has no line '{name} = ...'")
+        if len(values) > 1:
+            raise ModelError(f"the log has {len(values)} lines '{name} = ...'")
+        if not math.isfinite(values[0]):
+            raise ModelError(f"{name} = {values[0]}")
+        out[name] = values[0]
+    return out
+
+
+def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.ndarray:
+    """Times where v crosses level in one direction, interpolated linearly between samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    a, b = (v[:-1], v[1:]) if rising else (-v[:-1], -v[1:])
+    lvl = level if rising else -level
+    at = np.nonzero((a < lvl) & (b >= lvl))[0]
+    return t[at] + (lvl - a[at]) / (b[at] - a[at]) * (t[at + 1] - t[at])
+
+
+# Ramp block figures
+
+@dataclass(frozen=True)
+class RampHalf:
+    c_tot_f: float     # C + C_p, from the charge of the half period
+    v0_v: float        # the ramp's level as its steer turns on
+    td_s: float        # VTH crossing to its own steer off
+    half_s: float      # the other ramp's VTH crossing to this one's
+
+
+def ramp_halves(t, ramp, steer, other_ramp, other_steer, i_a: float, vth: float, vdd: float,
+                cycles: tuple[int, int] = RAMP_HALVES) -> list[RampHalf]:
+    """One ramp's charge cycles cycles[0]..cycles[1] (1 = the first one after the other ramp's).
+
+    From the other ramp's VTH crossing to this one's, the source's charge goes into the other ramp
+    until its steer opens (t_d), then into this ramp from V0 to VTH; IOUT's node is back at the same
+    level at each crossing, so its share cancels: I (half - t_d,other) = (C + C_p)(VTH - V0)."""
+    ons = crossings(t, steer, vdd / 2, rising=False)            # steer gate falls: the PMOS steer on
+    offs = crossings(t, steer, vdd / 2, rising=True)
+    other_offs = crossings(t, other_steer, vdd / 2, rising=True)
+    tops = crossings(t, ramp, vth, rising=True)
+    other_tops = crossings(t, other_ramp, vth, rising=True)
+    halves = []
+    for on in ons:
+        top = tops[tops > on]
+        before = other_tops[other_tops < on]
+        if not len(top) or not len(before):
+            continue
+        top, prev = top[0], before[-1]
+        off = offs[offs > top]
+        prev_off = other_offs[other_offs > prev]
+        if not len(off) or not len(prev_off) or prev_off[0] > on:
+            break
+        v0 = float(np.interp(on, t, ramp))
+        halves.append(RampHalf(c_tot_f=i_a * (top - prev_off[0]) / (vth - v0), v0_v=v0,
+                               td_s=off[0] - top, half_s=top - prev))
+    first, last = cycles
+    if len(halves) < last:
+        raise ModelError(f"ramp block: {len(halves)} whole charge cycles, need {last}")
+    return halves[first - 1:last]
+
+
+def mean_half(halves: list[RampHalf]) -> RampHalf:
+    spread = max(h.half_s for h in halves) / min(h.half_s for h in halves) - 1
+    if spread > 1e-3:
+        raise ModelError(f"ramp block not settled: half periods differ by {spread * 100:.3f} %")
+    return RampHalf(*(float(np.mean([getattr(h, f) for h in halves])) for f in RampHalf.__dataclass_fields__))
+
+
+# The model's parameters
+
+@dataclass
+class Params:
+    r_ohm: float
+    vr_v: float
+    k_base: float
+    k_bit: list[float]
+    range_ratio: float
+    c_f: dict[str, float]          # "A", "B": MIM alone
+    cp_f: dict[str, float]         # beyond the MIM
+    v0_v: dict[str, float]
+    vth_v: float
+    slope: dict[str, list[float]]  # three points a side, V/s, rising
+    td_s: dict[str, list[float]]
+    extra: dict[str, float] = field(default_factory=dict)
+
+    def k(self, range_bit: int, code: int) -> float:
+        k = self.k_base + sum(self.k_bit[b] for b in range(BITS) if code >> b & 1)
+        return k / self.range_ratio if range_bit else k
+
+    def svh(self) -> str:
+        """The model's parameter list as a macro, for `wento_osc_model #(`WENTO_OSC_PARAMS)`."""
+        items = [("R_OHM", self.r_ohm), ("VR_V", self.vr_v), ("K_BASE", self.k_base)]
+        items += [(f"K_BIT{b}", self.k_bit[b]) for b in range(BITS)]
+        items += [("RANGE_RATIO", self.range_ratio), ("VTH_V", self.vth_v)]
+        for side in "AB":
+            items += [(f"C{side}_F", self.c_f[side]), (f"CP{side}_F", self.cp_f[side]),
+                      (f"V0{side}_V", self.v0_v[side])]
+            items += [(f"SLOPE{side}{i}", s) for i, s in enumerate(self.slope[side])]
+            items += [(f"TD{side}{i}", d) for i, d in enumerate(self.td_s[side])]
+        body = ", \\\n    ".join(f".{name}({value:.9e})" for name, value in items)
+        return f"`define WENTO_OSC_PARAMS \\\n    {body}\n"
+
+
+# Block decks
+
+def _head(setup: spice.Setup, title: str) -> str:
+    return (f"* {title}{f', corner {setup.corner}' if setup.corner else ''}\n"
+            f'.include "{setup.header}"\n'
+            + "".join(f'.include "{path}"\n' for path in setup.extra)
+            + f'.include "{setup.netlist}"\n.include "{setup.top}"\n')
+
+
+def _device_line(path: Path, name: str) -> str:
+    """An instance's kit device and its parameters, as the block file draws it (no comment)."""
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].upper() == name.upper():
+            return " ".join(words[3:])
+    raise ModelError(f"{path}: no instance {name}")
+
+
+def mim_deck(setup: spice.Setup) -> str:
+    ramp_file = setup.root / "circuits" / "wento_ramp.spice"
+    lines = [_head(setup, "each ramp's MIM alone: C at 1 MHz")]
+    for side in "AB":
+        lines.append(f"V{side} n{side} 0 dc 0 ac 1\nXC{side} n{side} 0 {_device_line(ramp_file, 'XC' + side)}\n")
+    lines.append(f".control\nac lin 1 {AC_HZ:g} {AC_HZ:g}\n"
+                 + "".join(f"let c{s} = -imag(i(v{s.lower()}))/(2*pi*{AC_HZ:g})\necho \"c_{s.lower()}_f = $&c{s}\"\n"
+                           for s in "AB")
+                 + ".endc\n.end\n")
+    return "".join(lines)
+
+
+def _bits(range_bit: int, code: int, vdig: float) -> str:
+    lines = [f"alter vrange dc = {vdig if range_bit else 0}"]
+    lines += [f"alter vt{b} dc = {vdig if code >> b & 1 else 0}" for b in range(BITS)]
+    return "\n".join(lines) + "\n"
+
+
+def loop_settings() -> list[tuple[int, int]]:
+    """Code 0, each bit alone and code 255 in RANGE 0; codes 0, 128 and 255 in RANGE 1."""
+    return [(0, 0)] + [(0, 1 << b) for b in range(BITS)] + [(0, 255), (1, 0), (1, 128), (1, 255)]
+
+
+def loop_deck(setup: spice.Setup, v_iout: float, settings: list[tuple[int, int]]) -> str:
+    sources = "".join(f"VT{b} t{b}s 0 0\nRT{b} t{b}s t{b} 1k\n" for b in range(BITS))
+    text = (_head(setup, f"V-to-I loop and DAC at DC, IOUT at {v_iout * 1e3:.1f} mV")
+            + ".options reltol=1e-5 abstol=1e-15 vntol=1e-9\n"
+            "VDD vdd 0 {vdd}\nVREF0 vref0 0 {vref}\nRREF vref0 vref 10k\n"
+            "XBIAS vdd 0 vbp vbn wento_bias\nXAMP vdd 0 vr vref vg vrp vbp vbn wento_opamp\n"
+            "XDAC vdd 0 vg vrp iout t0 t1 t2 t3 t4 t5 t6 t7 range wento_dac\n"
+            "XRS vrp vr 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_r_l/3}\n"
+            "XR vr rb 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_r_l}\nVRB rb 0 0\n"
+            f"VIOUT iout 0 dc {v_iout:.6g} ac 1\n" + sources
+            + "VRANGE ranges 0 0\nRRANGE ranges range 1k\n"
+            ".nodeset v(vr)={vref} v(vrp)={vref*4/3}\n.control\n")
+    for r, c in settings:
+        tag = f"r{r}_c{c:03d}"
+        text += (_bits(r, c, setup.vdig) + "op\n"
+                 f"let idac = i(viout)\nlet ir = i(vrb)\nlet vr = v(vr)\n"
+                 f'echo "idac_{tag} = $&idac"\necho "ir_{tag} = $&ir"\necho "vr_{tag} = $&vr"\n')
+    text += (_bits(0, 128, setup.vdig) + f"ac lin 1 {AC_HZ:g} {AC_HZ:g}\n"
+             f"let ciout = -imag(i(viout))/(2*pi*{AC_HZ:g})\n" 'echo "c_iout_f = $&ciout"\n.endc\n.end\n')
+    return text
+
+
+def _wire_loads(setup: spice.Setup) -> str:
+    """The top's wire-load estimates on the two ramps, as the top draws them."""
+    found = []
+    for line in setup.top.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if len(words) == 4 and words[0].upper() in ("CW_CA", "CW_CB"):
+            found.append(f"{words[0]} {words[1].lower()} 0 {words[3]}")
+    if len(found) != 2:
+        raise ModelError(f"{setup.top}: expected the wire loads Cw_ca and Cw_cb, found {len(found)}")
+    return "\n".join(found) + "\n"
+
+
+def ramp_deck(setup: spice.Setup, i_a: float, c_iout: float, name: str, stop_s: float) -> str:
+    return (_head(setup, f"ramps, comparators and latch fed {i_a * 1e9:.3f} nA")
+            + spice.ACCURACY
+            + "VDD vdd 0 {vdd}\nVREF0 vref0 0 {vref}\nRREF vref0 vref 10k\n"
+            "XBIAS vdd 0 vbp vbn wento_bias\n"
+            f"IDAC vdd iout {i_a:.9e}\nCIOUT iout 0 {c_iout:.6e}\n"
+            "Xramp vdd 0 iout ca cb sa da sb db wento_ramp\n"
+            "XcmpA vdd 0 ca vref cmpa vbn wento_cmp\nXcmpB vdd 0 cb vref cmpb vbn wento_cmp\n"
+            "Xlatch vdd 0 cmpa cmpb sa da sb db clk wento_latch\n"
+            + _wire_loads(setup)
+            + spice.CLK_LOAD.replace("VSS", "0").replace("VDD", "vdd").replace("CLK", "clk")
+            + ".ic v(xlatch.q)={vdd} v(xlatch.qb)=0 v(ca)=0 v(cb)=0 v(iout)=0\n"
+            f".control\nset filetype=ascii\nsave v(ca) v(cb) v(sa) v(sb) v(iout) v(vref)\n"
+            f"tran 5n {stop_s:.6g} 0 5n uic\n"
+            f"wrdata {name}.txt v(ca) v(cb) v(sa) v(sb) v(iout) v(vref)\n.endc\n.end\n")
+
+
+# Running the blocks
+
+def _run(setup: spice.Setup, name: str, text: str) -> str:
+    log, _ = spice.run_deck(setup, spice.unique_name(setup, name), text)
+    return log
+
+
+def run_mim(setup: spice.Setup) -> dict[str, float]:
+    got = figures(_run(setup, "model_mim", mim_deck(setup)), ["c_a_f", "c_b_f"])
+    return {"A": got["c_a_f"], "B": got["c_b_f"]}
+
+
+def run_loop(setup: spice.Setup, v_iout: float, settings: list[tuple[int, int]]) -> dict:
+    log = _run(setup, "model_loop", loop_deck(setup, v_iout, settings))
+    names = [f"{q}_r{r}_c{c:03d}" for r, c in settings for q in ("idac", "ir", "vr")] + ["c_iout_f"]
+    got = figures(log, names)
+    for r, c in settings:
+        for q in ("idac", "ir"):
+            if not got[f"{q}_r{r}_c{c:03d}"] > 0:
+                raise ModelError(f"loop block: {q} = {got[f'{q}_r{r}_c{c:03d}']} A at RANGE {r} code {c}")
+        if abs(got[f"vr_r{r}_c{c:03d}"] - setup.vref) > 0.05:
+            raise ModelError(f"loop block: VR = {got[f'vr_r{r}_c{c:03d}']} V at RANGE {r} code {c}, "
+                             f"VREF {setup.vref} V: the loop does not hold")
+    return got
+
+
+def run_ramp(setup: spice.Setup, i_a: float, c_iout: float) -> dict:
+    """Both ramps' RampHalf means and IOUT's mean while ramp A charges, at one current."""
+    period_guess = 2 * 2.1e-12 * setup.vref / i_a
+    stop = (RAMP_HALVES[1] + 1.5) * period_guess
+    name = spice.unique_name(setup, f"model_ramp_{i_a * 1e9:.2f}n".replace(".", "p"))
+    spice.run_deck(setup, name, ramp_deck(setup, i_a, c_iout, name, stop))
+    path = setup.run_dir / f"{name}.txt"
+    cols = [measure.read_wrdata(path, k) for k in range(6)]
+    t = cols[0][0]
+    ca, cb, sa, sb, iout, vref = (c[1] for c in cols)
+    vth = float(np.median(vref))
+    a = mean_half(ramp_halves(t, ca, sa, cb, sb, i_a, vth, setup.vdd))
+    b = mean_half(ramp_halves(t, cb, sb, ca, sa, i_a, vth, setup.vdd))
+    tops = crossings(t, ca, vth, rising=True)
+    if len(tops) < RAMP_HALVES[1]:
+        raise ModelError("ramp block: too few cycles for IOUT's level")
+    # IOUT's mean over whole periods: the DAC's charge is the mean of its current at that level
+    window = (t >= tops[RAMP_HALVES[0] - 1]) & (t <= tops[RAMP_HALVES[1] - 1])
+    return {"A": a, "B": b, "vth": vth, "v_iout": float(np.trapezoid(iout[window], t[window]) /
+                                                        (t[window][-1] - t[window][0]))}
+
+
+def block_params(setup: spice.Setup) -> Params:
+    """Every parameter of the model from block simulations at the setup's corner."""
+    c_mim = run_mim(setup)
+    # IOUT's level and capacitance first from a guess, then the loop again at the level the ramps hold
+    first = run_loop(setup, setup.vdd - 0.2, [(0, 128)])
+    mid = run_ramp(setup, first["idac_r0_c128"], first["c_iout_f"])
+    loop = run_loop(setup, mid["v_iout"], loop_settings())
+    c_iout = loop["c_iout_f"]
+
+    def k_of(r, c):
+        return loop[f"idac_r{r}_c{c:03d}"] / loop[f"ir_r{r}_c{c:03d}"]
+
+    k_base = k_of(0, 0)
+    k_bit = [k_of(0, 1 << b) - k_base for b in range(BITS)]
+    range_ratio = k_of(0, 128) / k_of(1, 128)
+    ir, vr = loop["ir_r0_c128"], loop["vr_r0_c128"]
+    currents = sorted(k * ir for k in (k_base, k_base + sum(k_bit),
+                                       k_base / range_ratio, (k_base + sum(k_bit)) / range_ratio))
+    points = [currents[0], math.sqrt(currents[0] * currents[-1]), currents[-1]]
+    ramps = [run_ramp(setup, i_a, c_iout) for i_a in points]
+    # C + C_p from the middle current's charge balance; t_d at each current is what the half period
+    # holds beyond charging C + C_p from V0 to VTH: comparator, latch and handover together
+    c_tot = {s: ramps[1][s].c_tot_f for s in "AB"}
+    v0 = {s: float(np.mean([r[s].v0_v for r in ramps])) for s in "AB"}
+    vth = float(np.mean([r["vth"] for r in ramps]))
+    params = Params(
+        r_ohm=vr / ir, vr_v=vr, k_base=k_base, k_bit=k_bit, range_ratio=range_ratio,
+        c_f=c_mim, cp_f={s: c_tot[s] - c_mim[s] for s in "AB"}, v0_v=v0, vth_v=vth,
+        slope={s: [i_a / c_tot[s] for i_a in points] for s in "AB"},
+        td_s={s: [r[s].half_s - c_tot[s] * (vth - v0[s]) / i_a for i_a, r in zip(points, ramps)] for s in "AB"},
+        extra={"c_iout_f": c_iout, "v_iout_v": mid["v_iout"],
+               "k_check_r0_c255": k_of(0, 255), "k_check_r1_c000": k_of(1, 0), "k_check_r1_c255": k_of(1, 255)})
+    for s in "AB":
+        spread = max(r[s].c_tot_f for r in ramps) / min(r[s].c_tot_f for r in ramps) - 1
+        params.extra[f"c_tot_spread_{s.lower()}"] = spread
+    return params
+
+
+# The model in Icarus
+
+MODEL = Path("model/wento_osc_model.sv")
+TESTBENCH = Path("model/wento_osc_model_tb.sv")
+_F_LINE = re.compile(r"^f\s+range=(\d)\s+code=(\d+)\s+f_hz=([-+0-9.eE]+)\s*$", re.M)
+
+
+def run_model(root: Path, folder: Path, params_svh: str, settings: list[tuple[int, int]],
+              cycles: int = 20, extra_args: tuple[str, ...] = ()) -> dict[tuple[int, int], float]:
+    """f of each setting from the model in Icarus (iverilog -g2012, vvp); the model's own CLK edges."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "wento_osc_params.svh").write_text(params_svh)
+    (folder / "settings.txt").write_text("".join(f"{r} {c}\n" for r, c in settings))
+    binary = folder / "model.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary),
+                            str(root / MODEL), str(root / TESTBENCH)], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise ModelError(f"iverilog failed: {(build.stdout + build.stderr).strip()[:400]}")
+    done = subprocess.run(["vvp", "-n", str(binary), f"+settings={folder / 'settings.txt'}",
+                           f"+cycles={cycles}", *extra_args], capture_output=True, text=True, cwd=folder)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "ERROR" in done.stdout:
+        raise ModelError(f"vvp failed (exit {done.returncode}): {(done.stdout + done.stderr).strip()[-400:]}")
+    found = {(int(r), int(c)): float(f) for r, c, f in _F_LINE.findall(done.stdout)}
+    missing = [s for s in settings if s not in found]
+    if missing or len(found) != len(set(settings)):
+        raise ModelError(f"the model printed {len(found)} settings of {len(set(settings))}; missing {missing[:4]}")
+    bad = [s for s, f in found.items() if not (math.isfinite(f) and f > 0)]
+    if bad:
+        raise ModelError(f"the model gave no frequency at {bad[:4]}")
+    return found

@@ -15,7 +15,8 @@ module wento_trim (
 
   // frame shift register and bit count
   logic [8:0] shift;
-  logic [3:0] count;            // saturates at 10: any frame longer than 9 bits stays wrong
+  logic [3:0] count;            // saturates at 9: any frame longer than 9 bits stays wrong
+  logic       frame_ok;         // the last SCK edge of this frame was its 9th
 
   always_ff @(posedge SCK or negedge RST_N) begin
     if (!RST_N) shift <= 9'd0;
@@ -28,13 +29,20 @@ module wento_trim (
 
   always_ff @(posedge SCK or negedge clear_n) begin
     if (!clear_n) count <= 4'd0;
-    else if (count != 4'd10) count <= count + 4'd1;
+    else if (count != 4'd9) count <= count + 4'd1;
+  end
+
+  // the frame's verdict, registered on SCK and not cleared by CS_N, so that CS_N's rising edge, which
+  // clears the count, never races the load it enables
+  always_ff @(posedge SCK or negedge RST_N) begin
+    if (!RST_N) frame_ok <= 1'b0;
+    else if (!CS_N) frame_ok <= (count == 4'd8);
   end
 
   // output register, loaded whole at the end of a 9-bit frame
   always_ff @(posedge CS_N or negedge RST_N) begin
     if (!RST_N) {RANGE, TRIM} <= {1'b0, 8'd128};
-    else if (count == 4'd9) {RANGE, TRIM} <= shift;
+    else if (frame_ok) {RANGE, TRIM} <= shift;
   end
 
 endmodule

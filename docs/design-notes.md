@@ -228,3 +228,19 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   first-stage mirror's diode on the output side; the loop reads no gain at any corner, row
   loop_gain); the layout slip (one bit-7 unit in the dummy ring) is the drawn array's fault, caught
   by LVS in signoff/wento_dac.toml.
+
+## Trim register through the stock flow (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`, then `signoff sim signoff/wento.toml flow --corner tt`, 2026-12-25)
+- **CTS stopped the flow: 406 delay buffers, DPL-0036.** Cause: the tree builder found the count's
+  clear (`RST_N & ~CS_N`) as a gated branch of CS_N and balanced its rising edge, which is CS_N's fall
+  50 ns after its rise in the SDC's frame, against the load register's tree. `-delay_buffer_derate 0`
+  did not stop it. Fix: `CTS_ARGS` with `-clk_nets {SCK CS_N}`: a tree on each root, none on the
+  clear (0 delay buffers).
+- **22 hold violations after the tree, −0.69 ns, that repair could not close.** Cause: 1 ns of clock
+  uncertainty, meant for the tester's edge placement, applied to every register-to-register hold
+  check. Fix: 0.1 ns; the tester's edges are in the frame timings and SDI's delays. No hold buffer
+  was then needed.
+- **The output load raced the count's clear, untimed.** Cause: CS_N's rising edge both loaded the
+  outputs on `count == 9` and cleared the count; OpenSTA does not carry a clock through a clear-to-Q
+  arc as data, so no check saw the race. Fix: the verdict is registered on SCK (`frame_ok`, reset by
+  RST_N alone) and the load uses it; ports behave as before (an Icarus comparison of both versions,
+  20 000 random frames, no mismatch).

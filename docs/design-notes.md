@@ -228,3 +228,12 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   first-stage mirror's diode on the output side; the loop reads no gain at any corner, row
   loop_gain); the layout slip (one bit-7 unit in the dummy ring) is the drawn array's fault, caught
   by LVS in signoff/wento_dac.toml.
+
+## Trim register benches (benches/logic/; `python3 -m wento.bench_logic` and `signoff sim signoff/wento.toml logic --corner tt`, Icarus 13, 2026-12-25)
+- **vvp stopped at time 0 with the model powered and the register not yet reset.** Cause: the
+  model reads an x RANGE as k = 0, so T/2 = inf, and `#(inf)` never advances time. Fix: both
+  benches power the model (VDD_OK) after the first reset, and the logic bench stops with a FAIL
+  line if the outputs turn x or z while it is powered; the model is left as committed (reported).
+- **The x watch fired on known outputs (RANGE 0, code 0).** Cause: Icarus 13's `$isunknown`
+  returns 1 for the concatenation of a 1-bit and an 8-bit known value. Fix: the XOR of the
+  vector compared with x, and bit-by-bit tests in the reset test.

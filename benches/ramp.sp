@@ -44,6 +44,14 @@ XLOAD clk 0 0 vddx vddx clkb sky130_fd_sc_hd__inv_1  $ one kit inverter on VDD
 .meas tran period_us param='(tr14-tr4)/10*1e6'
 .meas tran freq_khz  param='1e-3/((tr14-tr4)/10)'
 
+* duty cycle
+* CLK is high while ramp A charges; from the stated start (Q high) fall k+1 follows rise k
+.meas tran tr5  when v(clk)='vdd/2' rise=5
+.meas tran tf6  when v(clk)='vdd/2' fall=6
+.meas tran tr10 when v(clk)='vdd/2' rise=10
+.meas tran tf11 when v(clk)='vdd/2' fall=11
+.meas tran duty_pct param='((tf6-tr5)+(tf11-tr10))/2/((tr14-tr4)/10)*100'
+
 * ramp start and residual
 * start as the steer's gate falls through VDD/2, residual as the discharge's gate does
 .meas tran ca_start find v(ca) when v(sa)='vdd/2' fall=5

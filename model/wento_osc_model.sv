@@ -85,15 +85,22 @@ module wento_osc_model #(
   assign range_eff = VDDD_OK ? RANGE : 1'b0;
   assign code_eff  = VDDD_OK ? TRIM : 8'd0;
 
-  // two ramps in turn; each reads the setting as its steer turns on
+  // two ramps in turn; each reads the setting as its steer turns on. An unknown setting gives an
+  // unknown CLK until the setting is known again (a real part would run at some setting)
   real half_s;
   initial CLK = 1'b0;
   always begin
     wait (VDD_OK === 1'b1);
     while (VDD_OK === 1'b1) begin
-      half_s = half_period_s(CLK, range_eff, code_eff);   // CLK low: ramp A is next
-      CLK = ~CLK;
-      #(half_s * 1e9);
+      if ((^{range_eff, code_eff}) === 1'bx) begin
+        CLK = 1'bx;
+        wait ((^{range_eff, code_eff}) !== 1'bx || VDD_OK !== 1'b1);
+        CLK = 1'b0;
+      end else begin
+        half_s = half_period_s(CLK, range_eff, code_eff);   // CLK low: ramp A is next
+        CLK = ~CLK;
+        #(half_s * 1e9);
+      end
     end
     CLK = 1'b0;
   end

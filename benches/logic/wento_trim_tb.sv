@@ -35,7 +35,7 @@ module wento_trim_tb;
 
   // expected period of a setting, from the model's own parameters and functions
   function automatic real period_s(input logic r, input logic [7:0] c);
-    return osc.half_period_s(osc.CA_F + osc.CPA_F, r, c) + osc.half_period_s(osc.CB_F + osc.CPB_F, r, c);
+    return 1.0 / osc.frequency_hz(r, c);
   endfunction
 
   function automatic string setting(input logic r, input logic [7:0] c);

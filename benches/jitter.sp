@@ -1,9 +1,9 @@
 * jitter: cycle jitter, an estimate from .noise of the comparators and the V-to-I loop (no periodic noise analysis)
 
-* ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
-* here is an estimate from small-signal .noise at operating points, not a simulated jitter. Three
-* disjoint circuits share this deck: one res_xhigh_po alone, one comparator as in benches/cmp.sp,
-* and the V-to-I loop with the DAC as in benches/dac.sp. Method and formulas: docs/jitter.md.
+* an estimate
+* ngspice has no periodic noise analysis and its devices are silent in transient: every figure is
+* from small-signal .noise at operating points (docs/jitter.md). Three disjoint circuits: one
+* res_xhigh_po alone, one comparator as in benches/cmp.sp, the V-to-I loop and DAC as in dac.sp.
 
 * the top: R and RS lengths
 .include circuits/wento_osc.spice
@@ -107,6 +107,7 @@ RLRANGE lranges lrange 1k  $ the register's output
 
 .control
 set bad = 0
+echo "NOTE: cycle jitter is an estimate from .noise at operating points (no periodic noise analysis in ngspice)"
 
 * integration band and timing
 * flo 1 Hz: slower noise is a frequency error that the recalibration at each wake takes out

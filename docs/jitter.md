@@ -78,7 +78,7 @@ ENBW π/2·100 kHz within 1 %; white noise through each window: τ/2 within 1 %)
 
 `signoff sim signoff/wento.toml jitter --corner CORNER --samples 0`, commit 516eb82, 2026-12-25
 13:19-13:20 UTC, 30 to 32 s a corner (0614f1d changed the deck's comments and added a NOTE line; its tt run
-at 13:24 UTC read the same figures). DAC extracted; bias, op-amp, comparator, latch and ramps
+at 13:21 UTC read the same figures). DAC extracted; bias, op-amp, comparator, latch and ramps
 schematic. No mismatch samples were run.
 
 | figure | tt | ss_cold | ff_hot |

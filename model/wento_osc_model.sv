@@ -35,7 +35,10 @@ module wento_osc_model #(
     parameter real SLOPEB2     = 28e3,
     parameter real TDB0        = 0.45e-6,
     parameter real TDB1        = 0.40e-6,
-    parameter real TDB2        = 0.36e-6
+    parameter real TDB2        = 0.36e-6,
+    // cycle jitter: rms time added to each half period, independent halves (0: none)
+    parameter real JITTER_S    = 0.0,
+    parameter integer SEED     = 1
 ) (
     input  logic       VDD_OK,   // VDD (0.55-0.65 V) is up: the oscillator runs
     input  logic       VDDD_OK,  // VDDD is up; without it the switches' gates are low: RANGE 0, code 0
@@ -88,6 +91,7 @@ module wento_osc_model #(
   // two ramps in turn; each reads the setting as its steer turns on. An unknown setting gives an
   // unknown CLK until the setting is known again (a real part would run at some setting)
   real half_s;
+  integer seed = SEED;
   initial CLK = 1'b0;
   always begin
     wait (VDD_OK === 1'b1);
@@ -98,6 +102,7 @@ module wento_osc_model #(
         CLK = 1'b0;
       end else begin
         half_s = half_period_s(CLK, range_eff, code_eff);   // CLK low: ramp A is next
+        if (JITTER_S > 0.0) half_s = half_s + JITTER_S * $dist_normal(seed, 0, 1000000) / 1.0e6;
         CLK = ~CLK;
         #(half_s * 1e9);
       end

@@ -126,3 +126,36 @@ def test_icarus_model_follows_its_equation(tmp_path):
 def test_icarus_model_bad_parameters_fail(tmp_path):
     with pytest.raises(model.ModelError):
         model.run_model(model.Path(__file__).parents[1], tmp_path, "`define WENTO_OSC_PARAMS .NO_SUCH(1.0)\n", [(0, 0)])
+
+
+# Records on the model
+
+from wento import records
+
+
+def test_allan_deviation_of_white_period_noise_falls_as_one_over_root_m():
+    rng = np.random.default_rng(3)
+    periods = 30.5e-6 * (1 + 1e-3 * rng.standard_normal(200_000))
+    assert records.allan_deviation(periods, 1) == pytest.approx(1e-3, rel=0.02)
+    assert records.allan_deviation(periods, 100) == pytest.approx(1e-4, rel=0.1)
+
+
+def test_allan_deviation_needs_three_blocks():
+    with pytest.raises(records.RecordError):
+        records.allan_deviation(np.ones(20), 10)
+
+
+def test_range_figures_find_the_worst_step_and_falling_steps():
+    f = {(0, c): 30000.0 * (1 + 0.002 * c) for c in range(256)}
+    f[0, 100] = f[0, 99] * 0.999          # one falling step, then a 0.3 % rise back
+    fig = records.range_figures(f, 0)
+    assert fig["falling_steps"] == 1
+    assert fig["step_code"] == 100 and fig["step_max_pct"] == pytest.approx((f[0, 101] / f[0, 100] - 1) * 100)
+    assert fig["span_up_pct"] == pytest.approx((f[0, 255] / f[0, 128] - 1) * 100)
+
+
+@pytest.mark.parametrize("text", ["", "cycle_jitter_ps = -3\n", "cycle_jitter_ps = 5\ncycle_jitter_ps = 6\n"])
+def test_read_jitter_refuses_missing_negative_or_doubled(tmp_path, text):
+    (tmp_path / "log").write_text(text)
+    with pytest.raises(records.RecordError):
+        records.read_jitter_ps(tmp_path / "log")

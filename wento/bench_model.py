@@ -9,19 +9,27 @@ and prints (figures from the model, against the transistors):
     f_model_rR_cCCC, f_tran_rR_cCCC, err_rR_cCCC_pct   each setting
     the parameters: r_mohm, vr_mv, k_base, k_bit0..7, range_ratio, vth_mv, and for ramps a and b
     c_pf, cp_ff, v0_mv, td_us at the three slopes (slope_v_per_us)
+With --blocks-only (benches/records.toml) it stops after the model's six frequencies.
 """
 
 from __future__ import annotations
+
+import sys
 
 from . import bench, model, spice
 
 
 def main() -> None:
+    blocks_only = "--blocks-only" in sys.argv[1:]
     setup = spice.Setup.from_env()
     params = model.block_params(setup)
     svh = params.svh()
     (setup.run_dir / "wento_osc_params.svh").write_text(svh)
     f_model = model.run_model(setup.root, setup.run_dir / "icarus", svh, model.SETTINGS)
+    if blocks_only:
+        for (r, c), f in f_model.items():
+            bench.figure(f"f_model_r{r}_c{c:03d}", f)
+        return
     f_tran = {}
     for r, c in model.SETTINGS:
         guess = 0.97 * f_model[r, c]   # the run's length: a little below the frequency expected

@@ -145,7 +145,7 @@ class Params:
         k = self.k_base + sum(self.k_bit[b] for b in range(BITS) if code >> b & 1)
         return k / self.range_ratio if range_bit else k
 
-    def svh(self) -> str:
+    def svh(self, jitter_s: float = 0.0, seed: int = 1) -> str:
         """The model's parameter list as a macro, for `wento_osc_model #(`WENTO_OSC_PARAMS)`."""
         items = [("R_OHM", self.r_ohm), ("VR_V", self.vr_v), ("K_BASE", self.k_base)]
         items += [(f"K_BIT{b}", self.k_bit[b]) for b in range(BITS)]
@@ -155,7 +155,8 @@ class Params:
                       (f"V0{side}_V", self.v0_v[side])]
             items += [(f"SLOPE{side}{i}", s) for i, s in enumerate(self.slope[side])]
             items += [(f"TD{side}{i}", d) for i, d in enumerate(self.td_s[side])]
-        body = ", \\\n    ".join(f".{name}({value:.9e})" for name, value in items)
+        items += [("JITTER_S", jitter_s)]
+        body = ", \\\n    ".join([f".{name}({value:.9e})" for name, value in items] + [f".SEED({int(seed)})"])
         return f"`define WENTO_OSC_PARAMS \\\n    {body}\n"
 
 
@@ -279,8 +280,9 @@ def run_loop(setup: spice.Setup, v_iout: float, settings: list[tuple[int, int]])
 
 def run_ramp(setup: spice.Setup, i_a: float, c_iout: float) -> dict:
     """Both ramps' RampHalf means and IOUT's mean while ramp A charges, at one current."""
-    period_guess = 2 * 2.1e-12 * setup.vref / i_a
-    stop = (RAMP_HALVES[1] + 1.5) * period_guess
+    # run length: long enough for the slowest corner's capacitance (MIM high, 2.3 pF) and t_d (1 us)
+    period_guess = 2 * (2.6e-12 * setup.vref / i_a + 1e-6)
+    stop = (RAMP_HALVES[1] + 2) * period_guess
     name = spice.unique_name(setup, f"model_ramp_{i_a * 1e9:.2f}n".replace(".", "p"))
     spice.run_deck(setup, name, ramp_deck(setup, i_a, c_iout, name, stop))
     path = setup.run_dir / f"{name}.txt"
@@ -341,29 +343,35 @@ def block_params(setup: spice.Setup) -> Params:
 
 MODEL = Path("model/wento_osc_model.sv")
 TESTBENCH = Path("model/wento_osc_model_tb.sv")
+LONG_TESTBENCH = Path("model/wento_osc_long_tb.sv")
 _F_LINE = re.compile(r"^f\s+range=(\d)\s+code=(\d+)\s+f_hz=([-+0-9.eE]+)\s*$", re.M)
 
 
-def run_model(root: Path, folder: Path, params_svh: str, settings: list[tuple[int, int]],
-              cycles: int = 20, extra_args: tuple[str, ...] = ()) -> dict[tuple[int, int], float]:
-    """f of each setting from the model in Icarus (iverilog -g2012, vvp); the model's own CLK edges."""
+def run_testbench(root: Path, folder: Path, testbench: Path, args: list[str]) -> str:
+    """Compile the model with a testbench (iverilog -g2012, the folder's wento_osc_params.svh) and run it."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ModelError(f"{tool} is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "wento_osc_params.svh").write_text(params_svh)
-    (folder / "settings.txt").write_text("".join(f"{r} {c}\n" for r, c in settings))
     binary = folder / "model.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary),
-                            str(root / MODEL), str(root / TESTBENCH)], capture_output=True, text=True)
+                            str(root / MODEL), str(root / testbench)], capture_output=True, text=True)
     if build.returncode != 0:
         raise ModelError(f"iverilog failed: {(build.stdout + build.stderr).strip()[:400]}")
-    done = subprocess.run(["vvp", "-n", str(binary), f"+settings={folder / 'settings.txt'}",
-                           f"+cycles={cycles}", *extra_args], capture_output=True, text=True, cwd=folder)
+    done = subprocess.run(["vvp", "-n", str(binary), *args], capture_output=True, text=True, cwd=folder)
     (folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "ERROR" in done.stdout:
         raise ModelError(f"vvp failed (exit {done.returncode}): {(done.stdout + done.stderr).strip()[-400:]}")
-    found = {(int(r), int(c)): float(f) for r, c, f in _F_LINE.findall(done.stdout)}
+    return done.stdout
+
+
+def run_model(root: Path, folder: Path, params_svh: str, settings: list[tuple[int, int]],
+              cycles: int = 20) -> dict[tuple[int, int], float]:
+    """f of each setting from the model in Icarus; the model's own CLK edges."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "wento_osc_params.svh").write_text(params_svh)
+    (folder / "settings.txt").write_text("".join(f"{r} {c}\n" for r, c in settings))
+    out = run_testbench(root, folder, TESTBENCH, [f"+settings={folder / 'settings.txt'}", f"+cycles={cycles}"])
+    found = {(int(r), int(c)): float(f) for r, c, f in _F_LINE.findall(out)}
     missing = [s for s in settings if s not in found]
     if missing or len(found) != len(set(settings)):
         raise ModelError(f"the model printed {len(found)} settings of {len(set(settings))}; missing {missing[:4]}")

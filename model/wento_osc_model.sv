@@ -1,42 +1,51 @@
 // wento_osc_model: real-number model of the Wento oscillator, one half period per ramp.
 `timescale 1ns / 1fs
 module wento_osc_model #(
+    // no defaults: every parameter comes from block simulations (wento/model.py, the model bench)
     // V-to-I loop: I_R = VR / R
-    parameter real R_OHM       = 22.7e6,    // timing resistor
-    parameter real VR_V        = 0.300,     // VREF plus the op-amp's offset
+    parameter real R_OHM       = 0.0, // timing resistor
+    parameter real VR_V        = 0.0, // VREF plus the op-amp's offset
     // DAC: k = I_DAC / I_R = (K_BASE + the set bits' K_BITi) / RANGE_RATIO^RANGE
-    parameter real K_BASE      = 2.777,     // base mirror over MP's 121 units
-    parameter real K_BIT0      = 0.00826,   // one unit
-    parameter real K_BIT1      = 0.01653,
-    parameter real K_BIT2      = 0.03306,
-    parameter real K_BIT3      = 0.06612,
-    parameter real K_BIT4      = 0.13223,
-    parameter real K_BIT5      = 0.26446,
-    parameter real K_BIT6      = 0.52893,
-    parameter real K_BIT7      = 1.05785,
-    parameter real RANGE_RATIO = 1.490,     // MP's 181 units against 121
+    parameter real K_BASE      = 0.0, // base mirror over MP's 121 units
+    parameter real K_BIT0      = 0.0, // one unit
+    parameter real K_BIT1      = 0.0,
+    parameter real K_BIT2      = 0.0,
+    parameter real K_BIT3      = 0.0,
+    parameter real K_BIT4      = 0.0,
+    parameter real K_BIT5      = 0.0,
+    parameter real K_BIT6      = 0.0,
+    parameter real K_BIT7      = 0.0,
+    parameter real RANGE_RATIO = 0.0, // MP's 181 units against 121
+    // DAC output: its current falls by LAMBDA per volt of IOUT above VIOUT_REF, where k was taken;
+    // IOUT's mean level while running is VIOUTi at the DAC current IPTi (ramp block)
+    parameter real LAMBDA      = 0.0, // 1/V
+    parameter real VIOUT_REF   = 0.0,
+    parameter real IPT0        = 0.0, // A
+    parameter real IPT1        = 0.0,
+    parameter real IPT2        = 0.0,
+    parameter real VIOUT0      = 0.0, // V
+    parameter real VIOUT1      = 0.0,
+    parameter real VIOUT2      = 0.0,
     // ramps: each charges C + C_p from V0 to the comparators' threshold VTH
-    parameter real VTH_V       = 0.300,     // VREF on INN
-    parameter real CA_F        = 2.02e-12,  // MIM of ramp A
-    parameter real CPA_F       = 16e-15,    // ramp A's node beyond its MIM: switches, comparator gate, wire
-    parameter real V0A_V       = 0.0,       // ramp A's level as its steer turns on
-    parameter real CB_F        = 2.02e-12,
-    parameter real CPB_F       = 16e-15,
-    parameter real V0B_V       = 0.0,
-    // comparator, latch and handover: t_d beyond the charge from V0 to VTH, at three slopes
-    parameter real SLOPEA0     = 12e3,      // V/s
-    parameter real SLOPEA1     = 19e3,
-    parameter real SLOPEA2     = 28e3,
-    parameter real TDA0        = 0.45e-6,   // s
-    parameter real TDA1        = 0.40e-6,
-    parameter real TDA2        = 0.36e-6,
-    parameter real SLOPEB0     = 12e3,
-    parameter real SLOPEB1     = 19e3,
-    parameter real SLOPEB2     = 28e3,
-    parameter real TDB0        = 0.45e-6,
-    parameter real TDB1        = 0.40e-6,
-    parameter real TDB2        = 0.36e-6,
-    // cycle jitter: rms time added to each half period, independent halves (0: none)
+    parameter real VTH_V       = 0.0, // VREF on INN
+    parameter real CA_F        = 0.0, // MIM of ramp A
+    parameter real CPA_F       = 0.0, // ramp A's node beyond its MIM: switches, comparator gate, wire
+    parameter real V0A_V       = 0.0, // ramp A's level as its steer turns on
+    parameter real CB_F        = 0.0,
+    parameter real CPB_F       = 0.0,
+    parameter real V0B_V       = 0.0, // comparator, latch and handover: t_d beyond the charge from V0 to VTH, at three slopes
+    parameter real SLOPEA0     = 0.0, // V/s
+    parameter real SLOPEA1     = 0.0,
+    parameter real SLOPEA2     = 0.0,
+    parameter real TDA0        = 0.0, // s
+    parameter real TDA1        = 0.0,
+    parameter real TDA2        = 0.0,
+    parameter real SLOPEB0     = 0.0,
+    parameter real SLOPEB1     = 0.0,
+    parameter real SLOPEB2     = 0.0,
+    parameter real TDB0        = 0.0,
+    parameter real TDB1        = 0.0,
+    parameter real TDB2        = 0.0, // cycle jitter: rms time added to each half period, independent halves (0: none)
     parameter real JITTER_S    = 0.0,
     parameter integer SEED     = 1
 ) (
@@ -63,10 +72,25 @@ module wento_osc_model #(
     else             return d1 + (d2 - d1) * (1.0 / slope - 1.0 / s1) / (1.0 / s2 - 1.0 / s1);
   endfunction
 
-  // T/2 of one ramp: (C + C_p)(VTH - V0) / (k VR/R) + t_d(slope)
+  // IOUT's running level at a DAC current: straight lines in ln(current) through three points
+  function automatic real iout_of(input real i);
+    real x;
+    x = $ln(i);
+    if (i <= IPT1) return VIOUT0 + (VIOUT1 - VIOUT0) * (x - $ln(IPT0)) / ($ln(IPT1) - $ln(IPT0));
+    else           return VIOUT1 + (VIOUT2 - VIOUT1) * (x - $ln(IPT1)) / ($ln(IPT2) - $ln(IPT1));
+  endfunction
+
+  // DAC current: k VR/R, less its output conductance's share at IOUT's running level
+  function automatic real i_dac_of(input logic range_bit, input logic [7:0] code);
+    real i;
+    i = k_of(range_bit, code) * VR_V / R_OHM;
+    return i * (1.0 - LAMBDA * (iout_of(i) - VIOUT_REF));
+  endfunction
+
+  // T/2 of one ramp: (C + C_p)(VTH - V0) / I_DAC + t_d(slope)
   function automatic real half_period_s(input logic side_b, input logic range_bit, input logic [7:0] code);
     real i_dac, c, slope;
-    i_dac = k_of(range_bit, code) * VR_V / R_OHM;
+    i_dac = i_dac_of(range_bit, code);
     if (!side_b) begin
       c = CA_F + CPA_F;
       slope = i_dac / c;
@@ -92,7 +116,11 @@ module wento_osc_model #(
   // unknown CLK until the setting is known again (a real part would run at some setting)
   real half_s;
   integer seed = SEED;
-  initial CLK = 1'b0;
+  initial begin
+    CLK = 1'b0;
+    if (R_OHM <= 0.0 || CA_F <= 0.0 || CB_F <= 0.0 || K_BASE <= 0.0 || RANGE_RATIO <= 0.0 || IPT0 <= 0.0)
+      $fatal(1, "wento_osc_model: parameters not given (generate them with the model bench)");
+  end
   always begin
     wait (VDD_OK === 1'b1);
     while (VDD_OK === 1'b1) begin

@@ -87,14 +87,19 @@ def test_mean_half_refuses_an_unsettled_run():
 def _params(ca=2.0e-12, cb=2.1e-12):
     return model.Params(
         r_ohm=22.6e6, vr_v=0.298, k_base=2.87, k_bit=[0.00848 * 2 ** b for b in range(8)], range_ratio=1.49,
+        lambda_per_v=0.14, v_iout_ref=0.36, i_points=[21e-9, 35e-9, 56e-9], v_iout=[0.34, 0.358, 0.376],
         c_f={"A": ca, "B": cb}, cp_f={"A": 10e-15, "B": 20e-15}, v0_v={"A": -0.0003, "B": 0.001}, vth_v=0.3,
         slope={"A": [10e3, 18e3, 30e3], "B": [9.5e3, 17e3, 28e3]},
         td_s={"A": [0.64e-6, 0.48e-6, 0.37e-6], "B": [0.62e-6, 0.47e-6, 0.36e-6]})
 
 
 def _equation(p: model.Params, r: int, c: int) -> float:
-    """T = sum over both ramps of (C + C_p)(VTH - V0)/(k VR/R) + t_d, t_d linear in 1/slope."""
-    i_dac = p.k(r, c) * p.vr_v / p.r_ohm
+    """T = sum over both ramps of (C + C_p)(VTH - V0)/I_DAC + t_d, t_d linear in 1/slope, I_DAC = k VR/R
+    less LAMBDA (V_IOUT - VIOUT_REF), V_IOUT linear in ln(current)."""
+    i_nom = p.k(r, c) * p.vr_v / p.r_ohm
+    j = 0 if i_nom <= p.i_points[1] else 1
+    v = p.v_iout[j] + (p.v_iout[j + 1] - p.v_iout[j]) * math.log(i_nom / p.i_points[j]) / math.log(p.i_points[j + 1] / p.i_points[j])
+    i_dac = i_nom * (1 - p.lambda_per_v * (v - p.v_iout_ref))
     total = 0.0
     for s in "AB":
         c_tot = p.c_f[s] + p.cp_f[s]

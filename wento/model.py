@@ -2,19 +2,21 @@
 
 The model (model/wento_osc_model.sv) computes each half period as
 
-    T/2 = (C + C_p) (VTH - V0) / (k(code, RANGE) VR/R) + t_d(slope)
+    T/2 = (C + C_p) (VTH - V0) / I_DAC + t_d(slope),   I_DAC = k(code, RANGE) VR/R (1 - LAMBDA dV_IOUT)
 
 and this module gives it every parameter from block simulations at the header's corner:
     mim        each ramp's MIM alone, .ac: C
     loop       V-to-I loop and DAC at DC with IOUT held: I_R, VR, R = VR/I_R, I_DAC of code 0, of
-               each bit alone and of code 128 in both ranges (k = I_DAC/I_R, the range ratio), and
-               IOUT's capacitance (.ac at 1 MHz)
+               each bit alone and of code 128 in both ranges (k = I_DAC/I_R, the range ratio),
+               IOUT's capacitance (.ac at 1 MHz), and the DAC's output conductance (LAMBDA, from
+               IOUT 40 mV either side)
     ramp       ramps, both comparators and the latch, fed the DAC's current by a stand-in source
                with IOUT's capacitance, at three currents (the lowest, middle and highest of the
                settings): each ramp's V0 where its steer turns on, C + C_p from the charge of a
-               half period at the middle current (ramp_halves), and t_d at each current as the
-               rest of its half period: comparator, latch and handover together
-The DAC's current is taken at IOUT's mean level over whole periods in the ramp block.
+               half period at the middle current (ramp_halves), t_d at each current as the rest
+               of its half period (comparator, latch and handover together), and IOUT's mean
+               level over whole periods, which sets dV_IOUT against the loop block's level
+The loop block holds IOUT at the level a first ramp run at code 128's current finds.
 """
 
 from __future__ import annotations
@@ -35,7 +37,7 @@ BITS = 8
 AC_HZ = 1e6                # IOUT's and the MIMs' capacitance: far above the loop, below the switches
 SETTINGS = [(r, c) for r in (0, 1) for c in (0, 128, 255)]   # the rows' settings (model_agreement)
 RAMP_HALVES = (3, 6)       # ramp A's charge cycles averaged in the ramp block: 3rd to 6th
-LOW, HIGH = 1 / 3, 5 / 6   # slope between these shares of VTH
+DV_IOUT = 0.04             # IOUT's step either side for the DAC's output conductance
 
 
 class ModelError(RuntimeError):
@@ -133,6 +135,10 @@ class Params:
     k_base: float
     k_bit: list[float]
     range_ratio: float
+    lambda_per_v: float            # the DAC current's fall per volt of IOUT, relative
+    v_iout_ref: float              # IOUT's level in the loop block
+    i_points: list[float]          # the ramp block's three currents, rising
+    v_iout: list[float]            # IOUT's mean level over whole periods at each
     c_f: dict[str, float]          # "A", "B": MIM alone
     cp_f: dict[str, float]         # beyond the MIM
     v0_v: dict[str, float]
@@ -149,7 +155,10 @@ class Params:
         """The model's parameter list as a macro, for `wento_osc_model #(`WENTO_OSC_PARAMS)`."""
         items = [("R_OHM", self.r_ohm), ("VR_V", self.vr_v), ("K_BASE", self.k_base)]
         items += [(f"K_BIT{b}", self.k_bit[b]) for b in range(BITS)]
-        items += [("RANGE_RATIO", self.range_ratio), ("VTH_V", self.vth_v)]
+        items += [("RANGE_RATIO", self.range_ratio), ("LAMBDA", self.lambda_per_v), ("VIOUT_REF", self.v_iout_ref)]
+        items += [(f"IPT{i}", v) for i, v in enumerate(self.i_points)]
+        items += [(f"VIOUT{i}", v) for i, v in enumerate(self.v_iout)]
+        items += [("VTH_V", self.vth_v)]
         for side in "AB":
             items += [(f"C{side}_F", self.c_f[side]), (f"CP{side}_F", self.cp_f[side]),
                       (f"V0{side}_V", self.v0_v[side])]
@@ -218,7 +227,11 @@ def loop_deck(setup: spice.Setup, v_iout: float, settings: list[tuple[int, int]]
         text += (_bits(r, c, setup.vdig) + "op\n"
                  f"let idac = i(viout)\nlet ir = i(vrb)\nlet vr = v(vr)\n"
                  f'echo "idac_{tag} = $&idac"\necho "ir_{tag} = $&ir"\necho "vr_{tag} = $&vr"\n')
-    text += (_bits(0, 128, setup.vdig) + f"ac lin 1 {AC_HZ:g} {AC_HZ:g}\n"
+    # the DAC's output conductance: code 128 with IOUT DV_IOUT below and above
+    for tag, dv in (("lo", -DV_IOUT), ("hi", DV_IOUT)):
+        text += (_bits(0, 128, setup.vdig) + f"alter viout dc = {v_iout + dv:.6g}\nop\n"
+                 f'let idac = i(viout)\necho "idac_{tag} = $&idac"\n')
+    text += (f"alter viout dc = {v_iout:.6g}\n" + _bits(0, 128, setup.vdig) + f"ac lin 1 {AC_HZ:g} {AC_HZ:g}\n"
              f"let ciout = -imag(i(viout))/(2*pi*{AC_HZ:g})\n" 'echo "c_iout_f = $&ciout"\n.endc\n.end\n')
     return text
 
@@ -266,7 +279,7 @@ def run_mim(setup: spice.Setup) -> dict[str, float]:
 
 def run_loop(setup: spice.Setup, v_iout: float, settings: list[tuple[int, int]]) -> dict:
     log = _run(setup, "model_loop", loop_deck(setup, v_iout, settings))
-    names = [f"{q}_r{r}_c{c:03d}" for r, c in settings for q in ("idac", "ir", "vr")] + ["c_iout_f"]
+    names = [f"{q}_r{r}_c{c:03d}" for r, c in settings for q in ("idac", "ir", "vr")] + ["c_iout_f", "idac_lo", "idac_hi"]
     got = figures(log, names)
     for r, c in settings:
         for q in ("idac", "ir"):
@@ -326,8 +339,10 @@ def block_params(setup: spice.Setup) -> Params:
     c_tot = {s: ramps[1][s].c_tot_f for s in "AB"}
     v0 = {s: float(np.mean([r[s].v0_v for r in ramps])) for s in "AB"}
     vth = float(np.mean([r["vth"] for r in ramps]))
+    lam = -(loop["idac_hi"] - loop["idac_lo"]) / (loop["idac_r0_c128"] * 2 * DV_IOUT)
     params = Params(
         r_ohm=vr / ir, vr_v=vr, k_base=k_base, k_bit=k_bit, range_ratio=range_ratio,
+        lambda_per_v=lam, v_iout_ref=mid["v_iout"], i_points=points, v_iout=[r["v_iout"] for r in ramps],
         c_f=c_mim, cp_f={s: c_tot[s] - c_mim[s] for s in "AB"}, v0_v=v0, vth_v=vth,
         slope={s: [i_a / c_tot[s] for i_a in points] for s in "AB"},
         td_s={s: [r[s].half_s - c_tot[s] * (vth - v0[s]) / i_a for i_a, r in zip(points, ramps)] for s in "AB"},

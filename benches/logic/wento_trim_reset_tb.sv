@@ -1,5 +1,6 @@
 // wento_trim_reset_tb: the trim register from power-up with every input and state unknown, RST_N alone driven.
 `timescale 1ns / 1fs
+`include "wento_osc_params.svh"  // the model's typical-corner parameters (model/typical/)
 module wento_trim_reset_tb;
 
   localparam real HOLD_NS = 1000.0;     // RST_N low, then high, for this long before each sample
@@ -13,7 +14,7 @@ module wento_trim_reset_tb;
   logic       clk;
 
   wento_trim dut (.RST_N(rst_n), .SCK(sck), .SDI(sdi), .CS_N(cs_n), .RANGE(range_q), .TRIM(trim_q));
-  wento_osc_model osc (.VDD_OK(vdd_ok), .VDDD_OK(1'b1), .RANGE(range_q), .TRIM(trim_q), .CLK(clk));
+  wento_osc_model #(`WENTO_OSC_PARAMS) osc (.VDD_OK(vdd_ok), .VDDD_OK(1'b1), .RANGE(range_q), .TRIM(trim_q), .CLK(clk));
 
   // output bits (RANGE, TRIM[7:0], CLK) seen x or z at any sample after RST_N fell
   logic [9:0] unknown = '0;

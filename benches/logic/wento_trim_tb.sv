@@ -1,5 +1,6 @@
 // wento_trim_tb: self-checking bench of the trim register driving the oscillator's model (Icarus).
 `timescale 1ns / 1fs
+`include "wento_osc_params.svh"  // the model's typical-corner parameters (model/typical/)
 module wento_trim_tb;
 
   // tester and measurement
@@ -18,7 +19,7 @@ module wento_trim_tb;
   logic       clk;
 
   wento_trim dut (.RST_N(rst_n), .SCK(sck), .SDI(sdi), .CS_N(cs_n), .RANGE(range_q), .TRIM(trim_q));
-  wento_osc_model osc (.VDD_OK(vdd_ok), .VDDD_OK(1'b1), .RANGE(range_q), .TRIM(trim_q), .CLK(clk));
+  wento_osc_model #(`WENTO_OSC_PARAMS) osc (.VDD_OK(vdd_ok), .VDDD_OK(1'b1), .RANGE(range_q), .TRIM(trim_q), .CLK(clk));
 
   // the setting the register should hold, and the tally
   logic       exp_range;

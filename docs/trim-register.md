@@ -35,7 +35,7 @@ Two things are checked after each write:
   the old setting: nothing shows until CS_N rises);
 - the model's frequency, the mean of 4 CLK periods (rising edges) started after the first CLK edge
   that follows the write, against the period of the setting written, computed from the model's own
-  functions (`half_period_s` of ramp A plus ramp B, with the model's capacitances), within 1 ppm.
+  functions (`frequency_hz`: both ramps' half periods), within 1 ppm.
   The bench holds no figure of the model, so it checks that the setting written reaches the
   oscillator with its bit order and range, whatever parameter file the model is given. One LSB
   moves the period by about 0.2 %, and Icarus times to 1 fs (about 1e-10 of a period).

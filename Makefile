@@ -128,6 +128,7 @@ flow:
 # ---- datasheet --------------------------------------------------------------------------------
 datasheet-runs: $(VENV)/.installed layout
 	signoff sim signoff/wento.toml drift startup model --corner $(RCORNERS) -j 6 --out $(RECORDS)/datasheet
+	signoff sim signoff/wento.toml power --corner $(RCORNERS) -j 3 --out $(RECORDS)/power
 
 plots: $(VENV)/.installed
 	python3 -m wento.plots $(RECORDS)/datasheet $(RECORDS)/sweep docs

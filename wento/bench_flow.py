@@ -111,7 +111,9 @@ def run_flow(work: Path) -> Path:
                f"NUM_CORES={NUM_CORES}"]
     log("flow: " + " ".join(command))
     with open(work / "make.log", "w") as out:
-        done = subprocess.run(command, cwd=work, stdout=out, stderr=subprocess.STDOUT)
+        # Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long (known traps): a short TMPDIR
+        done = subprocess.run(command, cwd=work, stdout=out, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, TMPDIR="/tmp"))
     if done.returncode != 0:
         tail = (work / "make.log").read_text().splitlines()[-30:]
         log("\n".join(tail))

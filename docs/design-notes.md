@@ -253,3 +253,19 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
 - **The x watch fired on known outputs (RANGE 0, code 0).** Cause: Icarus 13's `$isunknown`
   returns 1 for the concatenation of a 1-bit and an 8-bit known value. Fix: the XOR of the
   vector compared with x, and bit-by-bit tests in the reset test.
+
+## Model against the transistors (`signoff sim signoff/wento.toml model`, 2026-12-25)
+- **The first model read 15-16 % fast at tt.** Cause: C + C_p and V0 were taken from the ramp's
+  slope between VTH/3 and 5·VTH/6 and its intercept; but IOUT carries 2.3 pF (the drawn array's
+  drains and wiring), which gives its charge to the new ramp at the handover and takes it back as
+  the steer enters triode near VTH, so the ramp is far from a straight line. Fix: a charge balance
+  between two VTH crossings, where IOUT's node is back at the same level and its charge cancels.
+- **C + C_p from that balance moved by 1.4 % between the lowest and highest current at tt.** Cause:
+  the handover's own time (the steer opening, IOUT's charge moving) does not scale with the
+  current, so no single capacitance holds. Fix: C + C_p from the middle current, and t_d at each
+  current as the rest of the half period, interpolated in 1/slope (it is close to linear there).
+- **0.46 % slow at ss_cold, RANGE 1, code 0.** Cause: the DAC units' output conductance. At
+  ss_cold they have 0.18 V at the loop's IOUT level, and the current falls by about 14 % per volt
+  of IOUT; at the lowest current the steer needs less Vsg, IOUT sits 26 mV lower and the units give
+  0.36 % more. Fix: LAMBDA from the loop block and IOUT's running level against the current from
+  the ramp block: 0.089 / 0.166 / 0.252 % at ss_cold / tt / ff_hot.

@@ -367,6 +367,7 @@ def run_testbench(root: Path, folder: Path, testbench: Path, args: list[str]) ->
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ModelError(f"{tool} is not on PATH")
+    folder = folder.resolve()
     binary = folder / "model.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary),
                             str(root / MODEL), str(root / testbench)], capture_output=True, text=True)
@@ -382,6 +383,7 @@ def run_testbench(root: Path, folder: Path, testbench: Path, args: list[str]) ->
 def run_model(root: Path, folder: Path, params_svh: str, settings: list[tuple[int, int]],
               cycles: int = 20) -> dict[tuple[int, int], float]:
     """f of each setting from the model in Icarus; the model's own CLK edges."""
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "wento_osc_params.svh").write_text(params_svh)
     (folder / "settings.txt").write_text("".join(f"{r} {c}\n" for r, c in settings))

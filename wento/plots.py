@@ -9,7 +9,8 @@ model-sweep). Writes to OUT:
     drift.png       f/f_trim - 1 against temperature at each supply, code held (drift bench, stated
                     resistor TC restored), one panel a corner
     startup.png     f of each period against time after a 100 us supply ramp to 0.55 V, against the
-                    separate steady run's f (startup bench)
+                    separate steady run's f (startup bench); prints the time from which every
+                    period stays within 1 % of it
 """
 
 from __future__ import annotations
@@ -67,7 +68,7 @@ def f_vs_code(runs: Path, sweep: Path, out: Path) -> None:
     ax.axhline(32.768, color="k", lw=0.6)
     ax.set_xlabel("code")
     ax.set_ylabel("f (kHz)")
-    ax.set_title("f against code: model lines, transistor circles (0.6 V, 27 C at tt)", fontsize=9)
+    ax.set_title("f against code: model lines, transistor circles; each corner at its own supply and T", fontsize=8)
     ax.legend(fontsize=6, ncol=2)
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -107,6 +108,11 @@ def startup(runs: Path, out: Path) -> None:
         if len(edges) < 3:
             raise PlotError(f"{waves[0]}: {len(edges)} rising edges")
         f = 1 / np.diff(edges)
+        outside = np.nonzero(np.abs(f / f_final - 1) > 0.01)[0]
+        settled = edges[1:][outside[-1] + 1] if len(outside) else edges[1]
+        if len(outside) and outside[-1] + 1 >= len(f):
+            raise PlotError(f"{waves[0]}: f never stays within 1 % of f_final")
+        print(f"startup_1pct_ms_{corner} = {settled * 1e3:.3f}")
         ax.plot(edges[1:] * 1e3, (f / f_final - 1) * 100, ".-", ms=2, lw=0.8, color=COLOURS[corner], label=corner)
     ax.axvline(2.0, color="k", lw=0.6)
     ax.axhspan(-1, 1, color="0.9", zorder=0)

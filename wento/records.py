@@ -120,7 +120,7 @@ def long_record(out: Path, params_svh: Path, jitter_log: Path, cycles: int = 100
     folder = out / "icarus_long"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "wento_osc_params.svh").write_text(jittered)
-    periods_path = out / "long_periods.txt"
+    periods_path = (out / "long_periods.txt").resolve()
     model.run_testbench(ROOT, folder, model.LONG_TESTBENCH,
                         [f"+out={periods_path}", f"+range={setting.range}", f"+code={setting.code}", f"+cycles={cycles}"])
     periods = np.loadtxt(periods_path)

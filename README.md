@@ -6,8 +6,10 @@ part is trimmed once on the production tester (a range bit and an 8-bit code); t
 recalibrates the sleep count at each wake. A body-driven op-amp forces the 0.3 V reference across
 one res_xhigh_po timing resistor; a current DAC copies that current into two 2 pF MIM capacitors
 that charge in turn; two subthreshold comparators and a NOR latch hand the charge over. f ≈
-k(code)/(2RC), and the reference cancels out. Specification: the customer's, with its locked limits
-in `signoff/wento.limits.toml`.
+k(code)/(2RC), and the reference cancels out. The setting sits in a 9-bit SPI register on the
+always-on 1.8 V rail (`rtl/wento_trim.sv`), and a real-number SystemVerilog model
+(`model/wento_osc_model.sv`) stands for the circuit in system simulation. Specification: the
+customer's, with its locked limits in `signoff/wento.limits.toml`. Datasheet: `docs/datasheet.md`.
 
 ## Block diagram
 
@@ -24,6 +26,8 @@ in `signoff/wento.limits.toml`.
    CB ─► wento_cmp B (+), VREF (−) ─► CMPB ┴► wento_latch (NOR, A dominant, non-overlapping
                                                steer/discharge drives) ─► CLK (0/VDD)
    wento_bias (weak-inversion beta multiplier with start-up) ─► VBP to the op-amp, VBN to op-amp and comparators
+
+   SCK, SDI, CS_N, RST_N ─► wento_trim (SPI mode 0, 9 bits, double-buffered, on VDDD) ─► RANGE, T7..T0
 ```
 
 Ports of the macro (`wento_osc`):
@@ -36,6 +40,7 @@ Ports of the macro (`wento_osc`):
 | RANGE | in | range bit, 0 or VDDD, stored with the code: at VDDD it adds the DAC's range segment (60 of MP's 181 units), lowering f by about 1.49×; VDDD off reads as RANGE 0, code 0 |
 | CLK | out | 32.768 kHz, 0 to VDD, to the sleep counter on VDD |
 | VDDD | supply | the trim register's 1.6 to 1.95 V domain (gates of the bit and range switches) |
+| SCK, SDI, CS_N, RST_N | in | the trim register's write port on VDDD (`wento_trim`): one 9-bit SPI mode 0 frame, RANGE then T7..T0; RST_N gives RANGE 0, code 128 |
 
 One file a block in `circuits/` (hand-written SPICE subcircuits, reasons for sizes beside the
 devices); the top `circuits/wento_osc.spice` wires them (nets: `docs/blocks.md`).
@@ -93,13 +98,14 @@ one met. The drawn array: ![DAC layout](docs/wento_dac_layout.png)
 ## On a fresh machine
 
     make run      # trims the whole circuit at the typical corner; prints range, code and f_hz
-    make test     # the Python tests of the measurement and trim code
+    make test     # the Python tests (measurement, trim procedure, model, records, logic and flow parsing)
 
-Both build `build/venv` first (the system Python with numpy, scipy and pytest from PyPI); `make run`
-also draws the DAC array and merges its extraction (`make layout`, Magic and the kit's tech files).
-CI runs `bash .ci/run`: it installs what it uses, runs `make test` and `make layout`, then `signoff
-run` on each configuration in `signoff/` (`wento.toml`, the whole circuit; `wento_dac.toml`, the
-drawn array's DRC, LVS, extraction and its step row), and prints `signoff/pending`.
+Both build `build/venv` first (the system Python with numpy, scipy, matplotlib and pytest from
+PyPI); `make run` also draws the DAC array and merges its extraction (`make layout`, Magic and the
+kit's tech files). CI runs `bash .ci/run`: it installs what it uses, runs `make test` and `make
+layout`, then `signoff run` on each configuration in `signoff/` (`wento.toml`, the whole circuit,
+the model, the trim register's benches and flow; `wento_dac.toml`, the drawn array's DRC, LVS,
+extraction and its step row), and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -115,6 +121,11 @@ reason; the project is not signed off while it does.
 | `make layout`, `make layout-png` | the drawn DAC array and its merged extraction under `build/layout/`; the PNG in `docs/` |
 | `make crossings`, `make vref-sequencing`, `make tc-restored` | the listed runs outside CI (`benches/listed.toml`, record in `docs/listed-runs.md`) |
 | `make sim BENCH=loop CORNER=ss_cold` | one bench at one corner, no mismatch samples, while designing |
+| `make model-sweep` | the model at all 512 settings at each corner and each of ten fixed-seed samples a corner: steps, monotonicity, spans, the setting each trims to (record in `docs/model-records.md`) |
+| `make model-long` | the model for 10^5 periods at tt with the jitter estimate: period spread, Allan deviation (record in `docs/model-records.md`) |
+| `make model-typical` | `model/typical/wento_osc_params.svh`, the model's tt parameters that the logic benches use (generated) |
+| `make datasheet-runs`, `make plots` | the runs behind the datasheet, and its PNGs in `docs/` |
+| `make flow` | the trim register through the stock OpenROAD flow by hand (`build/flow`) |
 | `make run` | the trim bench at tt |
 | `make test` | pytest |
 
@@ -123,10 +134,13 @@ reason; the project is not signed off while it does.
 | path | what |
 |---|---|
 | `circuits/` | the blocks (hand-written ngspice subcircuits) and the top |
-| `benches/` | plain ngspice decks, one a row or design check |
+| `benches/` | plain ngspice decks, one a row or design check; `logic/` the trim register's Icarus benches; `listed.toml`, `records.toml` the configurations of the runs outside CI |
+| `rtl/` | the trim register (SystemVerilog) |
+| `model/` | the real-number model, its testbenches, the generated typical parameters |
+| `flow/` | the trim register's stock-flow configuration, SDC and per-corner timing script |
 | `layout/` | the drawn DAC array (Magic Tcl from the kit's generators), the merge of its extraction, its PNG |
-| `wento/` | Python: `measure.py` (interpolated crossings, mean period, settling check), `trim.py` (the trim procedure), `spice.py` and `bench_*.py` (command benches of the sign-off), `restore_tc.py` (the resistor's stated TC, R14) |
+| `wento/` | Python: `measure.py` (interpolated crossings, mean period, settling check), `trim.py` (the trim procedure), `spice.py` and `bench_*.py` (command benches of the sign-off), `restore_tc.py` (the resistor's stated TC, R14), `model.py` (the model's parameters from block simulations), `records.py` (the model's sweep and long record), `plots.py` and `area.py` (the datasheet's curves and area estimate) |
 | `tests/` | pytest, inputs it writes in `tests/cases/`; `tests/faults/` planted faults (patches) |
 | `signoff/` | sign-off configuration, the locked limits (equal copies of the lock), `pending` |
-| `docs/` | `design.md` (how the design works, its benches), `review.md` (findings and the tests that guard them), `design-notes.md` (failures met), `blocks.md` (nets), `listed-runs.md` (runs outside CI), the layout PNG |
+| `docs/` | `design.md` (how the design works, its benches), `review.md` (findings and the tests that guard them), `design-notes.md` (failures met), `blocks.md` (nets), `listed-runs.md` (runs outside CI), `datasheet.md`, `model.md`, `model-records.md`, `jitter.md`, `trim-register.md`, `trim-flow.md`, the PNGs |
 | `doc/design_review.rst` | cases of the second review of the plan, and of the reviews of the first circuit and the revised plan |

@@ -416,6 +416,7 @@ first three whole cycles are discarded, and the means are taken over the next te
 | tca_err_ns | ns | the extrapolated crossing (below) minus the plain crossing of VREF |
 | i_avg_na | nA | mean VDDC current of ramps, comparators and latch over the ten cycles |
 | overlap_ns | ns | time after the first 20 µs in which a ramp's steer gate is on (below VDD/2) while its own discharge gate is on (above VDD/2), both ramps summed; row handover_overlap (≤ 0 ns, S2) |
+| duty_pct | % | share of the period with CLK high (ramp A charging), mean of cycles 5 and 10; row clk_duty (45 to 55 %): the two sides alike, as the model's per-side parameters assume. The planted fault ramp_cb_mim_short (ramp B's MIM drawn 21.6 µm long) reads 58.4 to 59.0 % |
 
 At ff_hot the steer already conducts before its gate reaches VDD/2, so ca_start and cb_start there
 include the first part of IOUT's charge moving over. The VREF crossing for td_us and tsteer_us is
@@ -440,4 +441,18 @@ current is read alone.
 | iq_na | nA | mean VDDC current from 1 to 7 µs, the ramp at 0.1 to 0.2 V |
 | iq_trip_na | nA | mean VDDC current from 8 to 20 µs, through the crossing and after it (the bench's ramp is not reset) |
 | offset_mv | mV | on a 1 nA ramp (0.5 mV/µs) from 0.25 V, INP at OUT's rising edge less INN; the delay adds ~0.2 mV (row cmp_offset, σ over ten tt samples) |
+
+## Beyond the analog core
+
+Each has its own document:
+
+- `docs/model.md`: the real-number model, where each parameter comes from, the model bench
+  (row model_agreement) and its figures; `docs/model-records.md`: the sweep of all 512 settings and
+  the long record with the jitter estimate.
+- `docs/jitter.md`: the cycle-jitter estimate from .noise (bench jitter, own row cycle_jitter).
+- `docs/trim-register.md`: the trim register, its self-checking bench around the model, the reset
+  test and the planted logic fault (bench logic, rows logic_bench and logic_reset).
+- `docs/trim-flow.md`: the trim register through the stock OpenROAD flow (bench flow, rows
+  flow_route and flow_setup/hold_slow/fast).
+- `docs/datasheet.md`: what a user of the macro needs, each figure with its source and run.
 

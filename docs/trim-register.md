@@ -15,11 +15,13 @@ the 8-bit code that `wento_dac`'s switches see (RANGE, T7..T0). It runs on VDDD,
 | RANGE, TRIM[7:0] | out | the setting, to the DAC |
 
 A frame is exactly 9 bits. While CS_N is low each rising SCK edge shifts SDI into a 9-bit shadow
-register and counts one (the count saturates at 10). CS_N's rising edge copies the shadow register
-to the outputs whole, and only when the count is 9, so a frame that is short or long changes
-nothing and the outputs never show a half-written setting (double buffering). The count is cleared
-while CS_N is high, so each frame counts from zero, and SCK activity with CS_N high (another device
-on the tester's bus) is ignored.
+register and counts one (the count saturates at 9), and registers the frame's verdict, frame_ok:
+this edge was the 9th. CS_N's rising edge copies the shadow register to the outputs whole, and only
+when frame_ok is set, so a frame that is short or long changes nothing and the outputs never show a
+half-written setting (double buffering). The count is cleared while CS_N is high, so each frame
+counts from zero, and SCK activity with CS_N high (another device on the tester's bus) is ignored.
+The verdict is a register of its own, not the count itself, so that CS_N's rising edge, which also
+clears the count, never races the load (docs/trim-flow.md).
 
 ### Bench: benches/logic/wento_trim_tb.sv
 

@@ -79,11 +79,28 @@ def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.nd
 
 # Ramp block figures
 
+TOP_BELOW = (0.03, 0.01)   # VTH's crossing extrapolated from these levels below it, in V
+
+
+def top_crossings(t, ramp, vth: float) -> np.ndarray:
+    """Each rising VTH crossing, extrapolated from the crossings of VTH - 30 mV and VTH - 10 mV: a
+    comparator whose offset trips it below VTH (a mismatch sample) still gives one each cycle."""
+    far = crossings(t, ramp, vth - TOP_BELOW[0], rising=True)
+    near = crossings(t, ramp, vth - TOP_BELOW[1], rising=True)
+    tops = []
+    for t_near in near:
+        before = far[far < t_near]
+        if len(before):
+            step = (TOP_BELOW[0] - TOP_BELOW[1]) / (t_near - before[-1])   # V/s over the last 20 mV
+            tops.append(t_near + TOP_BELOW[1] / step)
+    return np.array(tops)
+
+
 @dataclass(frozen=True)
 class RampHalf:
     c_tot_f: float     # C + C_p, from the charge of the half period
     v0_v: float        # the ramp's level as its steer turns on
-    td_s: float        # VTH crossing to its own steer off
+    td_s: float        # VTH crossing to its own steer off (negative if its comparator trips below VTH)
     half_s: float      # the other ramp's VTH crossing to this one's
 
 
@@ -91,28 +108,34 @@ def ramp_halves(t, ramp, steer, other_ramp, other_steer, i_a: float, vth: float,
                 cycles: tuple[int, int] = RAMP_HALVES) -> list[RampHalf]:
     """One ramp's charge cycles cycles[0]..cycles[1] (1 = the first one after the other ramp's).
 
-    From the other ramp's VTH crossing to this one's, the source's charge goes into the other ramp
+    VTH crossings are extrapolated (top_crossings). From the other ramp's VTH crossing to this one's, the source's charge goes into the other ramp
     until its steer opens (t_d), then into this ramp from V0 to VTH; IOUT's node is back at the same
     level at each crossing, so its share cancels: I (half - t_d,other) = (C + C_p)(VTH - V0)."""
     ons = crossings(t, steer, vdd / 2, rising=False)            # steer gate falls: the PMOS steer on
     offs = crossings(t, steer, vdd / 2, rising=True)
+    other_ons = crossings(t, other_steer, vdd / 2, rising=False)
     other_offs = crossings(t, other_steer, vdd / 2, rising=True)
-    tops = crossings(t, ramp, vth, rising=True)
-    other_tops = crossings(t, other_ramp, vth, rising=True)
+    tops = top_crossings(t, ramp, vth)
+    other_tops = top_crossings(t, other_ramp, vth)
+
+    def first_after(times, moment):
+        later = times[times > moment]
+        return later[0] if len(later) else None
+
     halves = []
     for on in ons:
-        top = tops[tops > on]
-        before = other_tops[other_tops < on]
-        if not len(top) or not len(before):
+        # this charge: its steer on, off, and VTH crossing; the other ramp's charge just before it
+        before = other_ons[other_ons < on]
+        if not len(before):
             continue
-        top, prev = top[0], before[-1]
-        off = offs[offs > top]
-        prev_off = other_offs[other_offs > prev]
-        if not len(off) or not len(prev_off) or prev_off[0] > on:
+        prev_on = before[-1]
+        off, top = first_after(offs, on), first_after(tops, on)
+        prev_off, prev_top = first_after(other_offs, prev_on), first_after(other_tops, prev_on)
+        if None in (off, top, prev_off, prev_top) or prev_off > on:
             break
         v0 = float(np.interp(on, t, ramp))
-        halves.append(RampHalf(c_tot_f=i_a * (top - prev_off[0]) / (vth - v0), v0_v=v0,
-                               td_s=off[0] - top, half_s=top - prev))
+        halves.append(RampHalf(c_tot_f=i_a * (top - prev_off) / (vth - v0), v0_v=v0,
+                               td_s=off - top, half_s=top - prev_top))
     first, last = cycles
     if len(halves) < last:
         raise ModelError(f"ramp block: {len(halves)} whole charge cycles, need {last}")
@@ -305,7 +328,7 @@ def run_ramp(setup: spice.Setup, i_a: float, c_iout: float) -> dict:
     vth = float(np.median(vref))
     a = mean_half(ramp_halves(t, ca, sa, cb, sb, i_a, vth, setup.vdd))
     b = mean_half(ramp_halves(t, cb, sb, ca, sa, i_a, vth, setup.vdd))
-    tops = crossings(t, ca, vth, rising=True)
+    tops = top_crossings(t, ca, vth)
     if len(tops) < RAMP_HALVES[1]:
         raise ModelError("ramp block: too few cycles for IOUT's level")
     # IOUT's mean over whole periods: the DAC's charge is the mean of its current at that level

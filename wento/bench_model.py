@@ -7,7 +7,8 @@ codes 0, 128 and 255 in both ranges, simulates the whole transistor circuit at t
 and prints (figures from the model, against the transistors):
     error_pct                  largest |f_model/f_transistor - 1| x 100 over the six settings
     f_model_rR_cCCC, f_tran_rR_cCCC, err_rR_cCCC_pct   each setting
-    the parameters: r_mohm, vr_mv, k_base, k_bit0..7, range_ratio, vth_mv, and for ramps a and b
+    the parameters: r_mohm, vr_mv, k_base, k_bit0..7, range_ratio, lambda_per_v, v_iout_ref_mv, the
+    ramp block's currents and IOUT levels (i_pointN_na, v_ioutN_mv), vth_mv, and for ramps a and b
     c_pf, cp_ff, v0_mv, td_us at the three slopes (slope_v_per_us)
 With --blocks-only (benches/records.toml) it stops after the model's six frequencies.
 """
@@ -46,6 +47,11 @@ def main() -> None:
     for b, k in enumerate(params.k_bit):
         bench.figure(f"k_bit{b}", k)
     bench.figure("range_ratio", params.range_ratio)
+    bench.figure("lambda_per_v", params.lambda_per_v)
+    bench.figure("v_iout_ref_mv", params.v_iout_ref * 1e3)
+    for i, (i_a, v) in enumerate(zip(params.i_points, params.v_iout)):
+        bench.figure(f"i_point{i}_na", i_a * 1e9)
+        bench.figure(f"v_iout{i}_mv", v * 1e3)
     bench.figure("vth_mv", params.vth_v * 1e3)
     for side in "AB":
         s = side.lower()

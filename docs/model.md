@@ -36,16 +36,19 @@ steer turns on; between one ramp's VTH crossing and the next, IOUT's node comes 
 level, so its 2.3 pF (the drawn array's drains and wiring) gives its charge back and
 I·(T/2 − t_d,other) = (C + C_p)(VTH − V0). C + C_p comes from that balance at the middle current;
 t_d at each current is then the rest of the half period (comparator, latch and handover
-together), interpolated in 1/slope. C_p is therefore an effective figure: 2.5 fF at tt, 17.5 fF at
-ss_cold and 16.8 fF at ff_hot, where the handover's share is counted in t_d (0.63 / 0.48 / 0.37 µs
-at tt's three slopes). The DAC units see IOUT's running level, not the held one: the ramp block
+together), interpolated in 1/slope. VTH's crossing is extrapolated from the ramp's crossings of
+VTH − 30 mV and VTH − 10 mV, so a comparator whose offset trips it below VTH (a mismatch sample)
+gives a negative t_d rather than no crossing. C_p is therefore an effective figure: 0.1 fF at tt,
+15.6 fF at ss_cold and 16.7 fF at ff_hot, where the handover's share is counted in t_d (0.66 /
+0.49 / 0.38 µs at tt's three slopes). The DAC units see IOUT's running level, not the held one: the ramp block
 gives IOUT's mean over whole periods at each current (0.34 to 0.38 V at ss_cold), and the loop
-block the DAC's output conductance (LAMBDA ≈ 0.14 /V at ss_cold, where the units have 0.18 V).
+block the DAC's output conductance (LAMBDA 0.07 /V at tt; about 0.14 /V at ss_cold, where the units
+have 0.18 V).
 Without that term the model read 0.46 % slow at ss_cold's RANGE 1, code 0 (design-notes).
 
 ## Agreement with the transistors (row model_agreement, at most 0.5 %)
 
-`signoff sim signoff/wento.toml model --corner ss_cold,tt,ff_hot -j 3`, commit 39c1d5e, 2026-12-25
+`signoff sim signoff/wento.toml model --corner ss_cold,tt,ff_hot -j 3`, commit 57ca4a1, 2026-12-25
 (DAC extracted, the other blocks schematic). Figures from the model against the whole transistor
 circuit at the same settings; f in Hz.
 

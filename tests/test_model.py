@@ -168,6 +168,6 @@ def test_read_jitter_refuses_missing_negative_or_doubled(tmp_path, text):
 
 def test_top_crossings_extrapolate_a_ramp_that_stops_below_vth():
     t = np.linspace(0, 20e-6, 20001)
-    ramp = np.minimum(t * 20e3, 0.295)          # 20 mV/us, held at 0.295 V: it never reaches 0.3 V
+    ramp = np.minimum(t * 20e3, 0.28)           # 20 mV/us, held at 0.28 V: 20 mV short of 0.3 V
     assert np.allclose(model.top_crossings(t, ramp, 0.3), [15e-6], atol=2e-9)
     assert len(model.crossings(t, ramp, 0.3, rising=True)) == 0

@@ -79,12 +79,12 @@ def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.nd
 
 # Ramp block figures
 
-TOP_BELOW = (0.03, 0.01)   # VTH's crossing extrapolated from these levels below it, in V
+TOP_BELOW = (0.06, 0.03)   # VTH's crossing extrapolated from these levels below it, in V: below 3 sigma of offset
 
 
 def top_crossings(t, ramp, vth: float) -> np.ndarray:
-    """Each rising VTH crossing, extrapolated from the crossings of VTH - 30 mV and VTH - 10 mV: a
-    comparator whose offset trips it below VTH (a mismatch sample) still gives one each cycle."""
+    """Each rising VTH crossing, extrapolated from the crossings of VTH - 60 mV and VTH - 30 mV: a
+    comparator whose offset trips it below VTH (a mismatch sample, sigma 7 mV) still gives one each cycle."""
     far = crossings(t, ramp, vth - TOP_BELOW[0], rising=True)
     near = crossings(t, ramp, vth - TOP_BELOW[1], rising=True)
     tops = []
@@ -131,7 +131,8 @@ def ramp_halves(t, ramp, steer, other_ramp, other_steer, i_a: float, vth: float,
         prev_on = before[-1]
         off, top = first_after(offs, on), first_after(tops, on)
         prev_off, prev_top = first_after(other_offs, prev_on), first_after(other_tops, prev_on)
-        if None in (off, top, prev_off, prev_top) or prev_off > on:
+        # (the other steer's gate may pass VDD/2 a little after this one's: the gates cross near there)
+        if None in (off, top, prev_off, prev_top) or prev_off > top:
             break
         v0 = float(np.interp(on, t, ramp))
         halves.append(RampHalf(c_tot_f=i_a * (top - prev_off) / (vth - v0), v0_v=v0,

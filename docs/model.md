@@ -37,7 +37,7 @@ level, so its 2.3 pF (the drawn array's drains and wiring) gives its charge back
 I·(T/2 − t_d,other) = (C + C_p)(VTH − V0). C + C_p comes from that balance at the middle current;
 t_d at each current is then the rest of the half period (comparator, latch and handover
 together), interpolated in 1/slope. VTH's crossing is extrapolated from the ramp's crossings of
-VTH − 30 mV and VTH − 10 mV, so a comparator whose offset trips it below VTH (a mismatch sample)
+VTH − 60 mV and VTH − 30 mV, so a comparator whose offset trips it below VTH (a mismatch sample)
 gives a negative t_d rather than no crossing. C_p is therefore an effective figure: 0.1 fF at tt,
 15.6 fF at ss_cold and 16.7 fF at ff_hot, where the handover's share is counted in t_d (0.66 /
 0.49 / 0.38 µs at tt's three slopes). The DAC units see IOUT's running level, not the held one: the ramp block

@@ -15,7 +15,7 @@ parameters from block simulations at the same corner, docs/model.md), *flow* (th
 through OpenROAD's stock flow), or *estimate*. Runs, all on 2026-12-25: "CI" is `bash .ci/run` on
 a clean clone of commit 0d6c039 (the circuits are the same in every later commit of the day);
 "ds" is `make datasheet-runs` (`signoff sim signoff/wento.toml drift startup model power --corner
-tt,ss_cold,ff_hot`), the model's figures from commit 57ca4a1; "records" is `make model-sweep` and
+tt,ss_cold,ff_hot`), the model's figures from commit 44f4ca5; "records" is `make model-sweep` and
 `make model-long` (docs/model-records.md); jitter from `signoff sim signoff/wento.toml jitter`
 (docs/jitter.md). Corners: tt (0.6 V, 27 °C); ss_cold (ss, 0.55 V, 0 °C, slow passives); ff_hot
 (ff, 0.65 V, 70 °C, fast passives).

@@ -38,23 +38,26 @@ I·(T/2 − t_d,other) = (C + C_p)(VTH − V0). C + C_p comes from that balance 
 t_d at each current is then the rest of the half period (comparator, latch and handover
 together), interpolated in 1/slope. VTH's crossing is extrapolated from the ramp's crossings of
 VTH − 60 mV and VTH − 30 mV, so a comparator whose offset trips it below VTH (a mismatch sample)
-gives a negative t_d rather than no crossing. C_p is therefore an effective figure: 0.1 fF at tt,
-15.6 fF at ss_cold and 16.7 fF at ff_hot, where the handover's share is counted in t_d (0.66 /
-0.49 / 0.38 µs at tt's three slopes). The DAC units see IOUT's running level, not the held one: the ramp block
+gives a negative t_d rather than no crossing. C_p is therefore an effective figure, not the
+ramp node's parasitic alone: the ramp bends over its last 60 mV (the steer enters triode and IOUT's
+2.3 pF follows the ramp), and that time is split between C_p and t_d. It reads −20.2 fF at tt,
+9.4 fF at ss_cold and 16.1 fF at ff_hot, with t_d 0.90 / 0.64 / 0.47 µs at tt's three slopes; only
+their sum, the half period, is held to the block, at the three currents exactly and between them by
+the interpolation. The DAC units see IOUT's running level, not the held one: the ramp block
 gives IOUT's mean over whole periods at each current (0.34 to 0.38 V at ss_cold), and the loop
-block the DAC's output conductance (LAMBDA 0.07 /V at tt; about 0.14 /V at ss_cold, where the units
-have 0.18 V).
+block the DAC's output conductance (LAMBDA 0.072 /V at tt, 0.144 /V at ss_cold, where the units
+have 0.18 V, 0.061 /V at ff_hot).
 Without that term the model read 0.46 % slow at ss_cold's RANGE 1, code 0 (design-notes).
 
 ## Agreement with the transistors (row model_agreement, at most 0.5 %)
 
-`signoff sim signoff/wento.toml model --corner ss_cold,tt,ff_hot -j 3`, commit 57ca4a1, 2026-12-25
+`signoff sim signoff/wento.toml model --corner ss_cold,tt,ff_hot -j 3`, commit 44f4ca5, 2026-12-25
 (DAC extracted, the other blocks schematic). Figures from the model against the whole transistor
 circuit at the same settings; f in Hz.
 
 | corner | RANGE 0 code 0 | 0 / 128 | 0 / 255 | 1 / 0 | 1 / 128 | 1 / 255 | worst |
 |---|---|---|---|---|---|---|---|
-| tt | 30301 / 30301 | 41541 / 41534 | 52595 / 52612 | 20415 / 20449 | 28023 / 28034 | 35524 / 35523 | 0.166 % |
+| tt | 30302 / 30301 | 41541 / 41534 | 52595 / 52612 | 20415 / 20449 | 28023 / 28034 | 35524 / 35523 | 0.166 % |
 | ss_cold | 22697 / 22693 | 30941 / 30938 | 38967 / 38984 | 15376 / 15389 | 21014 / 21015 | 26531 / 26529 | 0.089 % |
 | ff_hot | 40881 / 40875 | 56108 / 56082 | 71106 / 71089 | 27509 / 27578 | 37799 / 37843 | 47957 / 47980 | 0.252 % |
 

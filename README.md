@@ -78,9 +78,12 @@ comparators and latch are schematic, so cmp, ramp and bias_start are schematic a
 | power_stretch | power.power_nw | ≤ 200 nW (stretch) | 129.7 nW | RANGE 0, code 255 | DAC extracted | tt | met |
 | startup | startup.error_pct | ≤ 1 % | 0.297 % worst (0.102 tt, 0.168 ss_cold) | trimmed setting | DAC extracted | ff_hot, 0.55 V | met |
 | bias_startup | bias_start.settle_us | ≤ 1000 µs | 114.5 µs worst | | schematic | ss_cold, 0.55 V | met |
-| model_agreement | model.error_pct | ≤ 0.5 % | — | | model | — | not built, pending |
-| logic_bench, logic_reset | logic.* | 0 | — | | RTL | — | not built, pending |
-| flow_route, flow_*_slow/fast | flow.* | 0 / ≥ 0 ns | — | | flow | — | not built, pending |
+| model_agreement | model.error_pct | ≤ 0.5 % | 0.252 % worst (0.166 tt, 0.089 ss_cold) | codes 0, 128, 255 of both ranges | model against transistors (DAC extracted) | ff_hot (RANGE 1, code 0) | met |
+| logic_bench | logic.failures | 0 | 0 failed of 1375 checks | every bit, both ranges, frames of 0-25 bits, reset mid-frame | RTL and model (Icarus) | SCK 1 and 20 MHz | met |
+| logic_reset | logic.reset_unknown_bits | 0 | 0 (all 9 outputs x before the reset) | | RTL (Icarus) | | met |
+| flow_route | flow.route_violations | 0 | 0 | 116 cells, 56.7 × 56.7 µm | flow (stock sky130hd) | | met |
+| flow_setup_slow, flow_hold_slow | flow.*_slack_slow_ns | ≥ 0 ns | 18.85 / 0.891 ns | SCK 10 MHz, 5 % derate | flow, routed, OpenSTA | ss, 100 °C, 1.60 V | met |
+| flow_setup_fast, flow_hold_fast | flow.*_slack_fast_ns | ≥ 0 ns | 19.54 / 0.210 ns | SCK 10 MHz, 5 % derate | flow, routed, OpenSTA | ff, −40 °C, 1.95 V | met |
 | dac_span_down_dc (own) | dac.span_down_pct | ≥ 25 % | 27.29 % worst | each range | DAC extracted | ss_cold | met |
 | dac_span_up_dc (own) | dac.span_up_pct | ≥ 25 % | 27.08 % worst | each range | DAC extracted | ss_cold | met |
 | handover_overlap (own) | ramp.overlap_ns | ≤ 0 ns | 0 ns | 39 nA | schematic | tt, ss_cold, ff_hot | met |
@@ -89,6 +92,8 @@ comparators and latch are schematic, so cmp, ramp and bias_start are schematic a
 | cmp_offset (own) | cmp.offset_mv | σ ≤ 10 mV | 6.98 mV | | schematic | ten tt samples | met |
 | cmp_stage1_gain (own) | cmp.stage1_gain_db | ≥ 20 dB | 24.0 dB worst (29.1 tt) | | schematic | ss_cold | met |
 | opamp_offset (own) | body.vr_error_mv | σ ≤ 3 mV | 2.69 mV | RANGE 0, code 32 | DAC extracted | ten tt samples | met |
+| clk_duty (own) | ramp.duty_pct | 45 to 55 % | 49.74 % to 50.00 % | 39 nA | schematic | ss_cold (the farthest from 50) | met |
+| cycle_jitter (own) | jitter.cycle_jitter_ppm | ≤ 5000 ppm | 1677 ppm (51.2 ns) at tt; 1622 ss_cold, 1634 ff_hot | the trimmed current | estimate from .noise (DAC extracted) | tt | met |
 
 The range bit: RANGE 1 adds 60 units to MP's 121, so the two ranges differ by 1.490 at every code
 and overlap by 17.4 % (dac bench); tt and ss trim in RANGE 0, ff in RANGE 1. Runs outside CI

@@ -47,17 +47,21 @@ devices); the top `circuits/wento_osc.spice` wires them (nets: `docs/blocks.md`)
 
 ## Results
 
-Every figure below comes from one run, "CI": `bash .ci/run` on a clean clone of commit 0d6c039 with
-an empty HOME, 2026-12-25 11:44-12:20 UTC on 8 cores (35 min 40 s in all: pytest 142 passed, `make
-layout` 35 s, `signoff run` 2078 s for both configurations; wento.toml SIGNOFF OPEN, wento_dac.toml
-SIGNOFF OPEN, both planted faults caught, exit 0). One whole-circuit trim measurement took 30 s
-(median of 264 runs, 53.5 s the longest) on one core; a trim is 5 to 8 of them.
+Every figure below comes from one run, "CI": `bash .ci/run` on a clean clone of commit 4f42681 with
+an empty HOME and a copy of the shared folder beside it, 2026-12-25 15:26-15:59 UTC on 8 cores
+(32 min 49 s in all: pytest 205 passed; `signoff run` 1902 s for both configurations; wento.toml
+SIGNOFF OPEN with 30 of 32 spec items met and the other two on `signoff/pending`, wento_dac.toml
+SIGNOFF OPEN; all four planted faults caught; exit 0). One whole-circuit trim measurement took
+24.6 s (median of 264 runs, 42.7 s the longest) on one core; a trim is 5 to 8 of them. The model
+bench takes about 7 minutes a corner.
 
 **Extracted or schematic.** The DAC array is drawn (`layout/wento_dac.tcl`, 390.6 × 357.1 µm,
 DRC clean, LVS match) and every bench that holds it runs Magic's capacitance-only extraction:
 dac, loop, body, power, trim, drift and startup ("DAC extracted" below). The bias, op-amp, ramps,
-comparators and latch are schematic, so cmp, ramp and bias_start are schematic alone. Rows marked
-"own" are the project's (not in the locked file).
+comparators and latch are schematic, so cmp, ramp, bias_start and jitter's comparator are schematic
+alone. The model's figure holds the model against the whole circuit (DAC extracted); the logic rows
+come from Icarus, the flow rows from the stock flow's routed block. Rows marked "own" are the
+project's (not in the locked file).
 
 | row | figure | limit | value | range, code | from | corner | status |
 |---|---|---|---|---|---|---|---|
@@ -120,9 +124,18 @@ mismatch samples, and holds each figure to the specification. Only a last line `
 signed off. `SIGNOFF OPEN` means every failure stands on `signoff/pending` with its figure and
 reason; the project is not signed off while it does.
 
+Planted faults (`[[fault]]` entries: a patch that the sign-off applies to a copy, whose row must then fail):
+
+| fault | slip | caught by (CI run on 4f42681) |
+|---|---|---|
+| opamp_mirror_diode_swapped | the op-amp's mirror diode on the wrong side: positive feedback | loop_gain, −100 dB |
+| ramp_cb_mim_short | ramp B's MIM drawn 21.6 µm long, not 31.6 µm (the model's c_b_pf moves with it, 2.016 to 1.381 pF) | clk_duty, 58.6 to 59.0 % |
+| trim_lsb_first | the trim register shifts its frame in the wrong direction (bit order reversed) | logic_bench, 1106 failed checks |
+| dac_bit7_unit_in_ring (wento_dac.toml) | one bit-7 unit of the drawn array left in the dummy ring | LVS |
+
 | make target | what it runs |
 |---|---|
-| `make signoff` | `signoff run` on every configuration in `signoff/` (about 35 minutes on 8 cores; run it in the background) |
+| `make signoff` | `signoff run` on every configuration in `signoff/` (about 32 minutes on 8 cores; run it in the background) |
 | `make layout`, `make layout-png` | the drawn DAC array and its merged extraction under `build/layout/`; the PNG in `docs/` |
 | `make crossings`, `make vref-sequencing`, `make tc-restored` | the listed runs outside CI (`benches/listed.toml`, record in `docs/listed-runs.md`) |
 | `make sim BENCH=loop CORNER=ss_cold` | one bench at one corner, no mismatch samples, while designing |

@@ -13,7 +13,8 @@ the kit's models, the DAC array from its drawn layout's extraction, the other bl
 junction areas and wire-load estimates), *model* (the real-number SystemVerilog model, its
 parameters from block simulations at the same corner, docs/model.md), *flow* (the trim register
 through OpenROAD's stock flow), or *estimate*. Runs, all on 2026-12-25: "CI" is `bash .ci/run` on
-a clean clone of commit 0d6c039 (the circuits are the same in every later commit of the day);
+a clean clone of commit 4f42681 (its figures are those of the earlier CI run on 0d6c039: the
+circuits did not change between them);
 "ds" is `make datasheet-runs` (`signoff sim signoff/wento.toml drift startup model power --corner
 tt,ss_cold,ff_hot`), the model's figures from commit 44f4ca5; "records" is `make model-sweep` and
 `make model-long` (docs/model-records.md); jitter from `signoff sim signoff/wento.toml jitter`

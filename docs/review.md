@@ -18,7 +18,7 @@ now. "Pending" means that test or run is not built or not met yet; signoff/pendi
 | R9 (L) start-up judged against its own end | benches/bias_start.sp (separate steady run, prints startup_na; a steady copy under 1 nA, one that never started, makes the run read its full length); wento/bench_startup.py (f_final from a separate steady run, exits non-zero with no crossings) | met: bias 114.5 us worst, start-up 0.297 % worst (CI run on 0d6c039, 2026-12-25) |
 | R10 (L) CLK into a 1.8 V domain | power bench and command benches load CLK with 20 fF and a kit inverter on VDD | in place; level shifter listed as later work |
 | R11 (B) comparator stack and delay | benches/cmp.sp, own rows cmp_delay (t_d <= 0.8 us), cmp_stage1_gain, cmp_offset | met: t_d 0.40 / 0.65 / 0.25 us at tt / ss_cold / ff_hot; the tail is twelve W = 1 VBN units and the stage idles while its ramp is low (`signoff sim signoff/wento.toml cmp`, 2026-12-25) |
-| R12 (B) CI time | whole-circuit trim measurement timed in the trim bench's log; CI wall time printed by .ci/run | 30 s a measurement on one core (median of 264, 53.5 s longest), against 40 s; whole CI 35 min 40 s, sign-off 2078 s on 8 cores, with 30 trimmed samples and the extracted array (CI run on 0d6c039, 2026-12-25) |
+| R12 (B) CI time | whole-circuit trim measurement timed in the trim bench's log; CI wall time printed by .ci/run | 24.6 s a measurement on one core (median of 264, 42.7 s longest), against 40 s; whole CI 32 min 49 s, sign-off 1902 s on 8 cores, with 30 trimmed samples, the extracted array, the model bench at three corners, the logic benches and the stock flow (CI run on 4f42681, 2026-12-25) |
 | R13 (B) fixed gate bias of the body-driven pair | row body_forward_bias (benches/body.sp; replica source at VRP = VREF + 0.1 V) | met: 124.6 mV worst at ff_hot, 70 C (CI run on 0d6c039, 2026-12-25) |
 | R14 (plan) resistor TC lost in ngspice | wento/restore_tc.py with tests/test_restore_tc.py (100 um reads 784.1 / 733.7 / 659.5 kohm at 0 / 27 / 70 C); row drift | TC restored; drift unmet, pending: 14.14 % worst, out of reach by analysis, attempt 1 of 3 |
 | S1 trim range has no room for mismatch at the passive extremes | the range bit (C2); rows trim_every_corner and trim_every_seed | built: r = 1.49, overlap 17.4 %; ss_cold and ff_hot trim inside their ranges (codes 146 and 71) |

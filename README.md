@@ -129,7 +129,7 @@ Planted faults (`[[fault]]` entries: a patch that the sign-off applies to a copy
 | fault | slip | caught by (CI run on 4f42681) |
 |---|---|---|
 | opamp_mirror_diode_swapped | the op-amp's mirror diode on the wrong side: positive feedback | loop_gain, −100 dB |
-| ramp_cb_mim_short | ramp B's MIM drawn 21.6 µm long, not 31.6 µm (the model's c_b_pf moves with it, 2.016 to 1.381 pF) | clk_duty, 58.6 to 59.0 % |
+| ramp_cb_mim_short | ramp B's MIM drawn 21.6 µm long, not 31.6 µm; the model's ramp B capacitance moves with it (its MIM block on the patched copy at tt: 2.016 to 1.381 pF) | clk_duty, 58.6 to 59.0 % |
 | trim_lsb_first | the trim register shifts its frame in the wrong direction (bit order reversed) | logic_bench, 1106 failed checks |
 | dac_bit7_unit_in_ring (wento_dac.toml) | one bit-7 unit of the drawn array left in the dummy ring | LVS |
 

@@ -50,13 +50,13 @@ tt,ss_cold,ff_hot`), the model's figures from commit 44f4ca5; "records" is `make
 |---|---|---|
 | frequency after trim, 0.6 V 27 °C | within 0.014 % at tt (RANGE 0 code 28); 0.063 % worst over the three process corners; 0.130 % worst over ten mismatch samples at each corner (limit ±0.5 %) | transistor, CI |
 | trim range, RANGE 0, tt | 30.30 to 52.61 kHz (codes 0 to 255) | transistor, ds (model bench) |
-| trim range, RANGE 1, tt | 20.45 to 35.52 kHz, 1.491 times lower at every code; overlap with RANGE 0 17 % | transistor, ds; ratio from the model's loop block |
+| trim range, RANGE 1, tt | 20.45 to 35.52 kHz, 1.491 times lower at every code (the model bench's loop block); the two ranges' DAC currents overlap by 17.4 % (dac bench) | transistor, ds; overlap CI |
 | span about code 128 | at least 26.37 % down and up in the range each corner trims to, at 0.6 V, 27 °C (limit 25 %) | transistor, CI |
 | span about code 128, each corner at its own supply and temperature | −27.06 / +26.61 % (RANGE 0), −27.15 / +26.77 % (RANGE 1) at tt; +25.94 % the least (ss_cold, RANGE 0, up) | model, records (sweep) |
 | trim step | frequency: 0.291 % (RANGE 0) and 0.293 % (RANGE 1) largest at tt, 0.287-0.293 % over the corners, every step rising | model, records (sweep) |
 | trim step, DAC current | 0.2953 % largest at every corner; 0.314 to 0.464 % over ten mismatch samples (limit 0.3 %: unmet, out of reach by analysis) | transistor, CI |
 | which range | tt and ss trim in RANGE 0 (codes 28, 143), ff in RANGE 1 (code 69) | transistor, CI |
-| drift, code held at its 27 °C, 0.6 V trim, over 0–70 °C and 0.55–0.65 V | 12.5 % (tt), 14.6 % (ss_cold), 11.8 % (ff_hot) worst; −7.5 % at 0 °C to +12.5 % at 70 °C at tt (limit ±7 %: unmet; the resistor's own TC gives −6.2 / +11.0 %) | transistor with the resistor's stated TC restored, ds |
+| drift, code held at its 27 °C, 0.6 V trim, over 0–70 °C and 0.55–0.65 V | 12.5 % (tt), 14.6 % (ss_cold), 11.8 % (ff_hot) worst; −7.5 % at 0 °C to +12.5 % at 70 °C at tt (limit ±7 %: unmet; the resistor's own TC gives −6.2 / +11.0 %, the analysis on signoff/pending) | transistor with the resistor's stated TC restored, ds |
 | power at code 255, RANGE 0 (the highest current) | 129.7 nW at tt (0.6 V, 27 °C); 70.9 nW at ss_cold (0.55 V, 0 °C); 331.0 nW at ff_hot (0.65 V, 70 °C); limit 400 nW at tt | transistor, ds (power bench at each corner's own supply and temperature) |
 | start-up, 100 µs supply ramp to 0.55 V | every period within 1 % of the final f from 0.69 ms (tt), 0.72 ms (ss_cold), 1.29 ms (ff_hot); at 2 ms within 0.102 / 0.168 / 0.297 % | transistor, ds |
 | cycle jitter (estimate from .noise) | 51.2 ns rms per period, 1677 ppm, at tt; 49.5 ns (ss_cold), 49.9 ns (ff_hot); the DAC current's noise is most of it | estimate, jitter bench (docs/jitter.md) |

@@ -26,26 +26,27 @@ module wento_osc_model #(
     parameter real VIOUT0      = 0.0, // V
     parameter real VIOUT1      = 0.0,
     parameter real VIOUT2      = 0.0,
-    // ramps: each charges C + C_p from V0 to the comparators' threshold VTH
-    parameter real VTH_V       = 0.0, // VREF on INN
+    // ramps: each counts the charge from 0 V to its comparator's threshold, then for t_d at the
+    // ramp's slope at that crossing, s_x (both as three points against the DAC current, IPTi)
     parameter real CA_F        = 0.0, // MIM of ramp A
     parameter real CPA_F       = 0.0, // ramp A's node beyond its MIM: switches, comparator gate, wire
-    parameter real V0A_V       = 0.0, // ramp A's level as its steer turns on
-    parameter real CB_F        = 0.0,
-    parameter real CPB_F       = 0.0,
-    parameter real V0B_V       = 0.0, // comparator, latch and handover: t_d beyond the charge from V0 to VTH, at three slopes
-    parameter real SLOPEA0     = 0.0, // V/s
-    parameter real SLOPEA1     = 0.0,
-    parameter real SLOPEA2     = 0.0,
-    parameter real TDA0        = 0.0, // s
+    parameter real VTHA_V      = 0.0, // comparator A's threshold: VREF and its offset
+    parameter real SXA0        = 0.0, // V/s
+    parameter real SXA1        = 0.0,
+    parameter real SXA2        = 0.0,
+    parameter real TDA0        = 0.0, // s: comparator and latch, the crossing to the steer off
     parameter real TDA1        = 0.0,
     parameter real TDA2        = 0.0,
-    parameter real SLOPEB0     = 0.0,
-    parameter real SLOPEB1     = 0.0,
-    parameter real SLOPEB2     = 0.0,
+    parameter real CB_F        = 0.0,
+    parameter real CPB_F       = 0.0,
+    parameter real VTHB_V      = 0.0,
+    parameter real SXB0        = 0.0,
+    parameter real SXB1        = 0.0,
+    parameter real SXB2        = 0.0,
     parameter real TDB0        = 0.0,
     parameter real TDB1        = 0.0,
-    parameter real TDB2        = 0.0, // cycle jitter: rms time added to each half period, independent halves (0: none)
+    parameter real TDB2        = 0.0,
+    // cycle jitter: rms time added to each half period, independent halves (0: none)
     parameter real JITTER_S    = 0.0,
     parameter integer SEED     = 1
 ) (
@@ -65,19 +66,17 @@ module wento_osc_model #(
     return range_bit ? k / RANGE_RATIO : k;
   endfunction
 
-  // t_d(slope): straight lines in 1/slope through three points, extended past the ends
-  function automatic real td_of(input real slope, input real s0, input real s1, input real s2,
-                                input real d0, input real d1, input real d2);
-    if (slope <= s1) return d0 + (d1 - d0) * (1.0 / slope - 1.0 / s0) / (1.0 / s1 - 1.0 / s0);
-    else             return d1 + (d2 - d1) * (1.0 / slope - 1.0 / s1) / (1.0 / s2 - 1.0 / s1);
-  endfunction
-
-  // IOUT's running level at a DAC current: straight lines in ln(current) through three points
-  function automatic real iout_of(input real i);
+  // a figure known at the three currents IPTi: straight lines in ln(current), extended past the ends
+  function automatic real at_current(input real i, input real y0, input real y1, input real y2);
     real x;
     x = $ln(i);
-    if (i <= IPT1) return VIOUT0 + (VIOUT1 - VIOUT0) * (x - $ln(IPT0)) / ($ln(IPT1) - $ln(IPT0));
-    else           return VIOUT1 + (VIOUT2 - VIOUT1) * (x - $ln(IPT1)) / ($ln(IPT2) - $ln(IPT1));
+    if (i <= IPT1) return y0 + (y1 - y0) * (x - $ln(IPT0)) / ($ln(IPT1) - $ln(IPT0));
+    else           return y1 + (y2 - y1) * (x - $ln(IPT1)) / ($ln(IPT2) - $ln(IPT1));
+  endfunction
+
+  // IOUT's running level at a DAC current
+  function automatic real iout_of(input real i);
+    return at_current(i, VIOUT0, VIOUT1, VIOUT2);
   endfunction
 
   // DAC current: k VR/R, less its output conductance's share at IOUT's running level
@@ -87,19 +86,14 @@ module wento_osc_model #(
     return i * (1.0 - LAMBDA * (iout_of(i) - VIOUT_REF));
   endfunction
 
-  // T/2 of one ramp: (C + C_p)(VTH - V0) / I_DAC + t_d(slope)
+  // T/2 of one ramp: the charge (C + C_p)(VTH + s_x t_d) that it takes, at I_DAC
   function automatic real half_period_s(input logic side_b, input logic range_bit, input logic [7:0] code);
-    real i_dac, c, slope;
+    real i_dac;
     i_dac = i_dac_of(range_bit, code);
-    if (!side_b) begin
-      c = CA_F + CPA_F;
-      slope = i_dac / c;
-      return c * (VTH_V - V0A_V) / i_dac + td_of(slope, SLOPEA0, SLOPEA1, SLOPEA2, TDA0, TDA1, TDA2);
-    end else begin
-      c = CB_F + CPB_F;
-      slope = i_dac / c;
-      return c * (VTH_V - V0B_V) / i_dac + td_of(slope, SLOPEB0, SLOPEB1, SLOPEB2, TDB0, TDB1, TDB2);
-    end
+    if (!side_b)
+      return (CA_F + CPA_F) * (VTHA_V + at_current(i_dac, SXA0, SXA1, SXA2) * at_current(i_dac, TDA0, TDA1, TDA2)) / i_dac;
+    else
+      return (CB_F + CPB_F) * (VTHB_V + at_current(i_dac, SXB0, SXB1, SXB2) * at_current(i_dac, TDB0, TDB1, TDB2)) / i_dac;
   endfunction
 
   function automatic real frequency_hz(input logic range_bit, input logic [7:0] code);
@@ -118,7 +112,8 @@ module wento_osc_model #(
   integer seed = SEED;
   initial begin
     CLK = 1'b0;
-    if (R_OHM <= 0.0 || CA_F <= 0.0 || CB_F <= 0.0 || K_BASE <= 0.0 || RANGE_RATIO <= 0.0 || IPT0 <= 0.0)
+    if (R_OHM <= 0.0 || CA_F <= 0.0 || CB_F <= 0.0 || K_BASE <= 0.0 || RANGE_RATIO <= 0.0 || IPT0 <= 0.0
+        || VTHA_V <= 0.0 || VTHB_V <= 0.0 || SXA1 <= 0.0 || SXB1 <= 0.0)
       $fatal(1, "wento_osc_model: parameters not given (generate them with the model bench)");
   end
   always begin

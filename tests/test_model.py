@@ -32,83 +32,115 @@ def test_crossings_interpolate_both_directions():
     assert np.allclose(model.crossings(t, v, 0.25, rising=False), [1.75, 3.75])
 
 
-# Ramp block figures from a made-up two-ramp waveform with known C + C_p, V0 and t_d
+# Ramp block figures from a made-up two-ramp waveform with known slopes and t_d
 
-def _ramps(c_tot_a, c_tot_b, i_a=40e-9, vth=0.3, td_a=0.4e-6, td_b=0.6e-6, v0=0.002, cycles=8, dt=2e-9):
-    """Ramps charged in turn by i_a: each from v0 at its steer on to vth, then on for its t_d;
-    the next steer turns on as the last one turns off. Steer gates: 0 = on, 0.6 = off."""
-    t = np.arange(0, 1, dt)[:1]
+def _ramps(slope_a=20e3, slope_b=15e3, vth_a=0.302, vth_b=0.297, td_a=0.4e-6, td_b=0.6e-6, v0=0.0,
+           cycles=8, dt=2e-9):
+    """Ramps charged in turn, each from v0 at its steer on at its own slope, through its vth and on
+    for its t_d; the next steer turns on as the last one turns off. Steer gates: 0 = on, 0.6 = off."""
     events, now, side = [], 0.0, 0
     for _ in range(2 * cycles):
-        c, td = (c_tot_a, td_a) if side == 0 else (c_tot_b, td_b)
-        rise = c * (vth - v0) / i_a
-        events.append((side, now, now + rise + td))
-        now += rise + td
+        slope, vth, td = (slope_a, vth_a, td_a) if side == 0 else (slope_b, vth_b, td_b)
+        events.append((side, now, now + (vth - v0) / slope + td))
+        now = events[-1][2]
         side = 1 - side
     t = np.arange(0, now, dt)
-    ca, cb = np.full_like(t, v0), np.full_like(t, v0)   # the residual level while idle
+    ca, cb = np.full_like(t, v0), np.full_like(t, v0)
     sa, sb = np.full_like(t, 0.6), np.full_like(t, 0.6)
     for side, start, stop in events:
-        c = c_tot_a if side == 0 else c_tot_b
         on = (t >= start) & (t < stop)
-        ramp, steer = (ca, sa) if side == 0 else (cb, sb)
-        ramp[on] = v0 + i_a * (t[on] - start) / c
+        ramp, steer, slope = (ca, sa, slope_a) if side == 0 else (cb, sb, slope_b)
+        ramp[on] = v0 + slope * (t[on] - start)
         steer[on] = 0.0
     return t, ca, cb, sa, sb
 
 
-def test_ramp_halves_give_the_made_up_figures():
-    t, ca, cb, sa, sb = _ramps(2.03e-12, 1.99e-12)
-    a = model.mean_half(model.ramp_halves(t, ca, sa, cb, sb, 40e-9, 0.3, 0.6))
-    b = model.mean_half(model.ramp_halves(t, cb, sb, ca, sa, 40e-9, 0.3, 0.6))
-    assert a.c_tot_f == pytest.approx(2.03e-12, rel=2e-3)
-    assert b.c_tot_f == pytest.approx(1.99e-12, rel=2e-3)
+def test_ramp_charges_give_the_made_up_figures():
+    t, ca, cb, sa, sb = _ramps()
+    a = model.mean_charge(model.ramp_charges(t, ca, sa, cb, sb, 0.302, 0.297, 0.6))
+    b = model.mean_charge(model.ramp_charges(t, cb, sb, ca, sa, 0.297, 0.302, 0.6))
+    assert a.slope == pytest.approx(20e3, rel=1e-3)
+    assert b.slope == pytest.approx(15e3, rel=1e-3)
     assert a.td_s == pytest.approx(0.4e-6, abs=5e-9)
     assert b.td_s == pytest.approx(0.6e-6, abs=5e-9)
-    assert a.v0_v == pytest.approx(0.002, abs=2e-4)
-    # A's half runs from B's crossing: B's t_d, then A's charge
-    assert a.half_s == pytest.approx(0.6e-6 + 2.03e-12 * 0.298 / 40e-9, rel=1e-3)
+    # A's half runs from B's crossing: B's t_d, then A's charge to its own threshold
+    assert a.half_s == pytest.approx(0.6e-6 + 0.302 / 20e3, rel=1e-3)
+    assert b.half_s == pytest.approx(0.4e-6 + 0.297 / 15e3, rel=1e-3)
 
 
-def test_ramp_halves_too_short_fails():
-    t, ca, cb, sa, sb = _ramps(2e-12, 2e-12, cycles=3)
+def test_ramp_charges_too_short_fails():
+    t, ca, cb, sa, sb = _ramps(cycles=3)
     with pytest.raises(model.ModelError):
-        model.ramp_halves(t, ca, sa, cb, sb, 40e-9, 0.3, 0.6)
+        model.ramp_charges(t, ca, sa, cb, sb, 0.3, 0.3, 0.6)
 
 
-def test_mean_half_refuses_an_unsettled_run():
-    halves = [model.RampHalf(2e-12, 0.0, 4e-7, 15e-6), model.RampHalf(2e-12, 0.0, 4e-7, 15.1e-6)]
+def test_mean_charge_refuses_an_unsettled_run():
+    charges = [model.Charge(20e3, 4e-7, 0.0, 15e-6), model.Charge(20e3, 4e-7, 0.0, 15.1e-6)]
     with pytest.raises(model.ModelError):
-        model.mean_half(halves)
+        model.mean_charge(charges)
+
+
+def test_trip_levels_read_the_ramp_at_the_output_edge():
+    t = np.linspace(0, 10e-6, 10001)
+    ramp = 0.03e6 * t                              # 30 mV/us
+    out = np.where(t >= 6e-6, 0.6, 0.0)           # rises at 6 us, where the ramp is at 0.18 V
+    assert model.trip_levels(t, ramp, out, 0.6) == pytest.approx([0.18], abs=1e-4)
+
+
+def test_residuals_are_zero_on_the_equation_and_see_a_wrong_capacitance():
+    p = _params()
+    ramps = []
+    for i_a in p.i_points:
+        c = {s: p.c_f[s] + p.cp_f[s] for s in "AB"}
+        half = {s: (c[s] * p.vth_v[s] + c[o] * 20e3 * 0.5e-6) / i_a for s, o in (("A", "B"), ("B", "A"))}
+        ramps.append({s: model.Charge(20e3, 0.5e-6, 0.0, half[s]) for s in "AB"})
+    assert max(abs(x) for x in model.residuals(p, ramps)) < 1e-12
+    wrong = _params(ca=2.2e-12)
+    assert max(model.residuals(wrong, ramps)) > 0.05
+
+
+def test_check_refuses_a_negative_parameter():
+    _params().check()
+    p = _params()
+    p.cp_f["B"] = -20e-15
+    with pytest.raises(model.ModelError, match="cp_B"):
+        p.check()
+    p = _params()
+    p.td_s["A"][0] = -1e-7
+    with pytest.raises(model.ModelError, match="td_A0"):
+        p.check()
 
 
 # The model in Icarus against its equation
 
-def _params(ca=2.0e-12, cb=2.1e-12):
+def _params(ca=2.0e-12, cb=2.1e-12, cp=(10e-15, 20e-15), td_scale=1.0, sx_scale=1.0):
     return model.Params(
         r_ohm=22.6e6, vr_v=0.298, k_base=2.87, k_bit=[0.00848 * 2 ** b for b in range(8)], range_ratio=1.49,
         lambda_per_v=0.14, v_iout_ref=0.36, i_points=[21e-9, 35e-9, 56e-9], v_iout=[0.34, 0.358, 0.376],
-        c_f={"A": ca, "B": cb}, cp_f={"A": 10e-15, "B": 20e-15}, v0_v={"A": -0.0003, "B": 0.001}, vth_v=0.3,
-        slope={"A": [10e3, 18e3, 30e3], "B": [9.5e3, 17e3, 28e3]},
-        td_s={"A": [0.64e-6, 0.48e-6, 0.37e-6], "B": [0.62e-6, 0.47e-6, 0.36e-6]})
+        c_f={"A": ca, "B": cb}, cp_f={"A": cp[0], "B": cp[1]}, vth_v={"A": 0.301, "B": 0.2985},
+        slope={"A": [x * sx_scale for x in (6e3, 10e3, 17e3)], "B": [x * sx_scale for x in (5.8e3, 9.6e3, 16e3)]},
+        td_s={"A": [x * td_scale for x in (0.64e-6, 0.48e-6, 0.37e-6)],
+              "B": [x * td_scale for x in (0.62e-6, 0.47e-6, 0.36e-6)]})
 
 
-def _equation(p: model.Params, r: int, c: int) -> float:
-    """T = sum over both ramps of (C + C_p)(VTH - V0)/I_DAC + t_d, t_d linear in 1/slope, I_DAC = k VR/R
-    less LAMBDA (V_IOUT - VIOUT_REF), V_IOUT linear in ln(current)."""
+def _i_dac(p: model.Params, r: int, c: int) -> float:
     i_nom = p.k(r, c) * p.vr_v / p.r_ohm
     j = 0 if i_nom <= p.i_points[1] else 1
     v = p.v_iout[j] + (p.v_iout[j + 1] - p.v_iout[j]) * math.log(i_nom / p.i_points[j]) / math.log(p.i_points[j + 1] / p.i_points[j])
-    i_dac = i_nom * (1 - p.lambda_per_v * (v - p.v_iout_ref))
+    return i_nom * (1 - p.lambda_per_v * (v - p.v_iout_ref))
+
+
+def _equation(p: model.Params, r: int, c: int) -> float:
+    """T = sum over both ramps of (C + C_p)(VTH + s_x t_d)/I_DAC, s_x and t_d straight in ln(I),
+    I_DAC = k VR/R less LAMBDA (V_IOUT - VIOUT_REF), V_IOUT straight in ln(current)."""
+    i_dac = _i_dac(p, r, c)
     total = 0.0
     for s in "AB":
-        c_tot = p.c_f[s] + p.cp_f[s]
-        x = c_tot / i_dac
-        xs = [1 / v for v in p.slope[s]]
-        d = p.td_s[s]
-        j = 0 if x >= xs[1] else 1
-        td = d[j] + (d[j + 1] - d[j]) * (x - xs[j]) / (xs[j + 1] - xs[j])
-        total += c_tot * (p.vth_v - p.v0_v[s]) / i_dac + td
+        j = 0 if i_dac <= p.i_points[1] else 1
+        x = math.log(i_dac / p.i_points[j]) / math.log(p.i_points[j + 1] / p.i_points[j])
+        sx = p.slope[s][j] + (p.slope[s][j + 1] - p.slope[s][j]) * x
+        td = p.td_s[s][j] + (p.td_s[s][j + 1] - p.td_s[s][j]) * x
+        total += (p.c_f[s] + p.cp_f[s]) * (p.vth_v[s] + sx * td) / i_dac
     return 1 / total
 
 
@@ -122,9 +154,29 @@ def test_icarus_model_follows_its_equation(tmp_path):
     got = model.run_model(model.Path(__file__).parents[1], tmp_path, p.svh(), settings, cycles=8)
     for s in settings:
         assert got[s] == pytest.approx(_equation(p, *s), rel=1e-6), s
-    # a larger ramp B lowers f
-    slower = model.run_model(model.Path(__file__).parents[1], tmp_path / "b", _params(cb=2.3e-12).svh(), [(0, 128)], cycles=8)
-    assert slower[0, 128] < got[0, 128] * 0.97
+        assert got[s] == pytest.approx(1 / sum(p.half_s(side, _i_dac(p, *s)) for side in "AB"), rel=1e-6), s
+
+
+@needs_icarus
+def test_icarus_model_known_answers(tmp_path):
+    """Each parameter moves f by what the equation gives: every capacitance doubled halves f exactly;
+    t_d or s_x scaled adds (C + C_p) s_x dt_d / I to each half."""
+    root = model.Path(__file__).parents[1]
+    setting = [(0, 128)]
+    base = model.run_model(root, tmp_path / "base", _params().svh(), setting, cycles=8)[0, 128]
+    doubled = model.run_model(root, tmp_path / "c2", _params(ca=4.0e-12, cb=4.2e-12, cp=(20e-15, 40e-15)).svh(),
+                              setting, cycles=8)[0, 128]
+    assert doubled == pytest.approx(base / 2, rel=1e-6)
+    p = _params()
+    i_dac = _i_dac(p, 0, 128)
+    for scaled in (_params(td_scale=1.5), _params(sx_scale=1.5)):
+        added = sum(scaled.half_s(s, i_dac) - p.half_s(s, i_dac) for s in "AB")
+        assert added > 0.2e-6                    # a move of about 1 %, well over the model's own accuracy
+        got = model.run_model(root, tmp_path / f"s{id(scaled)}", scaled.svh(), setting, cycles=8)[0, 128]
+        assert 1 / got - 1 / base == pytest.approx(added, rel=1e-4)
+    # a larger ramp B lowers f by its share
+    slower = model.run_model(root, tmp_path / "b", _params(cb=2.3e-12).svh(), setting, cycles=8)[0, 128]
+    assert 1 / slower - 1 / base == pytest.approx(p.half_s("B", i_dac) * (0.2e-12 / (2.1e-12 + 20e-15)), rel=1e-4)
 
 
 @needs_icarus
@@ -164,10 +216,3 @@ def test_read_jitter_refuses_missing_negative_or_doubled(tmp_path, text):
     (tmp_path / "log").write_text(text)
     with pytest.raises(records.RecordError):
         records.read_jitter_ps(tmp_path / "log")
-
-
-def test_top_crossings_extrapolate_a_ramp_that_stops_below_vth():
-    t = np.linspace(0, 20e-6, 20001)
-    ramp = np.minimum(t * 20e3, 0.28)           # 20 mV/us, held at 0.28 V: 20 mV short of 0.3 V
-    assert np.allclose(model.top_crossings(t, ramp, 0.3), [15e-6], atol=2e-9)
-    assert len(model.crossings(t, ramp, 0.3, rising=True)) == 0

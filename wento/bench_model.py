@@ -7,9 +7,10 @@ codes 0, 128 and 255 in both ranges, simulates the whole transistor circuit at t
 and prints (figures from the model, against the transistors):
     error_pct                  largest |f_model/f_transistor - 1| x 100 over the six settings
     f_model_rR_cCCC, f_tran_rR_cCCC, err_rR_cCCC_pct   each setting
+    residual_pct               the ramp block's half periods against the equation, worst
     the parameters: r_mohm, vr_mv, k_base, k_bit0..7, range_ratio, lambda_per_v, v_iout_ref_mv, the
-    ramp block's currents and IOUT levels (i_pointN_na, v_ioutN_mv), vth_mv, and for ramps a and b
-    c_pf, cp_ff, v0_mv, td_us at the three slopes (slope_v_per_us)
+    ramp block's currents and IOUT levels (i_pointN_na, v_ioutN_mv), and for ramps a and b c_pf,
+    cp_ff, vth_mv, and s_x and t_d at the three currents (sx_aN_mv_us, td_aN_us)
 With --blocks-only (benches/records.toml) it stops after the model's six frequencies.
 """
 
@@ -30,6 +31,7 @@ def main() -> None:
     if blocks_only:
         for (r, c), f in f_model.items():
             bench.figure(f"f_model_r{r}_c{c:03d}", f)
+        bench.figure("residual_pct", params.extra["residual_pct"])
         return
     f_tran = {}
     for r, c in model.SETTINGS:
@@ -52,14 +54,13 @@ def main() -> None:
     for i, (i_a, v) in enumerate(zip(params.i_points, params.v_iout)):
         bench.figure(f"i_point{i}_na", i_a * 1e9)
         bench.figure(f"v_iout{i}_mv", v * 1e3)
-    bench.figure("vth_mv", params.vth_v * 1e3)
     for side in "AB":
         s = side.lower()
         bench.figure(f"c_{s}_pf", params.c_f[side] * 1e12)
         bench.figure(f"cp_{s}_ff", params.cp_f[side] * 1e15)
-        bench.figure(f"v0_{s}_mv", params.v0_v[side] * 1e3)
+        bench.figure(f"vth_{s}_mv", params.vth_v[side] * 1e3)
         for i, (slope, td) in enumerate(zip(params.slope[side], params.td_s[side])):
-            bench.figure(f"slope_{s}{i}_v_per_us", slope * 1e-6)
+            bench.figure(f"sx_{s}{i}_mv_us", slope * 1e-3)
             bench.figure(f"td_{s}{i}_us", td * 1e6)
     for name, value in params.extra.items():
         bench.figure(name, value)

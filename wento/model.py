@@ -1,22 +1,22 @@
 """The real-number model's parameters from block simulations, and the model run in Icarus.
 
-The model (model/wento_osc_model.sv) computes each half period as
+The model (model/wento_osc_model.sv) counts each ramp's charge:
 
-    T/2 = (C + C_p) (VTH - V0) / I_DAC + t_d(slope),   I_DAC = k(code, RANGE) VR/R (1 - LAMBDA dV_IOUT)
+    T/2 = (C + C_p) (VTH + s_x t_d) / I_DAC,   I_DAC = k(code, RANGE) VR/R (1 - LAMBDA dV_IOUT)
 
 and this module gives it every parameter from block simulations at the header's corner:
     mim        each ramp's MIM alone, .ac: C
+    node       the loaded ramp node (its switches off, its comparator, the top's wire load), .ac
+               over the ramp's swing: C_p, the mean capacitance beyond the MIM
     loop       V-to-I loop and DAC at DC with IOUT held: I_R, VR, R = VR/I_R, I_DAC of code 0, of
                each bit alone and of code 128 in both ranges (k = I_DAC/I_R, the range ratio),
-               IOUT's capacitance (.ac at 1 MHz), and the DAC's output conductance (LAMBDA, from
-               IOUT 40 mV either side)
-    ramp       ramps, both comparators and the latch, fed the DAC's current by a stand-in source
-               with IOUT's capacitance, at three currents (the lowest, middle and highest of the
-               settings): each ramp's V0 where its steer turns on, C + C_p from the charge of a
-               half period at the middle current (ramp_halves), t_d at each current as the rest
-               of its half period (comparator, latch and handover together), and IOUT's mean
-               level over whole periods, which sets dV_IOUT against the loop block's level
-The loop block holds IOUT at the level a first ramp run at code 128's current finds.
+               IOUT's capacitance (.ac at 1 MHz), and the DAC's output conductance (LAMBDA)
+    threshold  ramps, both comparators and the latch on a slow ramp: each comparator's VTH
+    ramp       the same fed the DAC's current by a stand-in source with IOUT's capacitance, at the
+               lowest, middle and highest current of the settings: s_x, the ramp's slope at its VTH
+               crossing, t_d from that crossing to its own steer off, and IOUT's mean level
+In steady state IOUT's node is back at the same level at every crossing, so its charge cancels,
+and the ramp block's half periods check the equation (residual_pct) without feeding it.
 """
 
 from __future__ import annotations
@@ -79,75 +79,61 @@ def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.nd
 
 # Ramp block figures
 
-TOP_BELOW = (0.06, 0.03)   # VTH's crossing extrapolated from these levels below it, in V: below 3 sigma of offset
-
-
-def top_crossings(t, ramp, vth: float) -> np.ndarray:
-    """Each rising VTH crossing, extrapolated from the crossings of VTH - 60 mV and VTH - 30 mV: a
-    comparator whose offset trips it below VTH (a mismatch sample, sigma 7 mV) still gives one each cycle."""
-    far = crossings(t, ramp, vth - TOP_BELOW[0], rising=True)
-    near = crossings(t, ramp, vth - TOP_BELOW[1], rising=True)
-    tops = []
-    for t_near in near:
-        before = far[far < t_near]
-        if len(before):
-            step = (TOP_BELOW[0] - TOP_BELOW[1]) / (t_near - before[-1])   # V/s over the last 20 mV
-            tops.append(t_near + TOP_BELOW[1] / step)
-    return np.array(tops)
+SLOPE_SPAN = 0.01          # s_x over the last 10 mV below VTH
 
 
 @dataclass(frozen=True)
-class RampHalf:
-    c_tot_f: float     # C + C_p, from the charge of the half period
-    v0_v: float        # the ramp's level as its steer turns on
-    td_s: float        # VTH crossing to its own steer off (negative if its comparator trips below VTH)
+class Charge:
+    slope: float       # s_x, V/s, over the last SLOPE_SPAN below VTH
+    td_s: float        # VTH crossing to its own steer off
+    v0_v: float        # the ramp's level as its steer turns on (a check: near 0)
     half_s: float      # the other ramp's VTH crossing to this one's
 
 
-def ramp_halves(t, ramp, steer, other_ramp, other_steer, i_a: float, vth: float, vdd: float,
-                cycles: tuple[int, int] = RAMP_HALVES) -> list[RampHalf]:
+def ramp_charges(t, ramp, steer, other_ramp, other_steer, vth: float, other_vth: float, vdd: float,
+                 cycles: tuple[int, int] = RAMP_HALVES) -> list[Charge]:
     """One ramp's charge cycles cycles[0]..cycles[1] (1 = the first one after the other ramp's).
 
-    VTH crossings are extrapolated (top_crossings). From the other ramp's VTH crossing to this one's, the source's charge goes into the other ramp
-    until its steer opens (t_d), then into this ramp from V0 to VTH; IOUT's node is back at the same
-    level at each crossing, so its share cancels: I (half - t_d,other) = (C + C_p)(VTH - V0)."""
-    ons = crossings(t, steer, vdd / 2, rising=False)            # steer gate falls: the PMOS steer on
+    Each runs from its steer turning on (steer gate falling through VDD/2) to its VTH crossing;
+    t_d ends as its steer gate rises through VDD/2."""
+    ons = crossings(t, steer, vdd / 2, rising=False)
     offs = crossings(t, steer, vdd / 2, rising=True)
+    tops = crossings(t, ramp, vth, rising=True)
+    lows = crossings(t, ramp, vth - SLOPE_SPAN, rising=True)
     other_ons = crossings(t, other_steer, vdd / 2, rising=False)
-    other_offs = crossings(t, other_steer, vdd / 2, rising=True)
-    tops = top_crossings(t, ramp, vth)
-    other_tops = top_crossings(t, other_ramp, vth)
+    other_tops = crossings(t, other_ramp, other_vth, rising=True)
 
     def first_after(times, moment):
         later = times[times > moment]
         return later[0] if len(later) else None
 
-    halves = []
+    charges = []
     for on in ons:
-        # this charge: its steer on, off, and VTH crossing; the other ramp's charge just before it
         before = other_ons[other_ons < on]
         if not len(before):
             continue
-        prev_on = before[-1]
-        off, top = first_after(offs, on), first_after(tops, on)
-        prev_off, prev_top = first_after(other_offs, prev_on), first_after(other_tops, prev_on)
-        # (the other steer's gate may pass VDD/2 a little after this one's: the gates cross near there)
-        if None in (off, top, prev_off, prev_top) or prev_off > top:
+        top, low, off = first_after(tops, on), first_after(lows, on), first_after(offs, on)
+        prev_top = first_after(other_tops, before[-1])
+        if None in (top, low, off, prev_top) or not (low < top < off) or prev_top > top:
             break
-        v0 = float(np.interp(on, t, ramp))
-        halves.append(RampHalf(c_tot_f=i_a * (top - prev_off) / (vth - v0), v0_v=v0,
-                               td_s=off - top, half_s=top - prev_top))
+        charges.append(Charge(slope=SLOPE_SPAN / (top - low), td_s=off - top,
+                              v0_v=float(np.interp(on, t, ramp)), half_s=top - prev_top))
     first, last = cycles
-    if len(halves) < last:
-        raise ModelError(f"ramp block: {len(halves)} whole charge cycles, need {last}")
-    return halves[first - 1:last]
+    if len(charges) < last:
+        raise ModelError(f"ramp block: {len(charges)} whole charge cycles, need {last}")
+    return charges[first - 1:last]
 
 
-def mean_half(halves: list[RampHalf]) -> RampHalf:
-    spread = max(h.half_s for h in halves) / min(h.half_s for h in halves) - 1
+def mean_charge(charges: list[Charge]) -> Charge:
+    spread = max(c.half_s for c in charges) / min(c.half_s for c in charges) - 1
     if spread > 1e-3:
         raise ModelError(f"ramp block not settled: half periods differ by {spread * 100:.3f} %")
-    return RampHalf(*(float(np.mean([getattr(h, f) for h in halves])) for f in RampHalf.__dataclass_fields__))
+    return Charge(*(float(np.mean([getattr(c, f) for c in charges])) for f in Charge.__dataclass_fields__))
+
+
+def trip_levels(t, ramp, out, vdd: float) -> np.ndarray:
+    """The ramp's level each time its comparator's output rises through VDD/2."""
+    return np.interp(crossings(t, out, vdd / 2, rising=True), t, ramp)
 
 
 # The model's parameters
@@ -164,12 +150,34 @@ class Params:
     i_points: list[float]          # the ramp block's three currents, rising
     v_iout: list[float]            # IOUT's mean level over whole periods at each
     c_f: dict[str, float]          # "A", "B": MIM alone
-    cp_f: dict[str, float]         # beyond the MIM
-    v0_v: dict[str, float]
-    vth_v: float
-    slope: dict[str, list[float]]  # three points a side, V/s, rising
-    td_s: dict[str, list[float]]
+    cp_f: dict[str, float]         # the loaded ramp node beyond the MIM
+    vth_v: dict[str, float]        # each comparator's threshold
+    slope: dict[str, list[float]]  # s_x at each current, V/s
+    td_s: dict[str, list[float]]   # t_d at each current
     extra: dict[str, float] = field(default_factory=dict)
+
+    def check(self) -> None:
+        """Every parameter a physical value: positive (LAMBDA may be either sign)."""
+        named = {"r_ohm": self.r_ohm, "vr_v": self.vr_v, "k_base": self.k_base, "range_ratio": self.range_ratio,
+                 "v_iout_ref": self.v_iout_ref}
+        named.update({f"k_bit{b}": k for b, k in enumerate(self.k_bit)})
+        named.update({f"i_point{i}": v for i, v in enumerate(self.i_points)})
+        named.update({f"v_iout{i}": v for i, v in enumerate(self.v_iout)})
+        for s in "AB":
+            named.update({f"c_{s}": self.c_f[s], f"cp_{s}": self.cp_f[s], f"vth_{s}": self.vth_v[s]})
+            named.update({f"slope_{s}{i}": v for i, v in enumerate(self.slope[s])})
+            named.update({f"td_{s}{i}": v for i, v in enumerate(self.td_s[s])})
+        bad = {name: value for name, value in named.items() if not (math.isfinite(value) and value > 0)}
+        if bad:
+            raise ModelError("parameters not positive: " + ", ".join(f"{k} = {v:.4g}" for k, v in bad.items()))
+
+    def half_s(self, side: str, i_dac: float) -> float:
+        """The equation's half period of one ramp at a current (s_x and t_d interpolated in ln I)."""
+        def at(values):
+            x = [math.log(v) for v in self.i_points]
+            j = 0 if i_dac <= self.i_points[1] else 1
+            return values[j] + (values[j + 1] - values[j]) * (math.log(i_dac) - x[j]) / (x[j + 1] - x[j])
+        return (self.c_f[side] + self.cp_f[side]) * (self.vth_v[side] + at(self.slope[side]) * at(self.td_s[side])) / i_dac
 
     def k(self, range_bit: int, code: int) -> float:
         k = self.k_base + sum(self.k_bit[b] for b in range(BITS) if code >> b & 1)
@@ -182,11 +190,10 @@ class Params:
         items += [("RANGE_RATIO", self.range_ratio), ("LAMBDA", self.lambda_per_v), ("VIOUT_REF", self.v_iout_ref)]
         items += [(f"IPT{i}", v) for i, v in enumerate(self.i_points)]
         items += [(f"VIOUT{i}", v) for i, v in enumerate(self.v_iout)]
-        items += [("VTH_V", self.vth_v)]
         for side in "AB":
             items += [(f"C{side}_F", self.c_f[side]), (f"CP{side}_F", self.cp_f[side]),
-                      (f"V0{side}_V", self.v0_v[side])]
-            items += [(f"SLOPE{side}{i}", s) for i, s in enumerate(self.slope[side])]
+                      (f"VTH{side}_V", self.vth_v[side])]
+            items += [(f"SX{side}{i}", s) for i, s in enumerate(self.slope[side])]
             items += [(f"TD{side}{i}", d) for i, d in enumerate(self.td_s[side])]
         items += [("JITTER_S", jitter_s)]
         body = ", \\\n    ".join([f".{name}({value:.9e})" for name, value in items] + [f".SEED({int(seed)})"])
@@ -221,6 +228,32 @@ def mim_deck(setup: spice.Setup) -> str:
                            for s in "AB")
                  + ".endc\n.end\n")
     return "".join(lines)
+
+
+NODE_LEVELS = 7            # the ramp node's .ac levels, 0 V to VREF
+
+
+def node_deck(setup: spice.Setup) -> str:
+    """Both ramp nodes held by sources at levels from 0 to VREF, steer and discharge switches off,
+    each with its comparator and the top's wire load: the capacitance at each level, MIM included."""
+    levels = " ".join(f"{setup.vref * k / (NODE_LEVELS - 1):.6g}" for k in range(NODE_LEVELS))
+    return (_head(setup, "the loaded ramp nodes, switches off")
+            + "VDD vdd 0 {vdd}\nVREF0 vref0 0 {vref}\nRREF vref0 vref 10k\n"
+            "XBIAS vdd 0 vbp vbn wento_bias\n"
+            "VCA ca 0 dc 0 ac 1\nVCB cb 0 dc 0 ac 1\nVIOUT iout 0 {vref}\n"
+            "VSOFF soff 0 {vdd}\nVDOFF doff 0 0\n"
+            "Xramp vdd 0 iout ca cb soff doff soff doff wento_ramp\n"
+            "XcmpA vdd 0 ca vref cmpa vbn wento_cmp\nXcmpB vdd 0 cb vref cmpb vbn wento_cmp\n"
+            "Xlatch vdd 0 cmpa cmpb sa da sb db clk wento_latch\n"
+            + _wire_loads(setup)
+            + ".control\nlet k = 0\n"
+            f"foreach level {levels}\n"
+            "  alter vca dc = $level\n  alter vcb dc = $level\n"
+            f"  ac lin 1 {AC_HZ:g} {AC_HZ:g}\n"
+            f"  let ca_f = -imag(i(vca))/(2*pi*{AC_HZ:g})\n"
+            f"  let cb_f = -imag(i(vcb))/(2*pi*{AC_HZ:g})\n"
+            '  echo "node_a$&k = $&ca_f"\n  echo "node_b$&k = $&cb_f"\n'
+            "  let k = k + 1\nend\n.endc\n.end\n")
 
 
 def _bits(range_bit: int, code: int, vdig: float) -> str:
@@ -272,7 +305,8 @@ def _wire_loads(setup: spice.Setup) -> str:
     return "\n".join(found) + "\n"
 
 
-def ramp_deck(setup: spice.Setup, i_a: float, c_iout: float, name: str, stop_s: float) -> str:
+def ramp_deck(setup: spice.Setup, i_a: float, c_iout: float, name: str, stop_s: float,
+              step_s: float = 5e-9) -> str:
     return (_head(setup, f"ramps, comparators and latch fed {i_a * 1e9:.3f} nA")
             + spice.ACCURACY
             + "VDD vdd 0 {vdd}\nVREF0 vref0 0 {vref}\nRREF vref0 vref 10k\n"
@@ -284,9 +318,9 @@ def ramp_deck(setup: spice.Setup, i_a: float, c_iout: float, name: str, stop_s: 
             + _wire_loads(setup)
             + spice.CLK_LOAD.replace("VSS", "0").replace("VDD", "vdd").replace("CLK", "clk")
             + ".ic v(xlatch.q)={vdd} v(xlatch.qb)=0 v(ca)=0 v(cb)=0 v(iout)=0\n"
-            f".control\nset filetype=ascii\nsave v(ca) v(cb) v(sa) v(sb) v(iout) v(vref)\n"
-            f"tran 5n {stop_s:.6g} 0 5n uic\n"
-            f"wrdata {name}.txt v(ca) v(cb) v(sa) v(sb) v(iout) v(vref)\n.endc\n.end\n")
+            f".control\nset filetype=ascii\nsave v(ca) v(cb) v(sa) v(sb) v(iout) v(vref) v(cmpa) v(cmpb)\n"
+            f"tran {step_s:.3g} {stop_s:.6g} 0 {step_s:.3g} uic\n"
+            f"wrdata {name}.txt v(ca) v(cb) v(sa) v(sb) v(iout) v(vref) v(cmpa) v(cmpb)\n.endc\n.end\n")
 
 
 # Running the blocks
@@ -315,35 +349,79 @@ def run_loop(setup: spice.Setup, v_iout: float, settings: list[tuple[int, int]])
     return got
 
 
-def run_ramp(setup: spice.Setup, i_a: float, c_iout: float) -> dict:
-    """Both ramps' RampHalf means and IOUT's mean while ramp A charges, at one current."""
+def run_node(setup: spice.Setup, c_mim: dict[str, float]) -> dict[str, float]:
+    """C_p of each ramp: the loaded node's mean capacitance over 0 to VREF, less its MIM."""
+    log = _run(setup, "model_node", node_deck(setup))
+    got = figures(log, [f"node_{s}{k}" for s in "ab" for k in range(NODE_LEVELS)])
+    cp = {}
+    for side in "AB":
+        c = np.array([got[f"node_{side.lower()}{k}"] for k in range(NODE_LEVELS)])
+        cp[side] = float(np.trapezoid(c, dx=1.0) / (NODE_LEVELS - 1)) - c_mim[side]
+    return cp
+
+
+def _ramp_waveform(setup: spice.Setup, i_a: float, c_iout: float, tag: str, stop: float, step: float):
+    name = spice.unique_name(setup, f"model_{tag}_{i_a * 1e9:.2f}n".replace(".", "p"))
+    spice.run_deck(setup, name, ramp_deck(setup, i_a, c_iout, name, stop, step))
+    cols = [measure.read_wrdata(setup.run_dir / f"{name}.txt", k) for k in range(8)]
+    return cols[0][0], {key: c[1] for key, c in zip(("ca", "cb", "sa", "sb", "iout", "vref", "cmpa", "cmpb"), cols)}
+
+
+THRESHOLD_A = 1e-9          # the slow ramp: 0.5 mV/us into 2 pF, so t_d adds about 0.3 mV
+
+
+def run_threshold(setup: spice.Setup, c_iout: float) -> dict[str, float]:
+    """Each comparator's VTH: the ramp's level at its output's rise, on a slow ramp (the second and
+    third charges of each side)."""
+    stop = 2 * 2.6e-12 * setup.vref / THRESHOLD_A * 2.2
+    t, w = _ramp_waveform(setup, THRESHOLD_A, c_iout, "threshold", stop, 50e-9)
+    vth = {}
+    for side, ramp, out in (("A", w["ca"], w["cmpa"]), ("B", w["cb"], w["cmpb"])):
+        levels = trip_levels(t, ramp, out, setup.vdd)
+        if len(levels) < 2:
+            raise ModelError(f"threshold block: comparator {side} tripped {len(levels)} times, need 2")
+        if abs(levels[1] - levels[0]) > 2e-3:
+            raise ModelError(f"threshold block: comparator {side} trips at {levels[0]:.4f} and {levels[1]:.4f} V")
+        vth[side] = float(np.mean(levels[:2]))
+    return vth
+
+
+def run_ramp(setup: spice.Setup, i_a: float, c_iout: float, vth: dict[str, float]) -> dict:
+    """Both ramps' Charge means and IOUT's mean level over whole periods, at one current."""
     # run length: long enough for the slowest corner's capacitance (MIM high, 2.3 pF) and t_d (1 us)
     period_guess = 2 * (2.6e-12 * setup.vref / i_a + 1e-6)
     stop = (RAMP_HALVES[1] + 2) * period_guess
-    name = spice.unique_name(setup, f"model_ramp_{i_a * 1e9:.2f}n".replace(".", "p"))
-    spice.run_deck(setup, name, ramp_deck(setup, i_a, c_iout, name, stop))
-    path = setup.run_dir / f"{name}.txt"
-    cols = [measure.read_wrdata(path, k) for k in range(6)]
-    t = cols[0][0]
-    ca, cb, sa, sb, iout, vref = (c[1] for c in cols)
-    vth = float(np.median(vref))
-    a = mean_half(ramp_halves(t, ca, sa, cb, sb, i_a, vth, setup.vdd))
-    b = mean_half(ramp_halves(t, cb, sb, ca, sa, i_a, vth, setup.vdd))
-    tops = top_crossings(t, ca, vth)
+    t, w = _ramp_waveform(setup, i_a, c_iout, "ramp", stop, 5e-9)
+    a = mean_charge(ramp_charges(t, w["ca"], w["sa"], w["cb"], w["sb"], vth["A"], vth["B"], setup.vdd))
+    b = mean_charge(ramp_charges(t, w["cb"], w["sb"], w["ca"], w["sa"], vth["B"], vth["A"], setup.vdd))
+    tops = crossings(t, w["ca"], vth["A"], rising=True)
     if len(tops) < RAMP_HALVES[1]:
         raise ModelError("ramp block: too few cycles for IOUT's level")
-    # IOUT's mean over whole periods: the DAC's charge is the mean of its current at that level
     window = (t >= tops[RAMP_HALVES[0] - 1]) & (t <= tops[RAMP_HALVES[1] - 1])
-    return {"A": a, "B": b, "vth": vth, "v_iout": float(np.trapezoid(iout[window], t[window]) /
-                                                        (t[window][-1] - t[window][0]))}
+    return {"A": a, "B": b, "v_iout": float(np.trapezoid(w["iout"][window], t[window]) /
+                                             (t[window][-1] - t[window][0]))}
+
+
+def residuals(params: Params, ramps: list[dict]) -> list[float]:
+    """The ramp block's half periods against the equation at each current, relative: A's half runs
+    from B's crossing to A's, so it holds B's t_d at B's slope and A's charge to its VTH."""
+    out = []
+    for i_a, r in zip(params.i_points, ramps):
+        for side, other in (("A", "B"), ("B", "A")):
+            c_tot = {s: params.c_f[s] + params.cp_f[s] for s in "AB"}
+            half = (c_tot[side] * params.vth_v[side] + c_tot[other] * r[other].slope * r[other].td_s) / i_a
+            out.append(half / r[side].half_s - 1)
+    return out
 
 
 def block_params(setup: spice.Setup) -> Params:
     """Every parameter of the model from block simulations at the setup's corner."""
     c_mim = run_mim(setup)
+    c_p = run_node(setup, c_mim)
     # IOUT's level and capacitance first from a guess, then the loop again at the level the ramps hold
     first = run_loop(setup, setup.vdd - 0.2, [(0, 128)])
-    mid = run_ramp(setup, first["idac_r0_c128"], first["c_iout_f"])
+    vth = run_threshold(setup, first["c_iout_f"])
+    mid = run_ramp(setup, first["idac_r0_c128"], first["c_iout_f"], vth)
     loop = run_loop(setup, mid["v_iout"], loop_settings())
     c_iout = loop["c_iout_f"]
 
@@ -357,24 +435,23 @@ def block_params(setup: spice.Setup) -> Params:
     currents = sorted(k * ir for k in (k_base, k_base + sum(k_bit),
                                        k_base / range_ratio, (k_base + sum(k_bit)) / range_ratio))
     points = [currents[0], math.sqrt(currents[0] * currents[-1]), currents[-1]]
-    ramps = [run_ramp(setup, i_a, c_iout) for i_a in points]
-    # C + C_p from the middle current's charge balance; t_d at each current is what the half period
-    # holds beyond charging C + C_p from V0 to VTH: comparator, latch and handover together
-    c_tot = {s: ramps[1][s].c_tot_f for s in "AB"}
-    v0 = {s: float(np.mean([r[s].v0_v for r in ramps])) for s in "AB"}
-    vth = float(np.mean([r["vth"] for r in ramps]))
+    ramps = [run_ramp(setup, i_a, c_iout, vth) for i_a in points]
     lam = -(loop["idac_hi"] - loop["idac_lo"]) / (loop["idac_r0_c128"] * 2 * DV_IOUT)
     params = Params(
         r_ohm=vr / ir, vr_v=vr, k_base=k_base, k_bit=k_bit, range_ratio=range_ratio,
         lambda_per_v=lam, v_iout_ref=mid["v_iout"], i_points=points, v_iout=[r["v_iout"] for r in ramps],
-        c_f=c_mim, cp_f={s: c_tot[s] - c_mim[s] for s in "AB"}, v0_v=v0, vth_v=vth,
-        slope={s: [i_a / c_tot[s] for i_a in points] for s in "AB"},
-        td_s={s: [r[s].half_s - c_tot[s] * (vth - v0[s]) / i_a for i_a, r in zip(points, ramps)] for s in "AB"},
+        c_f=c_mim, cp_f=c_p, vth_v=vth,
+        slope={s: [r[s].slope for r in ramps] for s in "AB"},
+        td_s={s: [r[s].td_s for r in ramps] for s in "AB"},
         extra={"c_iout_f": c_iout, "v_iout_v": mid["v_iout"],
                "k_check_r0_c255": k_of(0, 255), "k_check_r1_c000": k_of(1, 0), "k_check_r1_c255": k_of(1, 255)})
     for s in "AB":
-        spread = max(r[s].c_tot_f for r in ramps) / min(r[s].c_tot_f for r in ramps) - 1
-        params.extra[f"c_tot_spread_{s.lower()}"] = spread
+        params.extra[f"v0_{s.lower()}_mv"] = float(np.mean([r[s].v0_v for r in ramps])) * 1e3
+    params.check()
+    res = residuals(params, ramps)
+    params.extra["residual_pct"] = max(abs(x) for x in res) * 100
+    for i, x in enumerate(res):
+        params.extra[f"residual{i}_pct"] = x * 100
     return params
 
 

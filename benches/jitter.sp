@@ -2,8 +2,9 @@
 
 * an estimate
 * ngspice has no periodic noise analysis and its devices are silent in transient: every figure is
-* from small-signal .noise at operating points (docs/jitter.md). Three disjoint circuits: one
-* res_xhigh_po alone, one comparator as in benches/cmp.sp, the V-to-I loop and DAC as in dac.sp.
+* from small-signal .noise at operating points (docs/jitter.md). Four disjoint circuits: one
+* res_xhigh_po alone, one comparator as in benches/cmp.sp, the V-to-I loop and DAC as in dac.sp,
+* and the ramps with both comparators and the latch, whose transient gives the slope at the crossing.
 
 * the top: R and RS lengths
 .include circuits/wento_osc.spice
@@ -81,6 +82,24 @@ RNLZ nlz 0 1e15  $ injector: the op-amp's R_Z
 VNLZ nlz 0 0
 FNLZ xlamp.x1 xlamp.z VNLZ 1
 
+* ramp slope
+* ramps, both comparators and the latch fed the trimmed DAC current by ISDAC beside IOUT's
+* capacitance CSIOUT (both set in the control section from the loop above): once the steer is in
+* triode IOUT charges with the ramp, so the slope at VREF is about half of I/C
+VSDD svdd 0 {vdd}
+VSREF svref0 0 {vref}
+RSREF svref0 svref 10k  $ the patch's source
+XSBIAS svdd 0 svbp svbn wento_bias
+ISDAC svdd siout dc 0
+CSIOUT siout 0 1p
+XSRAMP svdd 0 siout sca scb ssa sda ssb sdb wento_ramp
+XSCMPA svdd 0 sca svref scmpa svbn wento_cmp
+XSCMPB svdd 0 scb svref scmpb svbn wento_cmp
+XSLATCH svdd 0 scmpa scmpb ssa sda ssb sdb sclk wento_latch
+CSWA sca 0 15f  $ the top's wire estimates on the ramps
+CSWB scb 0 15f
+CSCLK sclk 0 20f
+
 * code decoder, as in benches/dac.sp
 VLCODE lcv 0 0
 BLT0 lt0s 0 V = {vdig}*(floor((v(lcv)+0.5)/1)-2*floor((v(lcv)+0.5)/2))
@@ -103,7 +122,7 @@ VLRSEL lrsel 0 0
 ELRANGE lranges 0 lrsel 0 {vdig}
 RLRANGE lranges lrange 1k  $ the register's output
 
-.ic v(xclatch.q)={vdd} v(xclatch.qb)=0
+.ic v(xclatch.q)={vdd} v(xclatch.qb)=0 v(xslatch.q)={vdd} v(xslatch.qb)=0 v(sca)=0 v(scb)=0
 
 .control
 set bad = 0
@@ -215,13 +234,52 @@ end
 let loop_range = $rsel
 let loop_code = $code
 let loop_idac_na = $idac*1e9
-let slope = $idac/$ctot
-set slope = "$&slope"
-let ramp_slope_mv_us = slope*1e-3
 echo "loop_range = $&loop_range"
 echo "loop_code = $&loop_code"
 echo "loop_idac_na = $&loop_idac_na"
+
+* step 2b: the ramp's slope at VREF, over its last 10 mV below, third charge of ramp A
+* IOUT's capacitance at 1 MHz with IOUT's own source the only excitation of the loop
+alter vliout acmag = 1
+alter vlref0 acmag = 0
+ac lin 1 1meg 1meg
+let ciout = abs(imag(i(vliout)))/(2*pi*1e6)
+alter vliout acmag = 0
+alter vlref0 acmag = 1
+set ciout = "$&ciout"
+let iout_c_pf = ciout*1e12
+echo "iout_c_pf = $&iout_c_pf"
+if ciout < 1e-13
+  echo "ERROR: IOUT's capacitance $&ciout F"
+  set bad = 1
+end
+alter isdac dc = $idac
+alter csiout = $ciout
+tran 0.05u 110u
+let tlo = -1e30
+let thi = -1e30
+let vlo = $vrefv - 0.01
+set vlo = "$&vlo"
+meas tran tlo when v(sca)=$vlo rise=3
+meas tran thi when v(sca)=$vrefv rise=3
+if tlo < -1e29
+  echo "ERROR: measure of the ramp's slope failed"
+  set bad = 1
+  quit 1
+end
+if thi < -1e29
+  echo "ERROR: measure of the ramp's slope failed"
+  set bad = 1
+  quit 1
+end
+let slope = 0.01/(thi - tlo)
+set slope = "$&slope"
+* the ramps idle again, so that the later operating points hold no charging ramp
+alter isdac dc = 0
+let ramp_slope_mv_us = slope*1e-3
+let ramp_slope_ic_mv_us = $idac/$ctot*1e-3
 echo "ramp_slope_mv_us = $&ramp_slope_mv_us"
+echo "ramp_slope_ic_mv_us = $&ramp_slope_ic_mv_us"
 
 * step 3: res_xhigh_po's noise against 4kT/R, and an ordinary resistor's as the reference
 destroy all

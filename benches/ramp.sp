@@ -1,21 +1,48 @@
-* ramp: ramps, comparators and latch on a DAC stand-in; period, handover, delay, supply current
+* ramp: ramps, comparators and latch fed by the drawn DAC in its V-to-I loop; period, handover, delay, slope
 .include circuits/wento_ramp.spice
 .include circuits/wento_cmp.spice
 .include circuits/wento_latch.spice
+.include circuits/wento_osc.spice
 
-.param iout_dc=39n  $ the DAC's typical current; the run's length scales with it
+* the setting each corner trims to (trim bench): RANGE 0 code 28 at tt, RANGE 0 code 143 at
+* ss_cold (0.55 V), RANGE 1 code 69 at ff_hot (0.65 V); a row may set another with `at`
+.param rng = {vdd > 0.625 ? 1 : 0}
+.param code = {vdd < 0.575 ? 143 : (vdd > 0.625 ? 69 : 28)}
 
 * supplies
-* VDDC feeds the blocks under test alone; VDDX the bias and the CLK load
+* VDDC feeds the blocks under test alone; VDDX the bias, the V-to-I loop, the DAC and the CLK load
 VDDC vddc 0 {vdd}
 VDDX vddx 0 {vdd}
 VREF vref0 0 {vref}
 RREF vref0 vref 10k  $ the patch's source
-XBIAS vddx 0 vbp vbn wento_bias  $ the circuit's own bias lines
+XBIAS vddx 0 vbp vbn wento_bias
 
-* DAC stand-in
-IDAC vddx iout pwl(0 0 1n {iout_dc})  $ 1 ns rise from t = 0
-CIOUT iout 0 0.3p  $ the DAC units' drains
+* V-to-I loop and DAC, as the top wires them
+XAMP vddx 0 vr vref vg vrp vbp vbn wento_opamp
+XDAC vddx 0 vg vrp iout t0 t1 t2 t3 t4 t5 t6 t7 range wento_dac
+XRS vrp vr 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_rs_l}
+XR vr 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l={wento_r_l}
+
+* trim register outputs
+* each bit at {vdig} or 0 through 1 kohm
+VRANGE ranges 0 {vdig*rng}
+RRANGE ranges range 1k
+VT0 t0s 0 {vdig*(floor(code/1)-2*floor(code/2))}
+VT1 t1s 0 {vdig*(floor(code/2)-2*floor(code/4))}
+VT2 t2s 0 {vdig*(floor(code/4)-2*floor(code/8))}
+VT3 t3s 0 {vdig*(floor(code/8)-2*floor(code/16))}
+VT4 t4s 0 {vdig*(floor(code/16)-2*floor(code/32))}
+VT5 t5s 0 {vdig*(floor(code/32)-2*floor(code/64))}
+VT6 t6s 0 {vdig*(floor(code/64)-2*floor(code/128))}
+VT7 t7s 0 {vdig*(floor(code/128)-2*floor(code/256))}
+RT0 t0s t0 1k
+RT1 t1s t1 1k
+RT2 t2s t2 1k
+RT3 t3s t3 1k
+RT4 t4s t4 1k
+RT5 t5s t5 1k
+RT6 t6s t6 1k
+RT7 t7s t7 1k
 
 * supply charge integrator
 BQ 0 qint i=-i(VDDC)
@@ -27,15 +54,18 @@ Xramp  vddc 0 iout ca cb sa da sb db wento_ramp
 XcmpA  vddc 0 ca vref cmpa vbn wento_cmp
 XcmpB  vddc 0 cb vref cmpb vbn wento_cmp
 Xlatch vddc 0 cmpa cmpb sa da sb db clk wento_latch
+Cw_ca  ca 0 15f  $ the top's wire estimates on the ramps
+Cw_cb  cb 0 15f
 
 * CLK load
 CCLK clk 0 20f  $ wire
 XLOAD clk 0 0 vddx vddx clkb sky130_fd_sc_hd__inv_1  $ one kit inverter on VDD
 
 * stated start
-* latch Q = 1 (ramp A charging), both ramps at 0
-.ic v(xlatch.q)={vdd} v(xlatch.qb)=0 v(ca)=0 v(cb)=0 v(iout)=0 v(qint)=0
-.tran 5n {560u*39n/iout_dc}
+* latch Q = 1 (ramp A charging), both ramps at 0; the loop's op from VR at VREF
+.nodeset v(vr)={vref} v(vrp)={vref*4/3}
+.ic v(xlatch.q)={vdd} v(xlatch.qb)=0 v(ca)=0 v(cb)=0 v(qint)=0
+.tran 0.1u 520u  $ max step 0.1 us: 300 points a period; the edges take their own steps
 
 * period and frequency
 * CLK rising edges 4 to 14: three whole cycles discarded
@@ -75,23 +105,24 @@ XLOAD clk 0 0 vddx vddx clkb sky130_fd_sc_hd__inv_1  $ one kit inverter on VDD
 
 * IOUT headroom
 * the highest IOUT after 120 us; the DAC units need IOUT <= VDD - 0.1 V
-.meas tran iout_peak max v(iout) from=120u to={560u*39n/iout_dc}
+.meas tran iout_peak max v(iout) from=120u to=520u
 .meas tran iout_peak_mv param='iout_peak*1e3'
 .meas tran iout_margin_mv param='(vdd - 0.1 - iout_peak)*1e3'
 
-* comparator and latch delay
-* ramp A's 5th VREF crossing, extrapolated from VREF - 30 mV and VREF - 10 mV
-.meas tran ta27 when v(ca)='vref-0.03' rise=5
-.meas tran ta29 when v(ca)='vref-0.01' rise=5
-.meas tran tca  param='ta29+(ta29-ta27)/2'
+* slope at the crossing
+* ramp A over its last 10 mV below VREF, 5th charge: IOUT charges with it once the steer is in triode
+.meas tran ts29 when v(ca)='vref-0.01' rise=5
 .meas tran tcad when v(ca)=vref rise=5
-.meas tran tca_err_ns param='(tca-tcad)*1e9'
+.meas tran slope_mv_us param='0.01/(tcad-ts29)*1e-3'
+
+* comparator and latch delay
+* ramp A's 5th VREF crossing to Q falling and to its steer off
 .meas tran tq   when v(xlatch.q)='vdd/2' fall=5
 .meas tran tsa  when v(sa)='vdd/2' rise=5
-.meas tran td_us param='(tq-tca)*1e6'
-.meas tran tsteer_us param='(tsa-tca)*1e6'
+.meas tran td_us param='(tq-tcad)*1e6'
+.meas tran tsteer_us param='(tsa-tcad)*1e6'
 
-* mean supply current
+* blocks' supply current
 * charge from VDDC over the ten whole cycles
 .meas tran q4  find v(qint) when v(clk)='vdd/2' rise=4
 .meas tran q14 find v(qint) when v(clk)='vdd/2' rise=14
@@ -101,7 +132,7 @@ XLOAD clk 0 0 vddx vddx clkb sky130_fd_sc_hd__inv_1  $ one kit inverter on VDD
 * a ramp's steer gate below VDD/2 while its discharge gate is above, after 20 us
 BOVA ova 0 V = ((v(sa) < {vdd/2}) && (v(da) > {vdd/2})) ? 1 : 0
 BOVB ovb 0 V = ((v(sb) < {vdd/2}) && (v(db) > {vdd/2})) ? 1 : 0
-.meas tran ov_a integ v(ova) from=20u to={560u*39n/iout_dc}
-.meas tran ov_b integ v(ovb) from=20u to={560u*39n/iout_dc}
+.meas tran ov_a integ v(ova) from=20u to=520u
+.meas tran ov_b integ v(ovb) from=20u to=520u
 .meas tran overlap_ns param='(ov_a+ov_b)*1e9'
 .end

@@ -374,7 +374,7 @@ def run_threshold(setup: spice.Setup, c_iout: float) -> dict[str, float]:
     """Each comparator's VTH: the ramp's level at its output's rise, on a slow ramp (the second and
     third charges of each side)."""
     stop = 2 * 2.6e-12 * setup.vref / THRESHOLD_A * 2.2
-    t, w = _ramp_waveform(setup, THRESHOLD_A, c_iout, "threshold", stop, 50e-9)
+    t, w = _ramp_waveform(setup, THRESHOLD_A, c_iout, "threshold", stop, 0.2e-6)
     vth = {}
     for side, ramp, out in (("A", w["ca"], w["cmpa"]), ("B", w["cb"], w["cmpb"])):
         levels = trip_levels(t, ramp, out, setup.vdd)

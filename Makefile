@@ -1,22 +1,4 @@
-# Wento: make targets, run from the project's root.
-#   make run                            trim the whole circuit at the typical corner (code, frequency)
-#   make test                           the Python tests (measurement, trim procedure, TC restore)
-#   make signoff                        the project's sign-off, whole, on every configuration in signoff/
-#   make sim BENCH=loop CORNER=ss_cold  one bench at one corner while designing (no mismatch samples)
-# Listed runs outside CI (benches/listed.toml; record in docs/listed-runs.md), each ending in one table
-# of figures against the limits (build/listed/MODE.md) that lists every failure:
-#   make crossings                      block benches at the four crossing corners
-#   make vref-sequencing                whole circuit powered up with VREF late, early or dipping (R6)
-#   make tc-restored                    rows at 0 or 70 C beside the same with the resistor TC restored (C4)
-#   make layout                         the drawn DAC (build/layout/wento_dac.gds) and its merged extraction
-#   make layout-png                     docs/wento_dac_layout.png from that GDS
-# Model records outside CI (benches/records.toml; record in docs/model-records.md), figures from the model:
-#   make model-typical                  model/typical/wento_osc_params.svh, the logic bench's parameters (tt)
-#   make model-sweep                    all 512 settings at each corner and fixed-seed sample
-#   make model-long                     10^5 periods at tt with the jitter estimate: spread, Allan deviation
-#   make flow                           the trim register through the stock flow by hand (build/flow)
-#   make plots                          the datasheet's PNGs from the runs under build/records/datasheet
-# The Python parts run in build/venv (the system Python 3 with numpy, scipy and pytest from PyPI).
+# Wento: make targets, run from the project's root (README lists them); Python runs in build/venv
 VENV    := build/venv
 CONFIG  ?= signoff/wento.toml
 BENCH   ?= trim

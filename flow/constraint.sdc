@@ -2,7 +2,7 @@
 current_design wento_trim
 
 # SPI clock
-# The production tester's SPI clock: 10 MHz (the specification states no rate; 10 MHz is a usual
+# The production tester's SPI clock: 10 MHz (no rate is given; 10 MHz is a usual
 # tester SPI rate, and every path below has tens of ns to spare, so a faster tester is a re-run).
 set sck_period 100.0
 create_clock -name SCK -period $sck_period -waveform [list 0 [expr {$sck_period / 2}]] [get_ports SCK]
@@ -51,6 +51,6 @@ set_output_delay -clock CS_N -max [expr {$sck_period - 50.0}] [all_outputs]
 set_output_delay -clock CS_N -min 0.0 [all_outputs]
 
 # Derate
-# 5 % on every cell and net delay, early and late (specification)
+# 5 % on every cell and net delay, early and late
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

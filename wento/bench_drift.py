@@ -1,12 +1,4 @@
-"""Command bench `drift` (rows drift, drift_stretch; review finding R14).
-
-python3 -m wento.bench_drift, with the sign-off tool's environment. Every res_xhigh_po of the circuit
-is pointed at a copy with the kit's stated temperature coefficient restored (wento/restore_tc.py).
-The trim procedure runs at 27 C, 0.6 V; then, with that setting (range and code) held, the
-circuit runs at 0, 27, 70 C x 0.55, 0.6, 0.65 V (the header's .temp and vdd rewritten for each
-point; the point 27 C, 0.6 V is the trim's own run at that setting). Prints drift_pct =
-max |f/f_trim - 1| x 100, each point as f_<T>c_<mV>mv_khz, the code, the range and f_trim_khz.
-"""
+"""Command bench `drift` (rows drift, drift_stretch)."""
 
 from . import bench, spice
 

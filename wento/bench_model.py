@@ -1,18 +1,4 @@
-"""Command bench `model` (row model_agreement).
-
-python3 -m wento.bench_model, from the project's root, with the sign-off tool's environment. It takes
-every parameter of the real-number model from block simulations at the header's corner
-(wento/model.py), writes them to wento_osc_params.svh in the run folder, runs the model in Icarus at
-codes 0, 128 and 255 in both ranges, simulates the whole transistor circuit at the same settings,
-and prints (figures from the model, against the transistors):
-    error_pct                  largest |f_model/f_transistor - 1| x 100 over the six settings
-    f_model_rR_cCCC, f_tran_rR_cCCC, err_rR_cCCC_pct   each setting
-    residual_pct               the ramp block's half periods against the equation, worst
-    the parameters: r_mohm, vr_mv, k_base, k_bit0..7, range_ratio, lambda_per_v, v_iout_ref_mv, the
-    ramp block's currents and IOUT levels (i_pointN_na, v_ioutN_mv), and for ramps a and b c_pf,
-    cp_ff, vth_mv, and s_x and t_d at the three currents (sx_aN_mv_us, td_aN_us)
-With --blocks-only (benches/records.toml) it stops after the model's six frequencies.
-"""
+"""Command bench `model` (row model_agreement)."""
 
 from __future__ import annotations
 

@@ -1,19 +1,4 @@
-"""Command bench: a deck or a command bench with every res_xhigh_po's stated TC restored (C4).
-
-    python3 -m wento.bench_tc benches/loop.sp          a plain deck
-    python3 -m wento.bench_tc wento.bench_startup      a command bench module with main(setup)
-
-With the sign-off tool's environment (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR). For a deck, the
-run deck in SIGNOFF_DIR is: the header, the restored copy of the kit resistor (wento/restore_tc.py,
-generated from the kit's own file), the listed cells' netlist and the deck itself, each with its
-sky130_fd_pr__res_xhigh_po instances pointed at the copy. The deck's .include lines are resolved
-from the project's root: a file whose subcircuits all come in the netlist is dropped (as the
-sign-off tool drops a deck's own copies of listed cells), any other (the top, wento_osc) is
-included as a rewritten copy. ngspice runs in SIGNOFF_DIR and the deck's figures ("name = number"
-lines of its log) are printed as they are. A command bench module runs its main on the setup of
-wento/bench.py with_restored_tc, as the drift bench does. Exits non-zero when a simulation fails,
-when no instance is rewritten, or when the deck prints no figure.
-"""
+"""Command bench: a deck or a command bench with every res_xhigh_po's stated TC restored."""
 
 from __future__ import annotations
 

@@ -1,10 +1,4 @@
-"""The record of one CI run, generated from the sign-off reports (build/signoff/*/report.json).
-
-python3 -m wento.ci_record RUN_TSV OUT.md: RUN_TSV is .ci/run's own log of the run (commit, start,
-each configuration's wall time and exit code); OUT.md gets the commit, the wall times, each
-configuration's verdict, its checks and every spec item with its text. Anything missing or
-unreadable stops it: a record is never written from part of a run.
-"""
+"""The record of one CI run, generated from the sign-off reports (build/signoff/*/report.json)."""
 
 from __future__ import annotations
 

@@ -1,14 +1,4 @@
-"""Frequency of a simulated or measured clock waveform.
-
-The period comes from rising threshold crossings, each placed by linear interpolation between the
-two samples that straddle the threshold, and averaged over many cycles; raw time points are never
-used as edges. The first cycles after the start are discarded, and the run must have settled: the
-mean period of the first half of the averaged cycles and that of the second half must agree
-within SETTLE_TOL_PCT.
-
-Waveforms are ngspice `wrdata` files: whitespace-separated columns "time value [time value ...]",
-one row a time point.
-"""
+"""Frequency of a simulated or measured clock waveform."""
 
 from __future__ import annotations
 
@@ -18,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-DISCARD_CYCLES = 3      # cycles dropped after the start (checked op, latch state stated: R8)
+DISCARD_CYCLES = 3      # cycles dropped after the start (checked op, latch state stated)
 MIN_CYCLES = 10         # whole periods that must be averaged
-SETTLE_TOL_PCT = 0.05   # first-half against second-half mean period (R8)
+SETTLE_TOL_PCT = 0.05   # first-half against second-half mean period
 HYSTERESIS = 0.1        # re-arm band below the threshold, as a share of the swing
 
 

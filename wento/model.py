@@ -1,23 +1,4 @@
-"""The real-number model's parameters from block simulations, and the model run in Icarus.
-
-The model (model/wento_osc_model.sv) counts each ramp's charge:
-
-    T/2 = (C + C_p) (VTH + s_x t_d) / I_DAC,   I_DAC = k(code, RANGE) VR/R (1 - LAMBDA dV_IOUT)
-
-and this module gives it every parameter from block simulations at the header's corner:
-    mim        each ramp's MIM alone, .ac: C
-    node       the loaded ramp node (its switches off, its comparator, the top's wire load), .ac
-               over the ramp's swing: C_p, the mean capacitance beyond the MIM
-    loop       V-to-I loop and DAC at DC with IOUT held: I_R, VR, R = VR/I_R, I_DAC of code 0, of
-               each bit alone and of code 128 in both ranges (k = I_DAC/I_R, the range ratio),
-               IOUT's capacitance (.ac at 1 MHz), and the DAC's output conductance (LAMBDA)
-    threshold  ramps, both comparators and the latch on a slow ramp: each comparator's VTH
-    ramp       the same fed the DAC's current by a stand-in source with IOUT's capacitance, at the
-               lowest, middle and highest current of the settings: s_x, the ramp's slope at its VTH
-               crossing, t_d from that crossing to its own steer off, and IOUT's mean level
-In steady state IOUT's node is back at the same level at every crossing, so its charge cancels,
-and the ramp block's half periods check the equation (residual_pct) without feeding it.
-"""
+"""The real-number model's parameters from block simulations, and the model run in Icarus."""
 
 from __future__ import annotations
 

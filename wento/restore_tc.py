@@ -1,20 +1,4 @@
-"""Restore the stated temperature coefficient of sky130_fd_pr__res_xhigh_po (review finding R14).
-
-The kit's body resistor is behavioural (`r = {expression of v(...)}`), so ngspice makes it a B
-source and drops the .model card's tc1 and tc2: the resistor reads the same at every temperature.
-What was measured to work here (known-traps.md, "Restoring the stated TC"): a renamed copy of the
-kit's subcircuit, defined after the models, whose body keeps its expression scaled to the card's
-value at ngspice's TNOM,
-
-    r = {(kit expression) * (1 + tc1*(27 - 25) + tc2*(27 - 25)^2)}   tc1 = {card's tc1}  tc2 = card's tc2
-
-because instance TCs of a behavioural resistor count from ngspice's TNOM (27 C) while the card's
-count from its tnom (25 C). A 100 um resistor (w = 0.35) then reads 784.1 kohm at 0 C, 733.7 kohm
-at 27 C and 659.5 kohm at 70 C.
-
-The copy is generated at run time from the kit's own file (no kit text is kept in the project), and
-`rewrite` points every sky130_fd_pr__res_xhigh_po instance of a netlist at it.
-"""
+"""Restore the stated temperature coefficient of sky130_fd_pr__res_xhigh_po."""
 
 from __future__ import annotations
 

@@ -1,20 +1,4 @@
-"""Whole-circuit ngspice runs of wento_osc for the command benches.
-
-The sign-off tool starts a command bench in the project's root with SIGNOFF_HEADER (models, .temp,
-.param vdd/vref/vdig, .option seed), SIGNOFF_NETLIST (the listed cells) and SIGNOFF_DIR (the run
-folder) set. Each run here writes its own deck in SIGNOFF_DIR, includes the header, the netlist and
-circuits/wento_osc.spice, and instantiates
-
-    Xdut VDD VSS VREF T0 T1 T2 T3 T4 T5 T6 T7 RANGE CLK VDDD wento_osc
-
-VDD from {vdd}; VREF from {vref} through 10 kohm; VDDD from {vdig}; the range bit RANGE and each
-trim bit Tk from {vdig} or 0 through 1 kohm, as the trim register drives them; CLK loaded by
-CLK_LOAD. A setting is (range, code); RANGE 1 makes the clock about 1.5 times slower. A steady run
-first solves and checks an operating point with the latch stated (Q high: ramp A charging), then
-runs a transient from it (.ic, no uic), and returns the frequency that measure.py takes from
-v(clk). Any ngspice error, a missing operating point, a node above 10 V, or a waveform that
-measure.py refuses raises SimulationError.
-"""
+"""Whole-circuit ngspice runs of wento_osc for the command benches."""
 
 from __future__ import annotations
 
@@ -36,7 +20,7 @@ LATCH_STATE = "v(xdut.xlatch.q)={vdd} v(xdut.xlatch.qb)=0 v(xdut.ca)=0 v(xdut.cb
 # Without it two of thirty mismatch samples sent the op through res_xhigh_po's body at absurd
 # voltages ('Error: ... out of range for ^'); with it they converge.
 LOOP_GUESS = "v(xdut.vr)={vref} v(xdut.vrp)={vref*4/3}"
-# CLK's load (R10): 20 fF of wire and one kit inverter on VDD, as the patch's sleep counter
+# CLK's load: 20 fF of wire and one kit inverter on VDD, as the patch's sleep counter
 # presents. The inverter's subcircuit comes in SIGNOFF_NETLIST: the bench lists it among its cells.
 CLK_LOAD = "CCLK CLK VSS 20f\nXCLKLOAD CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__inv_1\n"
 F_GUESS_HZ = 32768.0

@@ -1,0 +1,1 @@
++ w=1 l=20

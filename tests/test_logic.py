@@ -41,6 +41,11 @@ def test_watchdog_without_final_lines_fails(case):
         read(case, "logic_watchdog.txt", "FAIL: t = 200000.000 us, 20 MHz SCK: watchdog: no end in 200 ms\n")
 
 
+def test_reset_watchdog_without_final_line_fails(case):
+    with pytest.raises(LogicError, match="reset_unknown_bits missing.*watchdog"):
+        read(case, "logic_reset_watchdog.txt", "FAIL: watchdog: no end in 10 ms of simulated time\n", RESET)
+
+
 @pytest.mark.parametrize("name, text", [
     ("logic_empty.txt", ""),
     ("logic_no_checks.txt", "failures = 0\n"),

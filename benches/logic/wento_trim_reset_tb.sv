@@ -5,6 +5,7 @@ module wento_trim_reset_tb;
 
   localparam real HOLD_NS = 1000.0;     // RST_N low, then high, for this long before each sample
   localparam int  PERIODS = 4;          // CLK periods watched after reset
+  localparam real WATCHDOG_NS = 10e6;   // 10 ms of simulated time; the test takes about 0.09 ms
 
   // every input of the register x from power-up; RST_N is the only one driven
   logic       rst_n, sck, sdi, cs_n;
@@ -31,6 +32,13 @@ module wento_trim_reset_tb;
     for (int i = 0; i < 9; i++)
       if (q[i] !== 1'b0 && q[i] !== 1'b1) unknown[i] = 1'b1;
   endtask
+
+  // a CLK that never comes would hang the test: fail it, before its final line
+  initial begin
+    #(WATCHDOG_NS);
+    $display("FAIL: watchdog: no end in %0g ms of simulated time", WATCHDOG_NS / 1e6);
+    $finish(0);
+  end
 
   initial begin
     // the oscillator's VDD comes after the reset: the model cannot time an unknown setting (it

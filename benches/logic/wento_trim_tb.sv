@@ -150,6 +150,12 @@ module wento_trim_tb;
     #(t_sck) check_outputs("after reset");
     check_frequency("after reset");
 
+    // straight after reset, a CS_N pulse with SCK idle and then a 1-bit frame load nothing: the
+    // frame's verdict must come out of reset cleared, or the pulse loads the cleared shift register
+    frame(32'd0, 0, t_sck, "after reset, CS_N pulse with no SCK");
+    frame(32'd1, 1, t_sck, "after reset, 1-bit frame");
+    check_frequency("after reset, a CS_N pulse and a 1-bit frame");
+
     // both ranges at the codes' ends and middle
     for (int r = 0; r < 2; r++) begin
       write_check(r, 8'd0, "ends:");

@@ -269,3 +269,32 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   of IOUT; at the lowest current the steer needs less Vsg, IOUT sits 26 mV lower and the units give
   0.36 % more. Fix: LAMBDA from the loop block and IOUT's running level against the current from
   the ramp block: 0.089 / 0.166 / 0.252 % at ss_cold / tt / ff_hot.
+
+## Common centroid of the drawn DAC array (`signoff sim signoff/wento_dac.toml centroid --corner tt`, `signoff run signoff/wento_dac.toml --only faults`, 2026-12-25)
+- **A slip in make_map's pair slot went unseen.** Pairing each dealt slot (r, c) with (51 - r, c)
+  instead of (51 - r, 14 - c) moves bit 2's centroid 121 um left and bit 3's 55 um right, yet LVS
+  matches and the merged extraction holds the same devices (its wiring capacitances move by 22 fF
+  at most). Cause: a capacitance-only extraction makes each net one node, so no check saw where a
+  unit sits. Fix: the command bench `centroid` (wento/bench_centroid.py) extracts the GDS flat in
+  Magic, tells the groups apart by their source and drain nets and the slots by their positions,
+  and holds the worst group's centroid to half a row pitch (row dac_centroid) and the ring to
+  dummies on VDD with no empty slot (dac_ring_active, dac_ring_empty). The slip is now the planted
+  fault dac_centroid_slip: 22.41 row pitches against 0.5 (faults run on 9599cb0).
+- **The sign-off refused the first cut of the bench.** Its figures were "not this circuit's",
+  because a command bench of a drawn block must read `$SIGNOFF_NETLIST`, and the first cut read
+  only the GDS. Fix: the bench counts every group's units and the dummies in that netlist too,
+  and fails unless they equal the GDS's counts, so a stale GDS cannot stand in for the layout
+  that was extracted.
+
+## Trim register benches: frame_ok's reset value (`signoff sim signoff/wento.toml logic`, on copies with the RTL changed, 2026-12-25)
+- **A register whose frame_ok reset to 1 passed every check.** The bench as it was gave 0 failures
+  of 1375 checks and the reset test 0 unknown bits, yet that register loads code 0 on one CS_N
+  pulse without SCK. Cause: every frame in the bench sets frame_ok on its own SCK edges before
+  CS_N rises, so no case saw its reset value. Fix: a case straight after reset, a CS_N pulse with
+  SCK idle and then a 1-bit frame, with RANGE 0, code 128 required after each. The same register
+  now fails 26 of 1383 checks, 13 at each SCK rate (bench on 38a4495).
+- **The reset test ended without a word when CLK never came.** With RANGE left out of the reset,
+  the model never starts CLK, the test waits on its first edge, and vvp ran out of events with
+  no final line. The command bench already failed on the missing line, but the test gave no
+  reason. Fix: a watchdog at 10 ms of simulated time (the test takes about 0.09 ms) prints a FAIL
+  line and ends the test before its final line.

@@ -49,6 +49,7 @@ period at code 0. Otherwise a frequency check could not see a swapped bit.
 | case | what must hold |
 |---|---|
 | reset, tester idle | RANGE 0, code 128, and its frequency |
+| straight after reset, a CS_N pulse with SCK idle, then a 1-bit frame | RANGE 0, code 128 after each, and its frequency |
 | both ranges at codes 0, 128, 255 | outputs and frequency |
 | walking one and walking zero, both ranges (32 writes) | outputs and frequency of every bit alone |
 | three back-to-back frames, CS_N high for a tenth of an SCK period between | each frame's setting in its gap; the last one's frequency |
@@ -57,8 +58,14 @@ period at code 0. Otherwise a frequency check could not see a swapped bit.
 | a frame held with 8 bits in, then with 9 bits in and CS_N still low | outputs and frequency still the old setting; the new one after CS_N rises |
 | RST_N pulsed after 4 bits of a frame, the frame's other 5 bits then clocked in | RANGE 0, code 128 during the reset and after the frame ends (5 bits load nothing); the next whole frame works |
 
+The case straight after reset is the only one that sees frame_ok's reset value, because every
+other frame sets the verdict on its own SCK edges first. A register whose frame_ok reset to 1 would
+load the cleared shift register (RANGE 0, code 0) on the CS_N pulse. On a copy with that change the
+bench fails 26 of its 1383 checks, 13 at each SCK rate (`signoff sim signoff/wento.toml logic`,
+tt, bench on commit 38a4495, 2026-12-25).
+
 Each failed check prints one line `FAIL: t = ... us, <pass> SCK: <what>` and counts. The bench ends
-with `failures = N` and `checks = N` (1375 checks). A watchdog at 200 ms of simulated time (a
+with `failures = N` and `checks = N` (1383 checks). A watchdog at 200 ms of simulated time (a
 whole run takes about 20 ms) prints a FAIL line and stops the bench before its final lines; so do
 unknown outputs while the model is powered (the model cannot time an unknown setting, below). A
 CLK that stops fails its own check after 4 times its expected time.
@@ -71,7 +78,9 @@ could not tell a reset from none, and the command bench exits non-zero. It then 
 low for 1 µs, then high for 1 µs, the other inputs still x, and samples the outputs after each.
 Then the model is powered and CLK is sampled at 8 of its edges and 1 µs after each. It prints
 `reset_unknown_bits = N`, the number of output bits (RANGE, TRIM[7:0], and CLK) seen x or z at any
-sample after RST_N fell.
+sample after RST_N fell. A watchdog at 10 ms of simulated time (the test takes about 0.09 ms)
+prints a FAIL line and ends the test before that final line, so a CLK that never comes (RANGE
+left x, for one) fails the test, and the command bench with it.
 
 The model starts CLK at 0 (an `initial`), so CLK cannot show x here; it is counted because it is
 the system's output, and a wrong frequency after reset is the logic bench's first case. The model
@@ -93,14 +102,15 @@ line from the reset test. Rows: logic_bench (logic.failures ≤ 0) and logic_res
 
 `tests/faults/trim_lsb_first.patch` shifts the frame the wrong way (`shift <= {SDI, shift[8:1]}`):
 the first bit sent (RANGE) ends in TRIM[0] and the last (TRIM[0]) in RANGE. Writing code 128
-then reads back code 2. The logic bench fails 1106 of its 1375 checks with it (outputs and
+then reads back code 2. The logic bench fails 1106 of its 1383 checks with it (outputs and
 frequency), so the row logic_bench fails; the reset test is untouched by it.
 
 Other slips tried on copies of the RTL while writing the bench, each caught by it: the update on
 CS_N's falling edge, a load at 8 bits, no saturation of the count (the 25-bit frame), a reset to
 code 0, no clear of the count with CS_N high, a load at any count (the 1-bit frame), RANGE and TRIM
-swapped in the load, and (by the reset test) TRIM left out of the reset. Shifting with CS_N high is
-not visible at the outputs (the count decides) and is not caught.
+swapped in the load, frame_ok reset to 1 (the case straight after reset), and (by the reset test)
+TRIM left out of the reset. Shifting with CS_N high is not visible at the outputs (the count
+decides) and is not caught.
 
 ### Known limits
 

@@ -33,7 +33,7 @@ module wento_trim_reset_tb;
       if (q[i] !== 1'b0 && q[i] !== 1'b1) unknown[i] = 1'b1;
   endtask
 
-  // a CLK that never comes would hang the test: fail it, before its final line
+  // a test that hangs (a CLK that never comes) fails before its final line
   initial begin
     #(WATCHDOG_NS);
     $display("FAIL: watchdog: no end in %0g ms of simulated time", WATCHDOG_NS / 1e6);

@@ -150,8 +150,8 @@ module wento_trim_tb;
     #(t_sck) check_outputs("after reset");
     check_frequency("after reset");
 
-    // straight after reset, a CS_N pulse with SCK idle and then a 1-bit frame load nothing: the
-    // frame's verdict must come out of reset cleared, or the pulse loads the cleared shift register
+    // a CS_N pulse with SCK idle and a 1-bit frame, straight after reset, load nothing; a frame
+    // verdict that came out of reset set would load the cleared shift register here
     frame(32'd0, 0, t_sck, "after reset, CS_N pulse with no SCK");
     frame(32'd1, 1, t_sck, "after reset, 1-bit frame");
     check_frequency("after reset, a CS_N pulse and a 1-bit frame");

@@ -26,10 +26,11 @@ module wento_osc_model #(
     parameter real VIOUT0      = 0.0, // V
     parameter real VIOUT1      = 0.0,
     parameter real VIOUT2      = 0.0,
-    // ramps: each counts the charge from 0 V to its comparator's threshold, then for t_d at the
-    // ramp's slope at that crossing, s_x (both as three points against the DAC current, IPTi)
+    // ramps: each counts the charge from VK below 0 V to its comparator's threshold, then for t_d at
+    // s_x, the ramp's slope from that crossing (both as three points against the DAC current, IPTi)
     parameter real CA_F        = 0.0, // MIM of ramp A
     parameter real CPA_F       = 0.0, // ramp A's node beyond its MIM: switches, comparator gate, wire
+    parameter real VKA_V       = 0.0, // ramp A's level below 0 V as its steer turns on (switch charge)
     parameter real VTHA_V      = 0.0, // comparator A's threshold: VREF and its offset
     parameter real SXA0        = 0.0, // V/s
     parameter real SXA1        = 0.0,
@@ -39,6 +40,7 @@ module wento_osc_model #(
     parameter real TDA2        = 0.0,
     parameter real CB_F        = 0.0,
     parameter real CPB_F       = 0.0,
+    parameter real VKB_V       = 0.0,
     parameter real VTHB_V      = 0.0,
     parameter real SXB0        = 0.0,
     parameter real SXB1        = 0.0,
@@ -86,14 +88,14 @@ module wento_osc_model #(
     return i * (1.0 - LAMBDA * (iout_of(i) - VIOUT_REF));
   endfunction
 
-  // T/2 of one ramp: the charge (C + C_p)(VTH + s_x t_d) that it takes, at I_DAC
+  // T/2 of one ramp: the charge (C + C_p)(VK + VTH + s_x t_d) that it takes, at I_DAC
   function automatic real half_period_s(input logic side_b, input logic range_bit, input logic [7:0] code);
     real i_dac;
     i_dac = i_dac_of(range_bit, code);
     if (!side_b)
-      return (CA_F + CPA_F) * (VTHA_V + at_current(i_dac, SXA0, SXA1, SXA2) * at_current(i_dac, TDA0, TDA1, TDA2)) / i_dac;
+      return (CA_F + CPA_F) * (VKA_V + VTHA_V + at_current(i_dac, SXA0, SXA1, SXA2) * at_current(i_dac, TDA0, TDA1, TDA2)) / i_dac;
     else
-      return (CB_F + CPB_F) * (VTHB_V + at_current(i_dac, SXB0, SXB1, SXB2) * at_current(i_dac, TDB0, TDB1, TDB2)) / i_dac;
+      return (CB_F + CPB_F) * (VKB_V + VTHB_V + at_current(i_dac, SXB0, SXB1, SXB2) * at_current(i_dac, TDB0, TDB1, TDB2)) / i_dac;
   endfunction
 
   function automatic real frequency_hz(input logic range_bit, input logic [7:0] code);

@@ -37,7 +37,8 @@ def test_crossings_interpolate_both_directions():
 def _ramps(slope_a=20e3, slope_b=15e3, vth_a=0.302, vth_b=0.297, td_a=0.4e-6, td_b=0.6e-6, v0=0.0,
            cycles=8, dt=2e-9):
     """Ramps charged in turn, each from v0 at its steer on at its own slope, through its vth and on
-    for its t_d; the next steer turns on as the last one turns off. Steer gates: 0 = on, 0.6 = off."""
+    for its t_d, then held 0.1 us before its discharge; the next steer turns on as the last one
+    turns off. Steer gates: 0 = on, 0.6 = off."""
     events, now, side = [], 0.0, 0
     for _ in range(2 * cycles):
         slope, vth, td = (slope_a, vth_a, td_a) if side == 0 else (slope_b, vth_b, td_b)
@@ -52,6 +53,8 @@ def _ramps(slope_a=20e3, slope_b=15e3, vth_a=0.302, vth_b=0.297, td_a=0.4e-6, td
         ramp, steer, slope = (ca, sa, slope_a) if side == 0 else (cb, sb, slope_b)
         ramp[on] = v0 + slope * (t[on] - start)
         steer[on] = 0.0
+        held = (t >= stop) & (t < stop + 0.1e-6)     # the top holds until its discharge turns on
+        ramp[held] = v0 + slope * (stop - start)
     return t, ca, cb, sa, sb
 
 
@@ -92,7 +95,7 @@ def test_residuals_are_zero_on_the_equation_and_see_a_wrong_capacitance():
     ramps = []
     for i_a in p.i_points:
         c = {s: p.c_f[s] + p.cp_f[s] for s in "AB"}
-        half = {s: (c[s] * p.vth_v[s] + c[o] * 20e3 * 0.5e-6) / i_a for s, o in (("A", "B"), ("B", "A"))}
+        half = {s: (c[s] * (p.kick_v[s] + p.vth_v[s]) + c[o] * 20e3 * 0.5e-6) / i_a for s, o in (("A", "B"), ("B", "A"))}
         ramps.append({s: model.Charge(20e3, 0.5e-6, 0.0, half[s]) for s in "AB"})
     assert max(abs(x) for x in model.residuals(p, ramps)) < 1e-12
     wrong = _params(ca=2.2e-12)
@@ -109,6 +112,10 @@ def test_check_refuses_a_negative_parameter():
     p.td_s["A"][0] = -1e-7
     with pytest.raises(model.ModelError, match="td_A0"):
         p.check()
+    p = _params()
+    p.kick_v["A"] = -1e-4
+    with pytest.raises(model.ModelError, match="kick_A"):
+        p.check()
 
 
 # The model in Icarus against its equation
@@ -118,6 +125,7 @@ def _params(ca=2.0e-12, cb=2.1e-12, cp=(10e-15, 20e-15), td_scale=1.0, sx_scale=
         r_ohm=22.6e6, vr_v=0.298, k_base=2.87, k_bit=[0.00848 * 2 ** b for b in range(8)], range_ratio=1.49,
         lambda_per_v=0.14, v_iout_ref=0.36, i_points=[21e-9, 35e-9, 56e-9], v_iout=[0.34, 0.358, 0.376],
         c_f={"A": ca, "B": cb}, cp_f={"A": cp[0], "B": cp[1]}, vth_v={"A": 0.301, "B": 0.2985},
+        kick_v={"A": 0.0004, "B": 0.0003},
         slope={"A": [x * sx_scale for x in (6e3, 10e3, 17e3)], "B": [x * sx_scale for x in (5.8e3, 9.6e3, 16e3)]},
         td_s={"A": [x * td_scale for x in (0.64e-6, 0.48e-6, 0.37e-6)],
               "B": [x * td_scale for x in (0.62e-6, 0.47e-6, 0.36e-6)]})
@@ -131,7 +139,7 @@ def _i_dac(p: model.Params, r: int, c: int) -> float:
 
 
 def _equation(p: model.Params, r: int, c: int) -> float:
-    """T = sum over both ramps of (C + C_p)(VTH + s_x t_d)/I_DAC, s_x and t_d straight in ln(I),
+    """T = sum over both ramps of (C + C_p)(VK + VTH + s_x t_d)/I_DAC, s_x and t_d straight in ln(I),
     I_DAC = k VR/R less LAMBDA (V_IOUT - VIOUT_REF), V_IOUT straight in ln(current)."""
     i_dac = _i_dac(p, r, c)
     total = 0.0
@@ -140,7 +148,7 @@ def _equation(p: model.Params, r: int, c: int) -> float:
         x = math.log(i_dac / p.i_points[j]) / math.log(p.i_points[j + 1] / p.i_points[j])
         sx = p.slope[s][j] + (p.slope[s][j + 1] - p.slope[s][j]) * x
         td = p.td_s[s][j] + (p.td_s[s][j + 1] - p.td_s[s][j]) * x
-        total += (p.c_f[s] + p.cp_f[s]) * (p.vth_v[s] + sx * td) / i_dac
+        total += (p.c_f[s] + p.cp_f[s]) * (p.kick_v[s] + p.vth_v[s] + sx * td) / i_dac
     return 1 / total
 
 

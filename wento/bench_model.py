@@ -45,6 +45,7 @@ def main() -> None:
         bench.figure(f"c_{s}_pf", params.c_f[side] * 1e12)
         bench.figure(f"cp_{s}_ff", params.cp_f[side] * 1e15)
         bench.figure(f"vth_{s}_mv", params.vth_v[side] * 1e3)
+        bench.figure(f"kick_{s}_mv", params.kick_v[side] * 1e3)
         for i, (slope, td) in enumerate(zip(params.slope[side], params.td_s[side])):
             bench.figure(f"sx_{s}{i}_mv_us", slope * 1e-3)
             bench.figure(f"td_{s}{i}_us", td * 1e6)

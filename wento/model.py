@@ -60,14 +60,11 @@ def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.nd
 
 # Ramp block figures
 
-SLOPE_SPAN = 0.01          # s_x over the last 10 mV below VTH
-
-
 @dataclass(frozen=True)
 class Charge:
-    slope: float       # s_x, V/s, over the last SLOPE_SPAN below VTH
+    slope: float       # s_x, V/s: the ramp's rise from its VTH crossing to its steer off, over t_d
     td_s: float        # VTH crossing to its own steer off
-    v0_v: float        # the ramp's level as its steer turns on (a check: near 0)
+    v0_v: float        # the ramp's level as its steer turns on: below 0 V by the switches' charge
     half_s: float      # the other ramp's VTH crossing to this one's
 
 
@@ -76,11 +73,10 @@ def ramp_charges(t, ramp, steer, other_ramp, other_steer, vth: float, other_vth:
     """One ramp's charge cycles cycles[0]..cycles[1] (1 = the first one after the other ramp's).
 
     Each runs from its steer turning on (steer gate falling through VDD/2) to its VTH crossing;
-    t_d ends as its steer gate rises through VDD/2."""
+    t_d ends as its steer gate rises through VDD/2, and s_x t_d is the ramp's rise over it."""
     ons = crossings(t, steer, vdd / 2, rising=False)
     offs = crossings(t, steer, vdd / 2, rising=True)
     tops = crossings(t, ramp, vth, rising=True)
-    lows = crossings(t, ramp, vth - SLOPE_SPAN, rising=True)
     other_ons = crossings(t, other_steer, vdd / 2, rising=False)
     other_tops = crossings(t, other_ramp, other_vth, rising=True)
 
@@ -93,11 +89,11 @@ def ramp_charges(t, ramp, steer, other_ramp, other_steer, vth: float, other_vth:
         before = other_ons[other_ons < on]
         if not len(before):
             continue
-        top, low, off = first_after(tops, on), first_after(lows, on), first_after(offs, on)
+        top, off = first_after(tops, on), first_after(offs, on)
         prev_top = first_after(other_tops, before[-1])
-        if None in (top, low, off, prev_top) or not (low < top < off) or prev_top > top:
+        if None in (top, off, prev_top) or not top < off or prev_top > top:
             break
-        charges.append(Charge(slope=SLOPE_SPAN / (top - low), td_s=off - top,
+        charges.append(Charge(slope=(float(np.interp(off, t, ramp)) - vth) / (off - top), td_s=off - top,
                               v0_v=float(np.interp(on, t, ramp)), half_s=top - prev_top))
     first, last = cycles
     if len(charges) < last:
@@ -132,6 +128,7 @@ class Params:
     v_iout: list[float]            # IOUT's mean level over whole periods at each
     c_f: dict[str, float]          # "A", "B": MIM alone
     cp_f: dict[str, float]         # the loaded ramp node beyond the MIM
+    kick_v: dict[str, float]       # the ramp's level below 0 V as its steer turns on
     vth_v: dict[str, float]        # each comparator's threshold
     slope: dict[str, list[float]]  # s_x at each current, V/s
     td_s: dict[str, list[float]]   # t_d at each current
@@ -145,7 +142,8 @@ class Params:
         named.update({f"i_point{i}": v for i, v in enumerate(self.i_points)})
         named.update({f"v_iout{i}": v for i, v in enumerate(self.v_iout)})
         for s in "AB":
-            named.update({f"c_{s}": self.c_f[s], f"cp_{s}": self.cp_f[s], f"vth_{s}": self.vth_v[s]})
+            named.update({f"c_{s}": self.c_f[s], f"cp_{s}": self.cp_f[s], f"vth_{s}": self.vth_v[s],
+                          f"kick_{s}": self.kick_v[s]})
             named.update({f"slope_{s}{i}": v for i, v in enumerate(self.slope[s])})
             named.update({f"td_{s}{i}": v for i, v in enumerate(self.td_s[s])})
         bad = {name: value for name, value in named.items() if not (math.isfinite(value) and value > 0)}
@@ -158,7 +156,8 @@ class Params:
             x = [math.log(v) for v in self.i_points]
             j = 0 if i_dac <= self.i_points[1] else 1
             return values[j] + (values[j + 1] - values[j]) * (math.log(i_dac) - x[j]) / (x[j + 1] - x[j])
-        return (self.c_f[side] + self.cp_f[side]) * (self.vth_v[side] + at(self.slope[side]) * at(self.td_s[side])) / i_dac
+        return ((self.c_f[side] + self.cp_f[side]) * (self.kick_v[side] + self.vth_v[side]
+                + at(self.slope[side]) * at(self.td_s[side])) / i_dac)
 
     def k(self, range_bit: int, code: int) -> float:
         k = self.k_base + sum(self.k_bit[b] for b in range(BITS) if code >> b & 1)
@@ -173,7 +172,7 @@ class Params:
         items += [(f"VIOUT{i}", v) for i, v in enumerate(self.v_iout)]
         for side in "AB":
             items += [(f"C{side}_F", self.c_f[side]), (f"CP{side}_F", self.cp_f[side]),
-                      (f"VTH{side}_V", self.vth_v[side])]
+                      (f"VK{side}_V", self.kick_v[side]), (f"VTH{side}_V", self.vth_v[side])]
             items += [(f"SX{side}{i}", s) for i, s in enumerate(self.slope[side])]
             items += [(f"TD{side}{i}", d) for i, d in enumerate(self.td_s[side])]
         items += [("JITTER_S", jitter_s)]
@@ -354,7 +353,7 @@ THRESHOLD_A = 1e-9          # the slow ramp: 0.5 mV/us into 2 pF, so t_d adds ab
 def run_threshold(setup: spice.Setup, c_iout: float) -> dict[str, float]:
     """Each comparator's VTH: the ramp's level at its output's rise, on a slow ramp (the second and
     third charges of each side)."""
-    stop = 2 * 2.6e-12 * setup.vref / THRESHOLD_A * 2.2
+    stop = 2 * 2.6e-12 * setup.vref / THRESHOLD_A * 3
     t, w = _ramp_waveform(setup, THRESHOLD_A, c_iout, "threshold", stop, 0.2e-6)
     vth = {}
     for side, ramp, out in (("A", w["ca"], w["cmpa"]), ("B", w["cb"], w["cmpb"])):
@@ -390,7 +389,8 @@ def residuals(params: Params, ramps: list[dict]) -> list[float]:
     for i_a, r in zip(params.i_points, ramps):
         for side, other in (("A", "B"), ("B", "A")):
             c_tot = {s: params.c_f[s] + params.cp_f[s] for s in "AB"}
-            half = (c_tot[side] * params.vth_v[side] + c_tot[other] * r[other].slope * r[other].td_s) / i_a
+            half = (c_tot[side] * (params.kick_v[side] + params.vth_v[side])
+                    + c_tot[other] * r[other].slope * r[other].td_s) / i_a
             out.append(half / r[side].half_s - 1)
     return out
 
@@ -421,13 +421,11 @@ def block_params(setup: spice.Setup) -> Params:
     params = Params(
         r_ohm=vr / ir, vr_v=vr, k_base=k_base, k_bit=k_bit, range_ratio=range_ratio,
         lambda_per_v=lam, v_iout_ref=mid["v_iout"], i_points=points, v_iout=[r["v_iout"] for r in ramps],
-        c_f=c_mim, cp_f=c_p, vth_v=vth,
+        c_f=c_mim, cp_f=c_p, vth_v=vth, kick_v={s: -float(np.mean([r[s].v0_v for r in ramps])) for s in "AB"},
         slope={s: [r[s].slope for r in ramps] for s in "AB"},
         td_s={s: [r[s].td_s for r in ramps] for s in "AB"},
         extra={"c_iout_f": c_iout, "v_iout_v": mid["v_iout"],
                "k_check_r0_c255": k_of(0, 255), "k_check_r1_c000": k_of(1, 0), "k_check_r1_c255": k_of(1, 255)})
-    for s in "AB":
-        params.extra[f"v0_{s.lower()}_mv"] = float(np.mean([r[s].v0_v for r in ramps])) * 1e3
     params.check()
     res = residuals(params, ramps)
     params.extra["residual_pct"] = max(abs(x) for x in res) * 100

@@ -44,7 +44,7 @@ document, a margin or the reach of a check.
        started within 0.6 mV of 0 at tt, ss_cold and ff_hot (ramp bench, by hand and by
        ``signoff sim``, 2026-12-25).
    * - R3, DAC gate line too heavy for a plain Miller stage
-     - Units sized for 5 % give C_VG of about 90 pF, so VG settles in 2.6 ms at tt and 4.9 ms at
+     - Units sized for σ(unit) of 5 % give C_VG of about 90 pF, so VG settles in 2.6 ms at tt and 4.9 ms at
        ss_cold against the 2 ms startup row.
      - critical
      - C_VG at most 50 pF, a nulling resistor, and the op-amp's power-on clamp of its pair gate

@@ -1,4 +1,4 @@
-* power: whole oscillator at code 255, mean power of every supply over ten whole cycles
+* power: whole oscillator at code 255 or its trimmed setting, mean power of every supply over ten whole cycles
 .include circuits/wento_osc.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -9,16 +9,31 @@ VREF vrefs 0 {vref}
 RREF vrefs vref 10k  $ the patch's source
 
 * trim setting
-* code 255, RANGE 0: the largest DAC current bounds every trimmed code
-RT0 vddd t0 1k  $ the register's output
-RT1 vddd t1 1k
-RT2 vddd t2 1k
-RT3 vddd t3 1k
-RT4 vddd t4 1k
-RT5 vddd t5 1k
-RT6 vddd t6 1k
-RT7 vddd t7 1k
-RRANGE 0 range 1k
+* code 255, RANGE 0: the largest DAC current bounds every trimmed code; with trimmed = 1 the setting
+* each corner trims to (trim bench): RANGE 0 code 28 at tt, RANGE 0 code 143 at ss_cold (0.55 V),
+* RANGE 1 code 69 at ff_hot (0.65 V)
+.param trimmed = 0
+.param rng = {trimmed ? (vdd > 0.625 ? 1 : 0) : 0}
+.param code = {trimmed ? (vdd < 0.575 ? 143 : (vdd > 0.625 ? 69 : 28)) : 255}
+* each bit to VDDD or VSS through 1 kohm, as the register's output drives it
+RT0H vddd t0 {(floor(code/1)-2*floor(code/2)) > 0.5 ? 1k : 1e15}
+RT0L t0 0 {(floor(code/1)-2*floor(code/2)) > 0.5 ? 1e15 : 1k}
+RT1H vddd t1 {(floor(code/2)-2*floor(code/4)) > 0.5 ? 1k : 1e15}
+RT1L t1 0 {(floor(code/2)-2*floor(code/4)) > 0.5 ? 1e15 : 1k}
+RT2H vddd t2 {(floor(code/4)-2*floor(code/8)) > 0.5 ? 1k : 1e15}
+RT2L t2 0 {(floor(code/4)-2*floor(code/8)) > 0.5 ? 1e15 : 1k}
+RT3H vddd t3 {(floor(code/8)-2*floor(code/16)) > 0.5 ? 1k : 1e15}
+RT3L t3 0 {(floor(code/8)-2*floor(code/16)) > 0.5 ? 1e15 : 1k}
+RT4H vddd t4 {(floor(code/16)-2*floor(code/32)) > 0.5 ? 1k : 1e15}
+RT4L t4 0 {(floor(code/16)-2*floor(code/32)) > 0.5 ? 1e15 : 1k}
+RT5H vddd t5 {(floor(code/32)-2*floor(code/64)) > 0.5 ? 1k : 1e15}
+RT5L t5 0 {(floor(code/32)-2*floor(code/64)) > 0.5 ? 1e15 : 1k}
+RT6H vddd t6 {(floor(code/64)-2*floor(code/128)) > 0.5 ? 1k : 1e15}
+RT6L t6 0 {(floor(code/64)-2*floor(code/128)) > 0.5 ? 1e15 : 1k}
+RT7H vddd t7 {(floor(code/128)-2*floor(code/256)) > 0.5 ? 1k : 1e15}
+RT7L t7 0 {(floor(code/128)-2*floor(code/256)) > 0.5 ? 1e15 : 1k}
+RRANGEH vddd range {rng > 0.5 ? 1k : 1e15}
+RRANGEL range 0 {rng > 0.5 ? 1e15 : 1k}
 
 * device under test
 Xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 range clk vddd wento_osc
@@ -58,11 +73,17 @@ let p_vdd  = -qdd*vddv/span*1e9
 let p_vddd = -qddd*vdigv/span*1e9
 let p_ref  = -qref*vrefv/span*1e9
 let p_all  = p_vdd + p_vddd + p_ref
-let f255   = 10/span/1e3
+let f_run  = 10/span/1e3
+let i_vdd_na = p_vdd/vddv
+let i_vddd_pa = p_vddd/vdigv*1e3
+let i_vref_pa = p_ref/vrefv*1e3
 echo "power_nw = $&p_all"
+echo "i_vdd_na = $&i_vdd_na"
+echo "i_vddd_pa = $&i_vddd_pa"
+echo "i_vref_pa = $&i_vref_pa"
 echo "vdd_nw = $&p_vdd"
 echo "vddd_nw = $&p_vddd"
 echo "vref_nw = $&p_ref"
-echo "f255_khz = $&f255"
+echo "f_khz = $&f_run"
 .endc
 .end

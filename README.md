@@ -30,17 +30,26 @@ customer's, with its locked limits in `signoff/wento.limits.toml`. Datasheet: `d
    SCK, SDI, CS_N, RST_N ─► wento_trim (SPI mode 0, 9 bits, double-buffered, on VDDD) ─► RANGE, T7..T0
 ```
 
-Ports of the macro (`wento_osc`):
+The analog core and the trim register are two cells today; the macro's top cell that joins them
+(RANGE and T0..T7 then become internal nets) is the next stage. Ports of the analog core
+(`wento_osc`, `circuits/wento_osc.spice`):
 
 | port | direction | meaning |
 |---|---|---|
 | VDD, VSS | supply | 0.55 to 0.65 V |
 | VREF | in | the patch's 0.3 V reference (through its 10 kΩ) |
 | T0..T7 | in | trim code, 0 or VDDD, from the trim register |
-| RANGE | in | range bit, 0 or VDDD, stored with the code: at VDDD it adds the DAC's range segment (60 of MP's 181 units), lowering f by about 1.49×; VDDD off reads as RANGE 0, code 0 |
+| RANGE | in | range bit, 0 or VDDD, stored with the code: at VDDD it adds the DAC's range segment (60 of MP's 181 units), which divides the DAC current by 1.490 at every code and the frequency by 1.470 to 1.482 (by corner); VDDD off reads as RANGE 0, code 0 |
 | CLK | out | 32.768 kHz, 0 to VDD, to the sleep counter on VDD |
-| VDDD | supply | the trim register's 1.6 to 1.95 V domain (gates of the bit and range switches) |
-| SCK, SDI, CS_N, RST_N | in | the trim register's write port on VDDD (`wento_trim`): one 9-bit SPI mode 0 frame, RANGE then T7..T0; RST_N gives RANGE 0, code 128 |
+| VDDD | supply | the trim register's 1.6 to 1.95 V rail (gates of the bit and range switches) |
+
+Ports of the trim register (`wento_trim`, `rtl/wento_trim.sv`, on VDDD):
+
+| port | direction | meaning |
+|---|---|---|
+| RST_N | in | asynchronous reset, active low: RANGE 0, code 128 |
+| SCK, SDI, CS_N | in | SPI mode 0 write port: one 9-bit frame, RANGE then TRIM[7] to TRIM[0], loaded whole on CS_N's rising edge |
+| RANGE, TRIM[7:0] | out | to the core's RANGE and T7..T0 |
 
 One file a block in `circuits/` (hand-written SPICE subcircuits, reasons for sizes beside the
 devices); the top `circuits/wento_osc.spice` wires them (nets: `docs/blocks.md`).

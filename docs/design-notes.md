@@ -298,3 +298,22 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   no final line. The command bench already failed on the missing line, but the test gave no
   reason. Fix: a watchdog at 10 ms of simulated time (the test takes about 0.09 ms) prints a FAIL
   line and ends the test before its final line.
+
+## The model as the charge it counts (`signoff sim signoff/wento.toml model` and `benches/records.toml model_params`, 2026-12-25)
+- **The residual model saw no wrong capacitance.** C_p and t_d were what was left of the ramp
+  block's half periods (C_p = -20.2 fF in the typical set), so doubling the MIM's C moved no model
+  frequency. Cause: a fit absorbs any error of its own inputs. Fix: every term now comes from its
+  own block (C from the MIM, C_p from the loaded ramp node's .ac over 0 to VREF, VTH from a slow
+  ramp, s_x and t_d from the ramp block at the crossing), and the ramp block's half periods only
+  check the equation (row model_residual, at most 0.2 %).
+- **The first charge equation missed 0.44 % at ff_hot.** With T/2 = (C + C_p)(VTH + s_x t_d)/I and
+  s_x taken over the last 10 mV below VTH, the residual read 0.14 % at tt and 0.44 % at ff_hot
+  (equation short). Cause: each ramp starts its charge below 0 V (0.26 mV at tt, 0.41 mV at
+  ff_hot), pulled down by the charge of its discharge switch turning off and its steer turning
+  on, and the slope through t_d is not the slope just below VTH. Fix: a start level VK (positive,
+  the ramp's level below 0 V as its steer turns on) and s_x t_d taken as the ramp's rise from its
+  VTH crossing to its steer off. Residual 0.036 % at ss_cold, 0.070 % at ff_hot; agreement with
+  the transistors 0.11 % at ss_cold, 0.19 % at ff_hot.
+- **The slow-ramp threshold block ran out of charges at ss_cold.** Comparator B had tripped once
+  where two were needed: the first charge also fills IOUT's 2.3 pF from 0 V, so it takes twice as
+  long. Fix: a run of three charge times of each side, not 2.2.

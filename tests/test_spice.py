@@ -44,6 +44,21 @@ def test_setup_reads_header(setup):
     assert s.top.name == "wento_osc.spice" and s.run_dir.is_dir()
 
 
+@pytest.mark.parametrize("line, sample", [(".param MC_MM_SWITCH=1\n", True), (".param MC_MM_SWITCH=0\n", False)])
+def test_mismatch_sample_read_from_the_header(setup, line, sample):
+    s, _ = setup
+    s.header.write_text(HEADER + line)
+    assert spice.mismatch_sample(s) is sample
+
+
+@pytest.mark.parametrize("extra", ["", ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=0\n", ".param MC_MM_SWITCH=x\n"])
+def test_mismatch_sample_missing_doubled_or_garbled_fails(setup, extra):
+    s, _ = setup
+    s.header.write_text(HEADER + extra)
+    with pytest.raises(spice.SimulationError, match="MC_MM_SWITCH"):
+        spice.mismatch_sample(s)
+
+
 def test_setup_refuses_disagreement(setup):
     _, env = setup
     with pytest.raises(spice.SimulationError, match="SIGNOFF_VDD = 0.55 but"):
@@ -209,6 +224,7 @@ def test_bench_trim_figures(monkeypatch, capsys, crossing, in_range, setting, ru
     fake = FakeCircuit(crossing, in_range)
     monkeypatch.setattr(spice, "steady_frequency", fake)
     monkeypatch.setattr(spice.Setup, "from_env", classmethod(lambda cls, env=None: None))
+    monkeypatch.setattr(spice, "mismatch_sample", lambda setup: False)
     with pytest.raises(SystemExit) as stop:
         bench.run(bench_trim.main)
     assert stop.value.code == 0
@@ -227,6 +243,20 @@ def test_bench_trim_figures(monkeypatch, capsys, crossing, in_range, setting, ru
         assert out[f"span_up{suffix}_pct"] == pytest.approx((f255 / f128 - 1) * 100, rel=1e-5)
     assert list(out) == ["error_pct", "code", "range", "f_hz", "bracketed", "span_down_pct", "span_up_pct",
                          "span_down_other_pct", "span_up_other_pct"]
+
+
+def test_bench_trim_mismatch_sample_stops_at_its_trim(monkeypatch, capsys):
+    from wento import bench_trim
+    fake = FakeCircuit(100.2, 0)
+    monkeypatch.setattr(spice, "steady_frequency", fake)
+    monkeypatch.setattr(spice.Setup, "from_env", classmethod(lambda cls, env=None: None))
+    monkeypatch.setattr(spice, "mismatch_sample", lambda setup: True)
+    with pytest.raises(SystemExit) as stop:
+        bench.run(bench_trim.main)
+    assert stop.value.code == 0
+    out = figures(capsys.readouterr().out)
+    assert [(r, c) for r, c, _, _ in fake.calls] == [(0, 0), (0, 255), (0, 100), (0, 101)]
+    assert list(out) == ["error_pct", "code", "range", "f_hz", "bracketed"]
 
 
 def test_run_length_knows_range_1_is_slower(monkeypatch):

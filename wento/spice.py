@@ -105,6 +105,14 @@ class Setup:
         return setup
 
 
+def mismatch_sample(setup: Setup) -> bool:
+    """Whether the header draws a mismatch sample (the kit's MC_MM_SWITCH = 1) or is a nominal corner."""
+    found = re.findall(r"(?mi)^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", setup.header.read_text())
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise SimulationError(f"{setup.header}: expected one .param MC_MM_SWITCH of 0 or 1, found {found}")
+    return found[0] == "1"
+
+
 def header_at(setup: Setup, temp: float | None = None, vdd: float | None = None, tag: str = "") -> Setup:
     """A Setup whose header is the original with .temp and .param vdd rewritten (written into run_dir)."""
     temp = setup.temp if temp is None else temp

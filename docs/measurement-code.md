@@ -145,3 +145,19 @@ python3 -m wento.ci_record RUN_TSV OUT.md: RUN_TSV is .ci/run's own log of the r
 each configuration's wall time and exit code); OUT.md gets the commit, the wall times, each
 configuration's verdict, its checks and every spec item with its text. Anything missing or
 unreadable stops it: a record is never written from part of a run.
+## `wento/bench_trim.py`
+
+Command bench `trim` (rows trim_typical, trim_every_corner, trim_every_seed, trim_span_down,
+trim_span_up). It runs the trim procedure (wento/trim.py) on the whole circuit at the header's
+corner: it picks the range bit, then the code. At a nominal corner it then measures code 128 of
+the range it trimmed to, and codes 0, 128 and 255 of the other range (each setting is simulated
+once; the trim's own runs are reused). A mismatch sample (the header's MC_MM_SWITCH = 1) stops
+after its trim, because the span rows hold the nominal corners only. It prints:
+
+| figure | meaning |
+|---|---|
+| error_pct | \|f/32768 − 1\| × 100 at the returned setting |
+| code, range, f_hz | the returned setting and its frequency |
+| bracketed | 1 or 0 |
+| span_down_pct, span_up_pct | (1 − f(0)/f(128)) × 100 and (f(255)/f(128) − 1) × 100 in the range the part trims to (nominal corners) |
+| span_down_other_pct, span_up_other_pct | the same in the other range (nominal corners) |

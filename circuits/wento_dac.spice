@@ -39,4 +39,15 @@ XS4 VDD T4 S4 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 as=1.949 ad=1.949 ps=14.0
 XS5 VDD T5 S5 VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.5 as=3.898 ad=3.898 ps=27.46 pd=27.46
 XS6 VDD T6 S6 VSS sky130_fd_pr__nfet_01v8 w=26.88 l=0.5 as=7.795 ad=7.795 ps=54.34 pd=54.34
 XS7 VDD T7 S7 VSS sky130_fd_pr__nfet_01v8 w=53.76 l=0.5 as=15.59 ad=15.59 ps=108.1 pd=108.1
+
+* off-source pull-downs
+XD0 VSS T0 S0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ pulls an off bit's source low: afloat, its wiring drains through the off units into IOUT for milliseconds
+XD1 VSS T1 S1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XD2 VSS T2 S2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XD3 VSS T3 S3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XD4 VSS T4 S4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XD5 VSS T5 S5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XD6 VSS T6 S6 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XD7 VSS T7 S7 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XDR VSS RANGE SR VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends wento_dac

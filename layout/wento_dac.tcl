@@ -150,6 +150,11 @@ foreach {net gate w} $switches {
     select top cell
     set swbox($net) [box values]
 }
+# off-source pull-downs: one pfet a source net, gate contact below, as the schematic
+load wento_dac_pd
+box values 0 0 0 0
+sky130::sky130_fd_pr__pfet_01v8_lvt_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults] \
+    {w 1 l 0.5 m 1 nf 1 guard 0 topc 0 botc 1 full_metal 1}]
 load wento_dac
 snap internal
 
@@ -318,10 +323,9 @@ foreach {net gate w} $switches {
     set x [expr {$x + $gx2}]
 }
 # m2 buses under the switches: VDD on every drain, each source to its spine
-set buses {VDD S0 S1 S2 S3 S4 S5 S6 S7 SR}
+set buses {VDD S0 S1 S2 S3 S4 S5 S6 S7 SR VSS}
 set i 0
 foreach n $buses {set by($n) [expr {$GTOP - $hmax - 2.0 - 0.7*$i}]; incr i}
-set YB [expr {$by(SR) - 0.5}]
 foreach {net gate w} $switches {
     set x $swx($net)
     set db [expr {$swy($net) - 0.155 - $w/2.0}]   ;# diffusion bottom of the switch
@@ -333,9 +337,46 @@ foreach {net gate w} $switches {
     set swgy($net) $gy
 }
 set xbmax [expr {$x + 1.0}]
+
+# pull-downs below the buses, each under its switch: source up to its bus, drain up to VSS,
+# gate down from the switch's gate on m3
+lassign $swbox(S0) bx1
+set xvss [expr {$swx(S0) + $bx1/200.0 - 0.82}]
+set xvdd [expr {$xvss - 0.7}]
+set xs(VSS) $xvss
+set PDY [expr {$by(VSS) - 2.0}]
+set PDG [expr {$PDY - 0.64}]
+set PDT [expr {$PDY - 1.6}]
+foreach {net gate w} $switches {
+    set x $swx($net)
+    place wento_dac_pd $x $PDY
+    foreach {cx n} [list [expr {$x-0.395}] VSS [expr {$x+0.395}] $net] {
+        rect m1 [expr {$cx-0.115}] [expr {$PDY+0.67}] [expr {$cx+0.115}] [expr {$by($n)+0.13}]
+        v1 $cx $by($n)
+    }
+    foreach y [list $swgy($net) $PDG] {
+        v1 $x $y
+        v2 $x $y
+    }
+    rect m3 [expr {$x-0.15}] [expr {$PDG-0.15}] [expr {$x+0.15}] [expr {$swgy($net)+0.15}]
+}
+# their VSS from the switches' guard rings, their n-well tap to VDD
+rect li [expr {$xvss-0.2}] [expr {$GTOP-0.17}] [expr {$swx(S0) + $bx1/200.0 + 0.3}] $GTOP
+mc $xvss [expr {$GTOP-0.085}]
+rect m1 [expr {$xvss-0.115}] [expr {$by(VSS)-0.13}] [expr {$xvss+0.115}] [expr {$GTOP-0.085}]
+v1 $xvss $by(VSS)
+rect nsd [expr {$xvdd-0.3}] [expr {$PDT-0.205}] $xbmax [expr {$PDT+0.205}]
+rect nsc [expr {$xvdd-0.1}] [expr {$PDT-0.085}] [expr {$xbmax-0.2}] [expr {$PDT+0.085}]
+rect li  [expr {$xvdd-0.2}] [expr {$PDT-0.085}] [expr {$xbmax-0.1}] [expr {$PDT+0.085}]
+mc $xvdd $PDT
+rect m1 [expr {$xvdd-0.115}] [expr {$PDT-0.085}] [expr {$xvdd+0.115}] [expr {$by(VDD)+0.13}]
+v1 $xvdd $by(VDD)
+rect nwell [expr {$xvdd-0.7}] [expr {$PDT-0.6}] [expr {$xbmax+0.4}] [expr {$PDY+1.1}]
+set YB [expr {$PDT - 0.6}]
+
 foreach n $buses {
     rect m2 [expr {$xs($n)-0.2}] [expr {$by($n)-0.15}] $xbmax [expr {$by($n)+0.15}]
-    v2 $xs($n) $by($n)
+    if {$n ne "VSS"} {v2 $xs($n) $by($n)}
 }
 foreach n $spines {
     set yb [expr {$n in $buses ? $by($n) - 0.3 : ($n eq "VRP" ? $ycoll - 0.3 : $Y0 + $TAPY)}]

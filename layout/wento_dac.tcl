@@ -1,4 +1,4 @@
-# wento_dac: common-centroid PMOS mirror array with its nine source switches, drawn from the kit's generators
+# wento_dac: common-centroid PMOS mirror array with its nine source switches and pull-downs, drawn from the kit's generators
 #
 # Unit map (made by make_map below from the group sizes; build/layout/wento_dac.map holds the
 # drawn copy). 15 x 52 active units inside one ring of dummies; rows 51..26 on the left, 25..0 on the
@@ -47,7 +47,8 @@
 # their net under the row, and tracks reach m3 spines left of the array; a VDD line under each
 # IOUT track shields it from the next row's gates (IOUT to VG 0.11 pF). VRP instead rises on m3
 # straps over the band's drain columns to one m2 track in row 19. The bit, range and VDD spines
-# run down to m2 buses on the switches' columns below the array.
+# run down to m2 buses on the switches' columns below the array. Under the buses, each source net
+# has its pull-down pfet in one n-well strip, its gate taken from the switch's gate on m3.
 
 set out [expr {[info exists env(WENTO_LAYOUT_DIR)] ? $env(WENTO_LAYOUT_DIR) : "build/layout"}]
 file mkdir $out

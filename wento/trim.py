@@ -19,6 +19,11 @@ so T/2 (or 1/f) is exactly linear in x = 1/(B + code), whatever the comparator d
 4. Say when that pair does not bracket the target (a non-monotonic step, or a prediction more
    than one code out): the result's `bracketed` is False and a warning is given.
 
+Each frequency is measured no sooner than 2 ms after its setting is written: by then the DAC's
+current lies within 0.02 % of its settled value after any write, in either range and at every
+corner (row dac_write_settle; the slowest write, RANGE 0 to 1, needs 1.7 ms at tt while the
+V-to-I loop takes up the range segment's current).
+
 A dead run (no crossings, f = 0, negative, NaN or inf) is refused, never turned into a code.
 Frequencies per setting come from a callable f(range, code) (a simulation) or from a measurement
 file of "range code frequency_hz" lines (the tester's input).

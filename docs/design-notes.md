@@ -269,3 +269,29 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   of IOUT; at the lowest current the steer needs less Vsg, IOUT sits 26 mV lower and the units give
   0.36 % more. Fix: LAMBDA from the loop block and IOUT's running level against the current from
   the ramp block: 0.089 / 0.166 / 0.252 % at ss_cold / tt / ff_hot.
+
+## DAC write settling (`signoff sim signoff/wento.toml dac_write --corner tt|ss_cold|ff_hot --samples 0`, 2026-12-25)
+- **The drawn array missed 0.02 % 2 ms after a write: 0.047 / 0.044 / 0.048 % at tt / ss_cold /
+  ff_hot (commit 6519fee), the worst write 255 to 0 (+0.047 % at tt), 128 to 127 at +0.041 %.**
+  Cause: an off bit's source floated, and its wiring (s7 2.12 pF, s6 1.70 pF, all eight 6.0 pF)
+  drained through the bit's off units into IOUT. A floating source falls by U_T in ln(I) for each
+  U_T, so after a few hundred µs its current is about C·U_T/t whatever it started from: 5 pA at 2 ms
+  for 0.4 pF, which is 0.02 % of code 0 in RANGE 1 (25.6 nA). Less wiring would have had to reach
+  0.4 pF for all eight sources together, so it was not tried. Fix: each source net (S0..S7, SR)
+  has a pfet_01v8_lvt pull-down (W 1, L 0.5) to VSS, gated by its own bit: when the bit is off the
+  source sits within a few mV of VSS, where an off unit carries about 1e-7 of an on unit in either
+  direction at IOUT = 0.15 V. Result (commit a17842c): 0.0108 / 0.0088 / 0.0006 %, the worst now
+  RANGE 0 to 1, which is the V-to-I loop taking up the range segment's 60 units (1.7 ms to stay
+  within 0.02 % at tt). The pull-downs add 2 to 3 fF to each source net and leave IOUT (2.10 pF),
+  VG (6.53 pF) and VRP (0.29 pF) as they were.
+- **The held source's current alternated by ±20 % on every other step after a write, while every
+  node voltage stood still.** Cause: trapezoidal integration rings in the current of a voltage
+  source that holds a node with capacitance on it. Fix: the bench runs with method=gear; the
+  setting held from the op to 1 ms then reads within 1e-5 % of its op at every corner.
+- **With the pull-downs in the netlist, dac_step_drawn's ten samples read 0.311 to 0.507 %
+  (before: 0.314 to 0.464 %).** Cause: the merged netlist listed the new devices among the units,
+  so every unit drew another mismatch value at the same seed. Fix: layout/merge_extracted.py puts
+  the pull-downs last. The same ten parts then read 0.315 to 0.470 % (`signoff sim
+  signoff/wento_dac.toml dac_alone --corner tt --samples 10`): each sample's largest step, always a
+  carry, grows by 0.0004 to 0.006 %, because a floating off source used to leak a little of its
+  switch's current into IOUT through the off units.

@@ -1,33 +1,4 @@
-"""The trim procedure: choose the range bit and the 8-bit code that bring the clock to 32.768 kHz.
-
-A setting is (range, code): RANGE 1 switches more units into the DAC mirror's input, so at every
-code the frequency is about 1.5 times lower than in RANGE 0; the two ranges overlap. In each range
-the half period is
-
-    T/2 = a / (B + code) + t_d        B = 336, the DAC's base mirror in units,
-
-so T/2 (or 1/f) is exactly linear in x = 1/(B + code), whatever the comparator delay t_d.
-
-1. Measure the end codes 0 and 255 of RANGE 0, the register's reset range. If the target lies
-   beyond them, take RANGE 1 and measure its end codes. A target outside both ranges gives the
-   end setting whose frequency is closest, flagged as clamped and not bracketed; nothing more is
-   measured.
-2. In the range whose ends bracket the target, interpolate 1/f linearly in x between the two end
-   codes to the target and round to a code, clamped to 0..255.
-3. Measure the predicted code and its neighbour toward the error (the code one step in the
-   direction that moves f toward the target), and return the closer of the two, with its range.
-4. Say when that pair does not bracket the target (a non-monotonic step, or a prediction more
-   than one code out): the result's `bracketed` is False and a warning is given.
-
-Each frequency is measured no sooner than 2 ms after its setting is written: by then the DAC's
-current lies within 0.02 % of its settled value after any write, in either range and at every
-corner (row dac_write_settle; the slowest write, RANGE 0 to 1, needs 1.7 ms at tt while the
-V-to-I loop takes up the range segment's current).
-
-A dead run (no crossings, f = 0, negative, NaN or inf) is refused, never turned into a code.
-Frequencies per setting come from a callable f(range, code) (a simulation) or from a measurement
-file of "range code frequency_hz" lines (the tester's input).
-"""
+"""The trim procedure: the range bit and code for 32.768 kHz; each setting is measured 2 ms or more after its write."""
 
 from __future__ import annotations
 

@@ -120,9 +120,25 @@ width), 772 separate instances (right, but slow to simulate). Unit W·L = 20 µm
 
 **Drawn array** (`layout/wento_dac.tcl`, `make layout`; ![layout](wento_dac_layout.png)). 390.6 ×
 357.1 µm: the 780 unit slots (772 units, 8 filler dummies) in a 15 × 52 array inside one ring of
-dummies, every group point-symmetric about the centre, and the nine switches below it. MP and its
-range segment fill the 14 central rows, so that VRP, the loop's 30 MΩ node, needs no track through
-the other rows; a VDD line under each IOUT track keeps IOUT off the next row's gates. Extracted
+dummies, every group point-symmetric about the centre, and the nine switches below it. The map
+is made by the script (make_map) from the group sizes, and `build/layout/wento_dac.map` holds the
+drawn copy. Every slot (r, c) pairs with (51 − r, 14 − c), and both slots of a pair carry the same
+group, so each group's centroid is the array's centre and a linear gradient of Vt or oxide cancels
+in every ratio (MP : base + code, in both ranges). The odd units (bit 0, MP's 121st) are the one
+pair split between groups, on the two centre slots. MP and its range segment fill the 14 central
+rows (topped up with base pairs), so that VRP, the loop's 30 MΩ node, needs no track through the
+other rows. Elsewhere pairs are dealt along a serpentine to the group furthest behind its share,
+so the base and every bit are spread over the outer rows and interleaved. The dummy ring gives
+the edge units the same neighbours as the inner ones; dummies and fillers have gate, source and
+drain on VDD. Wiring: the gate strips of neighbouring units are joined on m1, and each run's
+first unit vias to one m2 VG line a row; each unit's source and drain columns drop on m1 to the m2
+track of their net under the row, and the tracks reach m3 spines left of the array. A VDD line
+under each IOUT track keeps IOUT off the next row's gates. VRP rises on m3 straps over the band's
+drain columns to one m2 track. The bit, range and VDD spines run down to m2 buses on the switches'
+columns below the array; under the buses each source net has its pull-down pfet in one n-well
+strip, its gate taken from its switch's gate on m3, so that an off bit's sources sit at VSS
+instead of floating (a floating source and its 0.1 to 2.1 pF of wiring drained into IOUT for
+milliseconds after a write). Extracted
 wiring (Magic, capacitance only): VG 6.5 pF (on top of the units' ~30 pF of gate), IOUT 2.1 pF
 (0.11 pF of it to VG), VRP 0.29 pF, SR 0.59 pF. Every bench of `signoff/wento.toml` that holds the
 DAC runs this extraction, with each group of parallel units merged into one kit device with m = N
@@ -208,7 +224,10 @@ leaks 100 nA/µm at ff_hot).
 ## The trim
 
 Once on the production tester (wento/trim.py; the tester's file holds "range code frequency_hz"
-lines):
+lines). Each setting is measured 2 ms or more after it is written: by then the DAC current lies
+within 0.02 % of its settled value after any write, in either range and at every corner (row
+dac_write_settle; the slowest write, RANGE 0 to 1, needs 1.7 ms at tt while the V-to-I loop takes
+up the range segment's current).
 
 1. Measure codes 0 and 255 of RANGE 0 (the register's reset range). If 32.768 kHz lies beyond
    them, measure codes 0 and 255 of RANGE 1.

@@ -395,32 +395,40 @@ worst of the four sets the rows.
 ### power: oscillator power
 
 The whole oscillator, `wento_osc`, at code 255 of RANGE 0, the largest DAC current, which bounds
-every trimmed code; CLK loaded by 20 fF and one kit inverter on VDD (R10). The latch starts from a
-stated state, as in the trim runs: Q high (ramp A charging) and both ramps empty. A transient of
-420 µs at a 0.2 µs step; the measures run in `.control`, where one measure can bound the next, and
-each is checked, since a failed `meas` keeps its old value. The window runs from the 3rd to the
-13th rising CLK edge (interpolated crossings of VDD/2): ten whole cycles, after the start's.
-Each source's current flows into its + node, so charge drawn from a supply reads negative and the
-power is −Q·V/window.
+every trimmed code; with `trimmed = 1` (row power_trimmed) at the setting each corner trims to
+(RANGE 0 code 28 at tt, RANGE 0 code 143 at ss_cold, RANGE 1 code 69 at ff_hot, picked from the
+corner's supply). Each bit is tied to VDDD or VSS through 1 kΩ, as the register's output drives it,
+so VDDD's current is the switches' gate leakage. CLK is loaded by 20 fF and one kit inverter on
+VDD. The latch starts from a stated state, as in the trim runs: Q high (ramp A charging) and both
+ramps empty. A transient of 420 µs at a 0.2 µs step; the measures run in `.control`, where one
+measure can bound the next, and each is checked, since a failed `meas` keeps its old value. The
+window runs from the 3rd to the 13th rising CLK edge (interpolated crossings of VDD/2): ten whole
+cycles, after the start's. Each source's current flows into its + node, so charge drawn from a
+supply reads negative and the power is −Q·V/window.
 
 | figure | unit | meaning |
 |---|---|---|
-| power_nw | nW | mean power from VDD, VDDD and VREF together; rows power (≤ 400 nW) and power_stretch (≤ 200 nW) |
+| power_nw | nW | mean power from VDD, VDDD and VREF together; rows power (≤ 400 nW) and power_stretch (≤ 200 nW) at tt, code 255; power_trimmed (printed) at each corner's trimmed setting |
 | vdd_nw, vddd_nw, vref_nw | nW | each supply's share |
-| f255_khz | kHz | the frequency over the window, at code 255 |
+| i_vdd_na, i_vddd_pa, i_vref_pa | nA, pA | each supply's mean current |
+| f_khz | kHz | the frequency over the window |
 
-The rows hold at tt, 0.6 V, 27 °C alone, where the specification gives power.
+The specification gives power at tt, 0.6 V, 27 °C alone; power_trimmed gates nothing.
 
 ### ramp: ramps, comparators and latch
 
-`wento_ramp`, two `wento_cmp` and `wento_latch` on VDDC, fed by a DAC stand-in: a current
-`iout_dc` (39 nA, the DAC's typical current; 1 ns rise from t = 0) into IOUT with 0.3 pF for the
-DAC units' drains. The bias block and the CLK load (20 fF and one kit inverter on VDD, R10) sit on
-VDDX, so VDDC's current is that of the blocks under test alone; it is integrated on 1 nF
-(1 V = 1 nC). The latch starts with Q = 1 (ramp A charging) and both ramps at 0. The transient
-runs 560 µs × 39 nA/`iout_dc` at 5 ns, so a larger current runs the same number of cycles; the
-first three whole cycles are discarded, and the means are taken over the next ten, between the
-4th and the 14th rising CLK edge.
+`wento_ramp`, two `wento_cmp` and `wento_latch` on VDDC, fed by the drawn DAC in its V-to-I loop
+(bias, op-amp, DAC, RS and R on VDDX, wired as the top wires them), at the setting each corner
+trims to (RANGE 0 code 28 at tt, RANGE 0 code 143 at ss_cold, RANGE 1 code 69 at ff_hot, picked
+from the corner's supply; a row may set `code` and `rng`). IOUT therefore carries its extracted
+2.1 pF and the DAC's own output conductance, and the ramp has the whole circuit's slope at the
+crossing: once the steer enters triode IOUT charges with the ramp, and the slope at VREF is about
+half of I/C (9.5 mV/µs at tt against 20 mV/µs lower down). The CLK load (20 fF and one kit
+inverter on VDD) sits on VDDX, so VDDC's current is that of the blocks under test alone; it is
+integrated on 1 nF (1 V = 1 nC). The latch starts with Q = 1 (ramp A charging) and both ramps at
+0; the loop's operating point starts from VR at VREF. The transient runs 520 µs at a 0.1 µs
+maximum step; the first three whole cycles are discarded, and the means are taken over the next
+ten, between the 4th and the 14th rising CLK edge.
 
 | figure | unit | meaning |
 |---|---|---|
@@ -430,20 +438,17 @@ first three whole cycles are discarded, and the means are taken over the next te
 | iout_handover_mv | mV | the highest IOUT at a steer turning on, cycles 5 to 7 of both ramps |
 | iout_peak_mv | mV | the highest IOUT from 120 µs to the end |
 | iout_margin_mv | mV | VDD − 0.1 V − the highest IOUT: the DAC units need IOUT ≤ VDD − 0.1 V; row iout_headroom (≥ 0) |
-| td_us | µs | ramp A's 5th crossing of VREF to Q falling through VDD/2: comparator and latch delay, t_d in T/2 |
+| slope_mv_us | mV/µs | ramp A's rise over its last 10 mV below VREF, 5th charge: the slope the comparator sees |
+| td_us | µs | ramp A's 5th crossing of VREF to Q falling through VDD/2: comparator and latch delay |
 | tsteer_us | µs | the same crossing to steer A opening (SA rising through VDD/2), which ends the charge into CA |
-| tca_err_ns | ns | the extrapolated crossing (below) minus the plain crossing of VREF |
 | i_avg_na | nA | mean VDDC current of ramps, comparators and latch over the ten cycles |
 | overlap_ns | ns | time after the first 20 µs in which a ramp's steer gate is on (below VDD/2) while its own discharge gate is on (above VDD/2), both ramps summed; row handover_overlap (≤ 0 ns, S2) |
 | duty_pct | % | share of the period with CLK high (ramp A charging), mean of cycles 5 and 10; row clk_duty (45 to 55 %): the two sides alike, as the model's per-side parameters assume. The planted fault ramp_cb_mim_short (ramp B's MIM drawn 21.6 µm long) reads 58.4 to 59.0 % |
 
 At ff_hot the steer already conducts before its gate reaches VDD/2, so ca_start and cb_start there
-include the first part of IOUT's charge moving over. The VREF crossing for td_us and tsteer_us is
-extrapolated from the ramp's crossings of VREF − 30 mV and VREF − 10 mV (whose slope already
-includes IOUT following the ramp), so that a comparator whose offset trips it up to 10 mV below
-VREF still gives a (negative) t_d. The start, residual and current figures may read slightly
-negative, so the sign-off takes them as printed. iout_headroom runs at ss_cold with `iout_dc` =
-52 nA, the slow corner's trimmed current, where IOUT rises highest.
+include the first part of IOUT's charge moving over. The start, residual and current figures may
+read slightly negative, so the sign-off takes them as printed. iout_headroom runs at ss_cold at
+RANGE 0 code 160, above every code a slow-corner sample trims to, where IOUT rises highest.
 
 ### cmp: one comparator
 

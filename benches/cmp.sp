@@ -10,13 +10,16 @@ VREF vref0 0 {vref}
 RREF vref0 vref 10k
 XBIAS vddx 0 vbp vbn wento_bias
 
-* ramp: iramp into a kit 2 pF MIM from v0 (39 nA: 19.5 mV/us, the typical DAC current);
-* VIN holds INP at VREF through RSW for op and ac, and RSW opens for the transients
-.param iramp=39n v0=0.1 rsw=1
+* ramp
+* iramp into a kit 2 pF MIM, held at 0 until thold by a kit switch like the ramp block's discharge
+* device; VIN holds INP at VREF through RSW for op and ac, and RSW opens for the transients
+.param iramp=20n v0=0 rsw=1 thold=20u vhold={vdd}
 IR vddx inp {iramp}
 XC inp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 VIN vin 0 dc {vref} ac 1
 RSW vin inp {rsw}
+VHOLD hold 0 pwl(0 {vhold} {thold} {vhold} {thold+10n} 0)
+XHOLD inp hold 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.42 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * device under test and its load: the CMPA input of the latch (CMPB low), whose switches
 * sit on a ramp pair held by the latch, and 20 fF on CLK
@@ -42,20 +45,43 @@ let g = db(v(xu.s1)/v(inp))
 let stage1_gain_db = g[0]
 echo "stage1_gain_db = $&stage1_gain_db"
 
-* step 3: the real ramp (19.5 mV/us) from 0.1 V: delay from VREF to OUT at VDD/2, and the
-* supply current below VREF (1-7 us) and through the crossing and the high output (8-20 us)
+* step 3: the ramp held at 0 (0-20 us), then released at 20 nA (~10 mV/us) through VREF.
+* Currents are read over 10-20 us, held, and over the ramp's 0.1-0.2 V, rising; the junction
+* voltages over the whole run from 10 us
 alterparam rsw=1e15
 reset
-tran 5n 20u
+tran 5n 60u
+let tlo = -1e30
+let thi = -1e30
 let tx = -1e30
-let to = -1e30
-let iq = -1e30
-let iqt = -1e30
+let ih = -1e30
+let ir = -1e30
+let rh = -1e30
+let rr = -1e30
+let fs = -1e30
+let fd = -1e30
+let fn = -1e30
+let fw = -1e30
+meas tran tlo when v(inp)=0.1 cross=1
+meas tran thi when v(inp)=0.2 cross=1
 meas tran tx when v(inp)=v(vref) cross=1
-meas tran to when v(out)=0.5*v(vddc) cross=1
-meas tran iq avg i(VDDC) from=1u to=7u
-meas tran iqt avg i(VDDC) from=8u to=20u
-foreach m tx to iq iqt
+meas tran ih avg i(VDDC) from=10u to=20u
+meas tran rh avg i(VREF) from=10u to=20u
+if tlo > 20u
+  meas tran ir avg i(VDDC) from=$&tlo to=$&thi
+  meas tran rr avg i(VREF) from=$&tlo to=$&thi
+end
+
+* forward bias of each p-well junction: sources (T), drains (D, S1) and the deep n-well (VDD)
+let pw_t = v(xu.pw) - v(xu.t)
+let pw_d = v(xu.pw) - v(xu.d)
+let pw_s1 = v(xu.pw) - v(xu.s1)
+let pw_dnw = v(xu.pw) - v(vddc)
+meas tran fs max pw_t from=10u to=60u
+meas tran fd max pw_d from=10u to=60u
+meas tran fn max pw_s1 from=10u to=60u
+meas tran fw max pw_dnw from=10u to=60u
+foreach m tlo thi tx ih rh ir rr fs fd fn fw
   let chk = $m
   if chk < -1e29
     echo "ERROR: measure $m failed (step 3)"
@@ -63,18 +89,25 @@ foreach m tx to iq iqt
   end
 end
 if $bad = 0
-  let td_us = (to - tx)*1e6
-  let iq_na = -iq*1e9
-  let iq_trip_na = -iqt*1e9
-  echo "td_us = $&td_us"
-  echo "iq_na = $&iq_na"
-  echo "iq_trip_na = $&iq_trip_na"
+  let idle_na = -ih*1e9
+  let idle_ramp_na = -ir*1e9
+  let vref_load_held_na = -2*rh*1e9
+  let vref_load_ramp_na = -2*rr*1e9
+  let vref_load_na = max(vref_load_held_na, vref_load_ramp_na)
+  let forward_mv = max(max(fs, fd), max(fn, fw))*1e3
+  echo "idle_na = $&idle_na"
+  echo "idle_ramp_na = $&idle_ramp_na"
+  echo "vref_load_held_na = $&vref_load_held_na"
+  echo "vref_load_ramp_na = $&vref_load_ramp_na"
+  echo "vref_load_na = $&vref_load_na"
+  echo "forward_mv = $&forward_mv"
 end
 
 * step 4: offset on a slow ramp, 1 nA into 2 pF (0.5 mV/us: t_d of about 0.5 us adds 0.25 mV),
 * from VREF - 50 mV; INP at OUT's rising edge minus INN
 alterparam iramp=1n
 alterparam v0=0.25
+alterparam vhold=0
 reset
 tran 20n 200u
 let tt = -1e30

@@ -16,8 +16,23 @@ XMT11 T   VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.5
 XMT12 T   VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * input pair
-XM1  D   INP T   INN sky130_fd_pr__nfet_01v8_lvt w=6 l=0.42 as=1.74 ad=1.74 ps=12.58 pd=12.58  $ p-well on INN: forward body lets 0.3 V on the gates carry the tail at ss_cold; ~10 fF on the ramp
-XM2  S1  INN T   INN sky130_fd_pr__nfet_01v8_lvt w=6 l=0.42 as=1.74 ad=1.74 ps=12.58 pd=12.58  $ 4.9 mV sigma for the pair
+* its own p-well (PW) over deep n-well; the deep n-well and its n-well ring sit on VDD
+XM1  D   INP T   PW sky130_fd_pr__nfet_01v8_lvt w=6 l=0.42 as=1.74 ad=1.74 ps=12.58 pd=12.58  $ forward body lets 0.3 V on the gates carry the tail at ss_cold; ~10 fF on the ramp
+XM2  S1  INN T   PW sky130_fd_pr__nfet_01v8_lvt w=6 l=0.42 as=1.74 ad=1.74 ps=12.58 pd=12.58  $ 4.9 mV sigma for the pair; INN carries gates only
+XQW  VDD PW  T   VSS sky130_fd_pr__npn_05v5_W1p00L1p00  $ the well's vertical NPN (n+ source, p-well, deep n-well); its B-C junction stands for the p-well/deep-n-well diode
+
+* p-well feed
+* PW takes I_B/64 (~80 pA at tt) and rests one forward junction above T: the feed is what bounds
+* the body's forward bias, and it falls with temperature; unit devices keep the ratio at every corner
+XMW1 WB  VBN W1  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ four VBN units stacked: I_B/4
+XMW2 W1  VBN W2  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMW3 W2  VBN W3  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMW4 W3  VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMW5 WB  WB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=8 mult=8  $ four units in parallel
+XMW6 PW  WB  W4  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ four stacked: a sixteenth of XMW5
+XMW7 W4  WB  W5  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMW8 W5  WB  W6  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMW9 W6  WB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * mirror load
 XM3  D   D   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58  $ diode on the ramp side: with the ramp low it carries nothing and the stage idles

@@ -54,7 +54,7 @@ Xload clk 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_1  $ one kit inverter on VDD
 * latch Q high (ramp A charging), both ramps empty, as in the trim runs
 .ic v(xdut.xlatch.q)={vdd} v(xdut.xlatch.qb)=0 v(xdut.ca)=0 v(xdut.cb)=0
 .tran 0.1u 140u 0 0.1u
-.save v(kcode) v(krng) v(vdd) v(vref) v(xdut.ca) v(xdut.cb) v(xdut.cmpa) v(xdut.cmpb)
+.save v(kcode) v(krng) v(vdd) v(vddd) v(vrefs) v(vref) i(VDD) i(VDDD) i(VREF) v(xdut.ca) v(xdut.cb) v(xdut.cmpa) v(xdut.cmpb)
 
 .control
 run
@@ -70,6 +70,11 @@ let tb = -1e30
 let ob = -1e30
 let va1 = -1e30
 let va2 = -1e30
+let t2 = -1e30
+let qdd = -1e30
+let qddd = -1e30
+let qref = -1e30
+meas tran t2 when v(xdut.ca)=v(vref) rise=2
 meas tran ta when v(xdut.ca)=v(vref) rise=4
 meas tran tb when v(xdut.cb)=v(vref) rise=4
 if ta > 0
@@ -79,10 +84,15 @@ if ta > 0
   meas tran va1 find v(xdut.ca) at=$&ta1
   meas tran va2 find v(xdut.ca) at=$&ta2
 end
+if t2 > 0
+  meas tran qdd integ i(VDD) from=$&t2 to=$&ta
+  meas tran qddd integ i(VDDD) from=$&t2 to=$&ta
+  meas tran qref integ i(VREF) from=$&t2 to=$&ta
+end
 if tb > 0
   meas tran ob when v(xdut.cmpb)=$&thr rise=1 td=$&tb
 end
-foreach m ta oa tb ob va1 va2
+foreach m t2 ta oa tb ob va1 va2 qdd qddd qref
   let chk = $m
   if chk < -1e29
     echo "ERROR: measure $m failed"
@@ -105,6 +115,14 @@ echo "range = $&range"
 echo "slope_mv_us = $&slope_mv_us"
 echo "td_us = $&td_us"
 echo "td_b_us = $&td_b_us"
+
+* mean power of every supply over the two periods before the crossing, at this setting and corner
+* (a source's current flows into its + node: drawn charge reads negative)
+let span = ta - t2
+let power_nw = -(qdd*v(vdd)[0] + qddd*v(vddd)[0] + qref*v(vrefs)[0])/span*1e9
+let f_khz = 2/span/1e3
+echo "power_nw = $&power_nw"
+echo "f_khz = $&f_khz"
 quit 0
 .endc
 .end

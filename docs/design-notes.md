@@ -269,3 +269,31 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   of IOUT; at the lowest current the steer needs less Vsg, IOUT sits 26 mV lower and the units give
   0.36 % more. Fix: LAMBDA from the loop block and IOUT's running level against the current from
   the ramp block: 0.089 / 0.166 / 0.252 % at ss_cold / tt / ff_hot.
+
+## Comparator body (`signoff sim signoff/wento.toml cmp` and `cmp_slope`, 2026-12-25)
+- **VREF fed the pair's p-well and the comparator idled at 170 nA at ff_hot.** Cause: the p-well
+  sat on INN while the sources fall to a few mV with the ramp low, so every n+ junction of the pair
+  was forward-biased by 0.3 V (4.6 nA from VREF a comparator at 70 °C). Fix: the p-well takes
+  I_B/128 from a mirror of unit devices and rests one forward junction above the sources, 0.33 V
+  at ss_cold, 0.25 V at tt and 0.17 V at ff_hot with the ramp held; INN now carries gates alone.
+- **The kit's p-well/deep-n-well diode stopped every transient.** Cause:
+  `sky130_fd_pr__model__parasitic__diode_pw2dn` carries rs = 9e-10 Ω, which ngspice divides by
+  the unscaled area (60 µm² gives 6.7e10 S), so a current-fed p-well node reads as a singular
+  matrix ("check node pw", then "Timestep too small"); `diode_pw2nd_05v5` is the n+/p-well diode
+  and has the same rs. Fix: the junction is carried by the kit's vertical NPN, whose base-collector
+  junction is the p-well over deep n-well (cjc 17 fF, about the pair's p-well).
+- **With a kit NPN on every n+ region, t_d at tt rose from 0.43 to 0.77 µs at 9.75 mV/µs.**
+  Cause: each W1p00L1p00 unit brings its own 7 fF emitter junction, which the pair's ad and pd
+  already count, so D and S1 carried 14 fF each twice over. Fix: one NPN on the shared source T,
+  the n+ region that is forward-biased longest; its collector current stays in the pA range.
+- **A W = 0.42 feed gave 18 pA at ss_cold and 464 pA at ff_hot.** Cause: a W = 0.42, L = 8 sink
+  against W = 1 units, and a narrow mirror, do not keep their ratio across corners. Fix: a stack
+  of four VBN units into eight parallel PMOS units, and a stack of four PMOS units out (I_B/128):
+  21 / 37 / 153 pA at ss_cold / tt / ff_hot (the
+  PMOS stack's junctions leak into the p-well at 70 °C).
+- **cmp_stage1_gain read 19.8 dB at ss_cold with I_B/64.** Cause: the more forward body lowers
+  the pair's threshold, the tail delivers more, the loads take more VSG and S1 falls toward T, so
+  XM2 runs at about 80 mV of VDS. Fix: half the feed (I_B/128), 21.2 dB at ss_cold.
+- **The first slope figure read 3.2 mV/µs.** Cause: it was a difference over 1 µs centred on the
+  crossing, and the latch starts the discharge about 0.45 µs after it. Fix: a difference over the
+  0.5 µs before the crossing.

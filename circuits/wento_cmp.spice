@@ -24,7 +24,8 @@ XQW  VDD PW  T   VSS sky130_fd_pr__npn_05v5_W1p00L1p00  $ the well's vertical NP
 * p-well feed
 * PW takes I_B/128 (~37 pA at tt) and rests one forward junction above T, 0.33 V at ss_cold and
 * 0.17 V at ff_hot: the feed bounds the body's current, and the junction lowers its bias when hot.
-* Unit devices keep the ratio across corners. More feed costs gain at ss_cold: I_B/64 leaves S1 near T, under 20 dB
+* Unit devices keep the ratio across corners. More feed costs gain at ss_cold: I_B/64 leaves S1
+* near T, under 20 dB
 XMW1 WB  VBN W1  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ four VBN units stacked: I_B/4
 XMW2 W1  VBN W2  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMW3 W2  VBN W3  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -88,6 +88,9 @@ def test_trip_levels_read_the_ramp_at_the_output_edge():
     ramp = 0.03e6 * t                              # 30 mV/us
     out = np.where(t >= 6e-6, 0.6, 0.0)           # rises at 6 us, where the ramp is at 0.18 V
     assert model.trip_levels(t, ramp, out, 0.6) == pytest.approx([0.18], abs=1e-4)
+    glitch = np.where((t >= 0.2e-6) & (t < 0.4e-6), 0.6, out)   # a pulse while the bias starts
+    assert model.trip_levels(t, ramp, glitch, 0.6) == pytest.approx([0.006, 0.18], abs=1e-4)
+    assert model.trip_levels(t, ramp, glitch, 0.6, after_s=1e-6) == pytest.approx([0.18], abs=1e-4)
 
 
 def test_residuals_are_zero_on_the_equation_and_see_a_wrong_capacitance():

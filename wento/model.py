@@ -108,9 +108,10 @@ def mean_charge(charges: list[Charge]) -> Charge:
     return Charge(*(float(np.mean([getattr(c, f) for c in charges])) for f in Charge.__dataclass_fields__))
 
 
-def trip_levels(t, ramp, out, vdd: float) -> np.ndarray:
-    """The ramp's level each time its comparator's output rises through VDD/2."""
-    return np.interp(crossings(t, out, vdd / 2, rising=True), t, ramp)
+def trip_levels(t, ramp, out, vdd: float, after_s: float = 0.0) -> np.ndarray:
+    """The ramp's level each time its comparator's output rises through VDD/2, after after_s."""
+    rises = crossings(t, out, vdd / 2, rising=True)
+    return np.interp(rises[rises > after_s], t, ramp)
 
 
 # The model's parameters
@@ -348,6 +349,9 @@ def _ramp_waveform(setup: spice.Setup, i_a: float, c_iout: float, tag: str, stop
 
 
 THRESHOLD_A = 1e-9          # the slow ramp: 0.5 mV/us into 2 pF, so t_d adds about 0.3 mV
+# From every node at 0 V the comparators' outputs may pulse while the bias starts (114 us at
+# ss_cold): trips before this are not thresholds. The first charge alone takes over 1 ms.
+THRESHOLD_SKIP_S = 200e-6
 
 
 def run_threshold(setup: spice.Setup, c_iout: float) -> dict[str, float]:
@@ -357,7 +361,7 @@ def run_threshold(setup: spice.Setup, c_iout: float) -> dict[str, float]:
     t, w = _ramp_waveform(setup, THRESHOLD_A, c_iout, "threshold", stop, 0.2e-6)
     vth = {}
     for side, ramp, out in (("A", w["ca"], w["cmpa"]), ("B", w["cb"], w["cmpb"])):
-        levels = trip_levels(t, ramp, out, setup.vdd)
+        levels = trip_levels(t, ramp, out, setup.vdd, THRESHOLD_SKIP_S)
         if len(levels) < 2:
             raise ModelError(f"threshold block: comparator {side} tripped {len(levels)} times, need 2")
         if abs(levels[1] - levels[0]) > 2e-3:

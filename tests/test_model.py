@@ -35,7 +35,7 @@ def test_crossings_interpolate_both_directions():
 # Ramp block figures from a made-up two-ramp waveform with known slopes and t_d
 
 def _ramps(slope_a=20e3, slope_b=15e3, vth_a=0.302, vth_b=0.297, td_a=0.4e-6, td_b=0.6e-6, v0=0.0,
-           cycles=8, dt=2e-9):
+           cycles=model.RAMP_HALVES[1] + 2, dt=2e-9):
     """Ramps charged in turn, each from v0 at its steer on at its own slope, through its vth and on
     for its t_d, then held 0.1 us before its discharge; the next steer turns on as the last one
     turns off. Steer gates: 0 = on, 0.6 = off."""
@@ -72,7 +72,7 @@ def test_ramp_charges_give_the_made_up_figures():
 
 
 def test_ramp_charges_too_short_fails():
-    t, ca, cb, sa, sb = _ramps(cycles=3)
+    t, ca, cb, sa, sb = _ramps(cycles=model.RAMP_HALVES[1] - 1)
     with pytest.raises(model.ModelError):
         model.ramp_charges(t, ca, sa, cb, sb, 0.3, 0.3, 0.6)
 

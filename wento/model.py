@@ -17,7 +17,7 @@ from . import measure, spice
 BITS = 8
 AC_HZ = 1e6                # IOUT's and the MIMs' capacitance: far above the loop, below the switches
 SETTINGS = [(r, c) for r in (0, 1) for c in (0, 128, 255)]   # the rows' settings (model_agreement)
-RAMP_HALVES = (3, 6)       # ramp A's charge cycles averaged in the ramp block: 3rd to 6th
+RAMP_HALVES = (12, 15)     # ramp A's charge cycles averaged in the ramp block: the comparators' p-wells settle over ~10 periods
 DV_IOUT = 0.04             # IOUT's step either side for the DAC's output conductance
 
 

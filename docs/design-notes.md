@@ -297,3 +297,10 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
 - **The first slope figure read 3.2 mV/µs.** Cause: it was a difference over 1 µs centred on the
   crossing, and the latch starts the discharge about 0.45 µs after it. Fix: a difference over the
   0.5 µs before the crossing.
+- **The model bench failed at ss_cold: "ramp block not settled: half periods differ by 0.205 %".**
+  Cause: the model's ramp block (wento/model.py, ramp_deck) starts with `uic`, so each p-well
+  starts at 0 V and climbs to its level on 21 pA over the whole record (0.28 V at 20 µs, still
+  rising at 280 µs), and t_d drifts with it. Fix, outside the comparator: the ramp block starts from
+  an operating point with the latch stated, as the steady whole-circuit runs do; the p-well then
+  repeats its cycle from the first period, and a copy with `uic` dropped read model_agreement
+  0.090 % at ss_cold. The start-up row, which powers up from 0 V, is met (0.170 % at ss_cold).

@@ -110,11 +110,11 @@ def write_run(out: Path, bench: str, tag: str, text: str, name: str = "run.log")
 
 def test_crossings_missing_and_failed_runs_fail(tmp_path):
     out = tmp_path / "crossings"
-    write_run(out, "cmp", "ss_0c_550_rclow", "td_us = 0.5\n")
-    write_run(out, "cmp", "ff_70c_650_rchigh", "td_us = 0.9\n")
-    write_run(out, "cmp", "ff_70c_550_rclow", "Error: measure td_us failed\ntd_us = 0.3\n")
+    write_run(out, "cmp", "ss_0c_550_rclow", "idle_na = 12.5\n")
+    write_run(out, "cmp", "ff_70c_650_rchigh", "idle_na = 45\n")
+    write_run(out, "cmp", "ff_70c_550_rclow", "Error: measure ih failed\nidle_na = 3\n")
     lines, failed = listed_table.crossings([out])
-    cmp = [line for line in lines if line.startswith("| cmp |") and "| td_us |" in line]
+    cmp = [line for line in lines if line.startswith("| cmp |") and "| idle_na |" in line]
     assert [line.split("|")[-2].strip()[:4] for line in cmp] == ["pass", "FAIL", "FAIL", "FAIL"]
     assert "no run" in cmp[3]
     # every other bench at every corner has no run: each of its figures is a failure, none skipped

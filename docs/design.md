@@ -172,13 +172,30 @@ C_p matches): when both ramps sit above VREF, A releases first and the latch res
 | OUT | CMPA or CMPB | to the latch; high when INP > INN |
 | VBN | | bias line: 13 units (tail 12, feedback 1) |
 
-**First stage.** An nfet_01v8_lvt pair (W = 6, L = 0.42) on twelve VBN units, its p-well on INN so
-that 0.3 V on the gates carries the tail at ss_cold, loaded by a pfet_01v8_lvt mirror (W = 3,
-L = 2). The mirror's diode sits on the ramp's side (D) and the output S1 on VREF's side. Gain from
-INP to S1 at balance: 29 dB at tt, 24 dB at ss_cold, 27 dB at ff_hot (`signoff sim
-signoff/wento.toml cmp`, 2026-12-25); the row cmp_stage1_gain holds it at 20 dB or more. The loads
-carry the tail's own halves, so S1 sits at the diode's level at balance at every corner, also at
-ss_cold where the tail node is at ~20 mV and the tail delivers less than its units.
+**First stage.** An nfet_01v8_lvt pair (W = 6, L = 0.42) on twelve VBN units, loaded by a
+pfet_01v8_lvt mirror (W = 3, L = 2). The mirror's diode sits on the ramp's side (D) and the output
+S1 on VREF's side. Gain from INP to S1 at balance: 29.0 dB at tt, 21.2 dB at ss_cold, 27.1 dB at
+ff_hot (`signoff sim signoff/wento.toml cmp`, 2026-12-25); the row cmp_stage1_gain holds it at
+20 dB or more. The loads carry the tail's own halves, so S1 sits at the diode's level at balance
+at every corner, also at ss_cold where the tail node is at ~20 mV and the tail delivers less than
+its units.
+
+**The pair's body.** The pair sits in its own p-well (PW) over a deep n-well on VDD. A forward
+body is what lets 0.3 V on the gates carry the tail at ss_cold (a pair with its body on the tail,
+or plain p-well, reaches only 1.2 to 2.2 µs of t_d there), but a p-well tied to VREF was
+forward-biased by 0.3 V for most of each half period: VREF supplied 4.6 nA a comparator at 70 °C,
+and the comparator idled at 170 nA at ff_hot. PW is now fed a bounded current instead, I_B/128
+from the VBN line through unit devices (a stack of four NMOS units, eight PMOS units in parallel
+into a stack of four): 21 / 37 / 153 pA at ss_cold / tt / ff_hot. PW then rests one forward
+junction above the pair's sources, 0.33 / 0.25 / 0.17 V with the ramp held low, so its forward
+bias falls as the junction warms and the cold corner keeps its speed. INN now drives XM2's gate
+alone: VREF's DC load of both comparators is under 1e-4 nA (row cmp_vref_load, ≤ 1 nA). The
+vertical NPN that the p-well makes with the pair's n+ sources (emitter) and the deep n-well
+(collector) is in the schematic as one kit `sky130_fd_pr__npn_05v5_W1p00L1p00` on T; its
+base-collector junction also stands for the p-well/deep-n-well diode, since the kit's own
+parasitic diode model makes the matrix singular on a current-fed node (signoff/pending,
+cmp_pwell). The fed p-well is slow: after a start or a change of duty it settles over about ten
+periods, which the model's ramp block waits out.
 
 Why the diode on the ramp's side: a first stage with gain rests against a rail while the ramp is
 far below VREF, and after the crossing its output has to travel from that rail to the balance
@@ -200,10 +217,13 @@ crossing XM5 holds N2 at VDD and XM8 carries XM6's current, nothing while the st
 **Back end.** An inverter (high threshold, so the falling N2 trips it early), a feedback device
 that sinks one VBN unit from N2 once N3 rises, and two inverters to OUT.
 
-**Figures** (`signoff sim signoff/wento.toml cmp --corner tt,ss_cold,ff_hot`, 2026-12-25): t_d 0.40
-/ 0.65 / 0.25 µs at tt / ss_cold / ff_hot on the 39 nA ramp (row cmp_delay, ≤ 0.8 µs); input
-offset σ 6.98 mV over the ten tt mismatch samples (row cmp_offset, ≤ 10 mV; by hand: pair 4.9 mV,
-loads 6.3 mV, the second stage's ~15 mV divided by the gain); ~10 fF of gate on the ramp.
+**Figures** (`signoff sim signoff/wento.toml cmp cmp_slope --corner tt,ss_cold,ff_hot`,
+2026-12-25): t_d 0.46 / 0.55 / 0.22 µs at tt / ss_cold / ff_hot in the whole oscillator at each
+corner's trimmed setting, where the ramp's slope at VREF is 9.5 / 17.5 / 8.7 mV/µs (row cmp_delay,
+≤ 0.8 µs); idle current with the ramp held at 0 V 1.7 / 0.8 / 27.6 nA (row cmp_idle, ≤ 40 nA);
+input offset σ 4.64 mV over the ten tt mismatch samples (row cmp_offset, ≤ 10 mV); ~10 fF of gate
+on the ramp. The largest forward bias of a comparator junction is printed (forward_mv: 270 / 343
+/ 182 mV); the stretch row cmp_forward holds 70 °C to 150 mV and is missed.
 
 ### wento_latch: NOR latch, switch drives, CLK buffer
 
@@ -264,10 +284,11 @@ extremes keep the same room for mismatch; the typical part lands in the overlap.
 - **Step under mismatch**: 0.3 % at every code on every part needs σ(unit) ≲ 0.8 % at the
   127 → 128 carry, about 40 times the unit area the gate line allows; the units are sized for trim
   accuracy and the trim takes non-monotonic steps.
-- **Junctions**: the comparator pair's p-well over deep n-well is not modelled in the schematic.
-- **Comparator current at ff_hot**: the comparator idles while its ramp is low at tt (24 nA) but
-  not at ff_hot, where the forward-biased pair already conducts with the ramp at 0.1-0.2 V
-  (170 nA on the cmp bench's window); power is judged at tt (129.7 nW, CI run on 0d6c039).
+- **Junctions**: the comparator pair's p-well/deep-n-well diode is carried by its vertical NPN's
+  base-collector junction, since the kit's own diode model cannot run on the fed p-well.
+- **Comparator current at ff_hot**: held at 0 V the comparator idles at 27.6 nA at ff_hot, but
+  with its ramp rising through 0.1-0.2 V the forward-biased pair already conducts (81 nA); power is
+  judged at tt.
 - **Settling after an operating point**: VR moves by ~0.3 mV over the first ~200 µs after an op,
   as the pair gate line follows the running ripple; steady runs keep those 200 µs out of their
   waveforms.
@@ -452,19 +473,32 @@ RANGE 0 code 160, above every code a slow-corner sample trims to, where IOUT ris
 
 ### cmp: one comparator
 
-One `wento_cmp` whose INP is a 2 pF MIM ramp fed by `iramp` (39 nA: 19.5 mV/µs, the typical DAC
-current), INN at VREF through 10 kΩ, OUT loaded by the latch's CMPA input and its switches, the
-bias from the circuit's own `wento_bias`. The comparator has its own supply (VDDC) so that its
-current is read alone.
+One `wento_cmp` whose INP is a 2 pF MIM ramp, held at 0 V for 20 µs by a kit switch like the ramp
+block's discharge device and then fed 20 nA; INN at VREF through 10 kΩ; OUT loaded by the latch's
+CMPA input and its switches; the bias from the circuit's own `wento_bias`. The comparator has its
+own supply (VDDC) so that its current is read alone, and VREF's source current is read too. The
+currents come from a transient, never from an operating point (a failed op silently becomes a
+transient one).
 
 | figure | unit | meaning |
 |---|---|---|
 | stage1_out_mv | mV | S1 at the operating point with INP = INN = VREF |
-| stage1_gain_db | dB | low-frequency gain from INP to S1 at that point (row cmp_stage1_gain) |
-| td_us | µs | ramp crossing VREF to OUT crossing VDD/2 (row cmp_delay) |
-| iq_na | nA | mean VDDC current from 1 to 7 µs, the ramp at 0.1 to 0.2 V |
-| iq_trip_na | nA | mean VDDC current from 8 to 20 µs, through the crossing and after it (the bench's ramp is not reset) |
-| offset_mv | mV | on a 1 nA ramp (0.5 mV/µs) from 0.25 V, INP at OUT's rising edge less INN; the delay adds ~0.2 mV (row cmp_offset, σ over ten tt samples) |
+| stage1_gain_db | dB | low-frequency gain from INP to S1 at that point (row cmp_stage1_gain, ≥ 20 dB) |
+| idle_na | nA | mean VDDC current from 10 to 20 µs, the ramp held at 0 V (row cmp_idle, ≤ 40 nA) |
+| idle_ramp_na | nA | mean VDDC current while the rising ramp crosses 0.1 to 0.2 V |
+| vref_load_held_na, vref_load_ramp_na | nA | VREF's DC current into both comparators (twice one INN), ramp held and rising |
+| vref_load_na | nA | the larger of the two (row cmp_vref_load, ≤ 1 nA) |
+| forward_mv | mV | the largest forward bias of the p-well to the pair's sources, drains or deep n-well, from 10 µs on (stretch row cmp_forward at ff_hot, 150 mV) |
+| offset_mv | mV | on a 1 nA ramp (0.5 mV/µs) from 0.25 V, INP at OUT's rising edge less INN (row cmp_offset, σ over ten tt samples, ≤ 10 mV) |
+
+### cmp_slope: the comparator in the whole oscillator
+
+`wento_osc` at the setting each corner trims to (RANGE 0 code 28 at tt, RANGE 0 code 143 at
+ss_cold, RANGE 1 code 69 at ff_hot, picked from the corner's supply), CLK loaded as in the trim
+runs, from the stated latch state. Ramp A's fourth crossing of VREF (three cycles discarded) to
+CMPA crossing VDD/2 gives `td_us` (row cmp_delay, ≤ 0.8 µs) at the ramp's own slope there,
+`slope_mv_us`, taken over the 0.5 µs before the crossing; `td_b_us` is ramp B's. It also prints
+the mean power over the two periods before the crossing (`power_nw`) and `f_khz`.
 
 ## Beyond the analog core
 

@@ -378,3 +378,13 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   an operating point with the latch stated, as the steady whole-circuit runs do; the p-well then
   repeats its cycle from the first period, and a copy with `uic` dropped read model_agreement
   0.090 % at ss_cold. The start-up row, which powers up from 0 V, is met (0.170 % at ss_cold).
+
+## Start-up at ff_hot, 0.55 V (a 0.4 ms run of the startup deck saving the ramps and VR, 2026-12-25)
+- **CLK chatters for half a millisecond after the supply ramp.** The startup bench's run at ff_hot
+  took 574 s against 97 s at ss_cold, with 240 000 time points, 170 000 of them in the first
+  0.5 ms. Saving the ramps showed CLK toggling at about 2.5 MHz from 100 to 250 µs: VR overshoots
+  to 0.41 V (VREF 0.3 V), IOUT rises to 0.5 V, and neither ramp discharges fully between flips.
+  The comparator as it was before its p-well feed gives the same (152 000 points in 0.4 ms against
+  150 000). Cause: the V-to-I loop starts at full current while its gate line is still being
+  pulled into regulation. Not fixed: the startup row (f within 1 % by 2 ms) is met, the datasheet
+  says when CLK is valid, and the VG preset on signoff/pending is the fix that the plan holds.

@@ -385,6 +385,6 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   0.5 ms. Saving the ramps showed CLK toggling at about 2.5 MHz from 100 to 250 µs: VR overshoots
   to 0.41 V (VREF 0.3 V), IOUT rises to 0.5 V, and neither ramp discharges fully between flips.
   The comparator as it was before its p-well feed gives the same (152 000 points in 0.4 ms against
-  150 000). Cause: the V-to-I loop starts at full current while its gate line is still being
-  pulled into regulation. Not fixed: the startup row (f within 1 % by 2 ms) is met, the datasheet
+  150 000). Cause, not traced further: the V-to-I loop starts at too much current (VR above VREF
+  for over 0.3 ms), so both ramps sit near or above VREF between flips. Not fixed: the startup row (f within 1 % by 2 ms) is met, the datasheet
   says when CLK is valid, and the VG preset on signoff/pending is the fix that the plan holds.

@@ -8,7 +8,7 @@ crossing, and the noise of the DAC current that charges the ramp.
 
 ## Method
 
-The deck holds three disjoint circuits at the corner's supply and temperature.
+The deck holds four disjoint circuits at the corner's supply and temperature.
 
 **Setting.** A trimmed part runs at T = 1/32.768 kHz, so its ramp needs
 I = (C + C_p)·VREF / (T/2 − t_d). C + C_p (the MIM, the comparator's input and the top's 15 fF
@@ -27,8 +27,15 @@ integrated and divided by the low-frequency gain squared:
 
 that is, the input-referred noise over the first stage's noise bandwidth (cmp_enbw_hz, about 1.2 to
 1.4 times its −3 dB frequency cmp_pole_hz). The later stages' noise, divided by A0 = 24 to 29 dB, is
-left out. A crossing's timing error is δt_cmp = v_n / s with the ramp slope s = I_dac / (C + C_p)
-(20.2 mV/µs at every corner, as the trim fixes it).
+left out. A crossing's timing error is δt_cmp = v_n / s, with s the ramp's slope at its crossing.
+
+**Ramp slope** (ramps, both comparators and the latch, fed the trimmed setting's DAC current by a
+stand-in source beside IOUT's capacitance, which the loop circuit's `.ac` at 1 MHz gives: 2.28 to
+2.34 pF with the drawn array). Once the steer is in triode IOUT charges with the ramp, so the
+slope at VREF is well under I_dac/(C + C_p): 9.6 mV/µs at tt and 8.8 mV/µs at ff_hot against
+20.2 mV/µs, 17.7 mV/µs at ss_cold, where the steer stays saturated. A transient of 110 µs gives it
+over the last 10 mV below VREF of ramp A's third charge; the stand-in source is then set back to
+0, so that the later operating points hold no charging ramp.
 
 **V-to-I loop and DAC** (as in `benches/dac.sp`: bias, op-amp, DAC, RS and R; IOUT held at 0.15 V). `.noise` of
 IOUT's current (read as a voltage by a noiseless CCVS, 1 V/nA), 1 Hz to 10 MHz, 100 points a decade.
@@ -76,34 +83,38 @@ ENBW π/2·100 kHz within 1 %; white noise through each window: τ/2 within 1 %)
 
 ## Figures
 
-`signoff sim signoff/wento.toml jitter --corner CORNER --samples 0`, commit 516eb82, 2026-12-25
-13:19-13:20 UTC, 30 to 32 s a corner (0614f1d changed the deck's comments and added a NOTE line; its tt run
-at 13:21 UTC read the same figures). DAC extracted; bias, op-amp, comparator, latch and ramps
-schematic. No mismatch samples were run.
+`signoff sim signoff/wento.toml jitter --corner tt,ss_cold,ff_hot --samples 0` on the repaired
+comparator (merge 5ef4951), 2026-12-25. DAC extracted; bias, op-amp, comparator, latch and ramps
+schematic. No mismatch samples were run. The CI run's figures are in its record (docs/records/).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| setting (RANGE/code), I_dac | 0/27, 41.2 nA | 0/137, 46.2 nA | 1/67, 36.5 nA |
-| C + C_p, ramp slope | 2.039 pF, 20.20 mV/µs | 2.286 pF, 20.19 mV/µs | 1.807 pF, 20.21 mV/µs |
+| setting (RANGE/code), I_dac | 0/25, 41.0 nA | 0/135, 46.1 nA | 1/66, 36.4 nA |
+| C + C_p, IOUT's capacitance | 2.029 pF, 2.339 pF | 2.281 pF, 2.300 pF | 1.802 pF, 2.283 pF |
+| ramp slope at VREF (I_dac/(C + C_p)) | 9.65 (20.20) mV/µs | 17.67 (20.20) mV/µs | 8.80 (20.19) mV/µs |
 | res_noise_ratio (before adding) | 9.9e-6 | 9.7e-6 | 9.7e-6 |
-| S1 gain, −3 dB, ENBW | 29.1 dB, 457 kHz, 565 kHz | 24.0 dB, 288 kHz, 397 kHz | 27.1 dB, 1.15 MHz, 1.35 MHz |
-| cmp input density at 1 kHz | 371 nV/√Hz | 470 nV/√Hz | 322 nV/√Hz |
-| cmp_vn_uv (rms, per comparator) | 237.6 µV | 265.6 µV | 299.0 µV |
-| cmp_jitter_ps (per crossing) | 11.76 ns | 13.16 ns | 14.79 ns |
-| I_dac noise at 10 Hz / 10 kHz | 497 / 436 fA/√Hz | 700 / 327 fA/√Hz | 364 / 597 fA/√Hz |
-| loop_jitter_ps (per half period) | 26.32 ns | 24.31 ns | 26.29 ns |
-| loop_period_jitter_ps (per period) | 48.40 ns | 45.87 ns | 45.25 ns |
-| **cycle_jitter_ps** | **51.2 ns** | **49.5 ns** | **49.9 ns** |
-| **cycle_jitter_ppm** | **1677 ppm** | **1622 ppm** | **1634 ppm** |
+| S1 gain, −3 dB, ENBW | 29.0 dB, 437 kHz, 546 kHz | 21.2 dB, 417 kHz, 536 kHz | 27.1 dB, 1.05 MHz, 1.28 MHz |
+| cmp input density at 1 kHz | 370 nV/√Hz | 445 nV/√Hz | 321 nV/√Hz |
+| cmp_vn_uv (rms, per comparator) | 234.8 µV | 297.2 µV | 294.1 µV |
+| cmp_jitter_ps (per crossing) | 24.33 ns | 16.82 ns | 33.41 ns |
+| I_dac noise at 10 Hz / 10 kHz | 498 / 434 fA/√Hz | 718 / 327 fA/√Hz | 363 / 596 fA/√Hz |
+| loop_jitter_ps (per half period) | 26.33 ns | 24.28 ns | 26.30 ns |
+| loop_period_jitter_ps (per period) | 48.40 ns | 45.80 ns | 45.27 ns |
+| **cycle_jitter_ps** | **59.4 ns** | **51.6 ns** | **65.4 ns** |
+| **cycle_jitter_ppm** | **1946 ppm** | **1691 ppm** | **2144 ppm** |
+
+At the ramp's real slope the comparators' share doubles against the I/C slope that the first
+estimate used (11.8 ns a crossing at tt then, 24.3 ns now), and at ff_hot it is now as large as
+the DAC's.
 
 The DAC current's noise sets most of it: at 40 nA a half period carries about 4 × 10⁶ electrons,
 so shot noise alone gives 5 × 10⁻⁴ of a half period; the noise at the mirror's input (pass device,
-op-amp, R) reaches IOUT with the mirror's current gain of about 3 (41.2 nA from 13.3 nA at tt). The comparators add about 12 to 15 ns a crossing.
+op-amp, R) reaches IOUT with the mirror's current gain of about 3 (41.2 nA from 13.3 nA at tt). The comparators add 17 to 33 ns a crossing.
 
 **Row.** `cycle_jitter`, at most 5000 ppm (project row, loose). The timer counts periods; over one
 second of sleep (32768 periods, one wake a second assumed, the specification states no interval)
 white period noise adds up to σ_T·√32768 = 181·σ_T, and 5000 ppm keeps that under one count. At
-1677 ppm it is 9.3 µs, a third of a count. The row also makes `signoff run` run the bench: signoff
+2144 ppm (ff_hot) it is 11.9 µs, under half a count. The row also makes `signoff run` run the bench: signoff
 skips a bench that no row uses.
 
 ## What the estimate leaves out

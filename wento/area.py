@@ -13,6 +13,7 @@ from pathlib import Path
 
 SPREAD = 3.0         # block area over the devices' own area, an assumption for these small blocks
 RES_PITCH_UM = 1.0   # a 0.35 um poly strip with its spacing and share of the bends
+NPN_UM2 = 8.62 ** 2  # the kit's npn_05v5_W1p00L1p00 cell, its deep n-well and ring included
 BLOCKS = ("wento_bias", "wento_opamp", "wento_ramp", "wento_cmp", "wento_latch")
 
 _PARAM = re.compile(r"\b(w|l|m|mult)\s*=\s*([0-9.]+)", re.I)
@@ -25,6 +26,8 @@ def device_area_um2(line: str) -> float:
     if not words or not words[0].upper().startswith("X") or model is None:
         return 0.0
     p = {k.lower(): float(v) for k, v in _PARAM.findall(line.split("$")[0])}
+    if "npn_05v5_W1p00L1p00" in model:
+        return NPN_UM2 * p.get("mult", 1.0)
     if "w" not in p or "l" not in p:
         raise ValueError(f"no w or l in: {line.strip()[:80]}")
     copies = p.get("mult", 1.0)

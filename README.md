@@ -166,8 +166,8 @@ Planted faults (`[[fault]]` entries: a patch that the sign-off applies to a copy
 | `model/` | the real-number model, its testbenches, the generated typical parameters |
 | `flow/` | the trim register's stock-flow configuration, SDC and per-corner timing script |
 | `layout/` | the drawn DAC array (Magic Tcl from the kit's generators), the merge of its extraction, its PNG |
-| `wento/` | Python: `measure.py` (interpolated crossings, mean period, settling check), `trim.py` (the trim procedure), `spice.py` and `bench_*.py` (command benches of the sign-off), `restore_tc.py` (the resistor's stated TC, R14), `model.py` (the model's parameters from block simulations), `records.py` (the model's sweep and long record), `plots.py` and `area.py` (the datasheet's curves and area estimate) |
+| `wento/` | Python: `measure.py` (interpolated crossings, mean period, settling check), `trim.py` (the trim procedure), `spice.py` and `bench_*.py` (command benches of the sign-off), `restore_tc.py` (the resistor's stated TC, R14), `model.py` (the model's parameters from block simulations), `records.py` (the model's sweep and long record), `plots.py` and `area.py` (the datasheet's curves and area estimate), `ci_record.py` (a CI run's record from its sign-off reports), `bench_centroid.py` (the drawn array's centroids) |
 | `tests/` | pytest, inputs it writes in `tests/cases/`; `tests/faults/` planted faults (patches) |
 | `signoff/` | sign-off configuration, the locked limits (equal copies of the lock), `pending` |
-| `docs/` | `design.md` (how the design works, its benches), `review.md` (findings and the tests that guard them), `design-notes.md` (failures met), `blocks.md` (nets), `listed-runs.md` (runs outside CI), `datasheet.md`, `model.md`, `model-records.md`, `jitter.md`, `trim-register.md`, `trim-flow.md`, the PNGs |
-| `doc/design_review.rst` | cases of the second review of the plan, and of the reviews of the first circuit and the revised plan |
+| `docs/` | `design.md` (how the design works, its benches), `measurement-code.md` (what each Python module does), `review.md` (each finding and the test or run that guards it), `records/` (the record of each CI run that a document cites, generated), `design-notes.md` (failures met), `blocks.md` (nets), `listed-runs.md` (runs outside CI), `datasheet.md`, `model.md`, `model-records.md`, `jitter.md`, `trim-register.md`, `trim-flow.md`, the PNGs |
+| `doc/design_review.rst` | the design-review table: every finding of every review, with its severity, fix, the test or run that covers it and its result |

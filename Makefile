@@ -113,8 +113,9 @@ flow:
 	make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow NUM_CORES=2
 
 # ---- datasheet --------------------------------------------------------------------------------
+# the drift rows miss (out of reach), so signoff sim exits 1 there ('-'); make plots reads every run
 datasheet-runs: $(VENV)/.installed layout
-	signoff sim signoff/wento.toml drift startup model --corner $(RCORNERS) -j 6 --out $(RECORDS)/datasheet
+	-signoff sim signoff/wento.toml drift startup model --corner $(RCORNERS) -j 6 --out $(RECORDS)/datasheet
 	signoff sim signoff/wento.toml power --corner $(RCORNERS) -j 3 --out $(RECORDS)/power
 
 plots: $(VENV)/.installed

@@ -53,11 +53,20 @@ def centred(names):
     return slots
 
 
-def ext(slots, ring=None, skip_ring=(), switches=tuple(SOURCE)):
-    """An .ext text: the groups at their slots, dummies everywhere else (ring dummies on VDD's alias)."""
+def pulldown(name, i):
+    x = 510 + 540 * i
+    return (f'device msubckt sky130_fd_pr__pfet_01v8_lvt {x} -3568 {x + 1} -3567 l=100 w=200 "VDD" "{GATE[name]}" '
+            f'200 0 "{SOURCE[name]}" 400 11600,516 "VSS" 400 11600,516')
+
+
+def ext(slots, ring=None, skip_ring=(), switches=tuple(SOURCE), pulldowns=()):
+    """An .ext text: the groups at their slots, dummies everywhere else (ring dummies on VDD's alias),
+    and each named source's pull-down below the array."""
     lines = [HEADER.rstrip("\n")]
     for i, name in enumerate(switches):
         lines.append(switch(name, i))
+    for i, name in enumerate(pulldowns):
+        lines.append(pulldown(name, i))
     for r in range(ROWS):
         for c in range(COLUMNS):
             edge = c in (0, COLUMNS - 1) or r in (0, ROWS - 1)
@@ -86,6 +95,13 @@ def test_centred_array_reads_zero(case):
         assert result.offsets[group] == pytest.approx((0.0, 0.0), abs=1e-9)
     assert result.worst_um == pytest.approx(0.0, abs=1e-9)
     assert result.row_pitch_um == pytest.approx(5.4)
+    assert (result.ring_active, result.ring_empty) == (0, 0)
+
+
+def test_source_pull_downs_are_not_units(case):
+    # the same kit device, off the array's grid, with a diffusion on VSS
+    result = run(case, "centroid_pull_downs.ext", ext(centred(NAMES), pulldowns=tuple(SOURCE)))
+    assert result.worst_um == pytest.approx(0.0, abs=1e-9)
     assert (result.ring_active, result.ring_empty) == (0, 0)
 
 

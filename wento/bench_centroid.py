@@ -206,7 +206,9 @@ def _pitch(values: list[int], what: str) -> int:
 def classify(extraction: Extraction) -> list[tuple[Device, str | None]]:
     """Each unit with its group's name, "dummy" (every terminal on VDD) or None."""
     net = extraction.net
-    units = [d for d in extraction.devices if d.model == UNIT]
+    # The source pull-downs are the same kit device, drawn below the array with a diffusion on VSS;
+    # no unit touches VSS.
+    units = [d for d in extraction.devices if d.model == UNIT and net("VSS") not in map(net, d.diffusions)]
     switches = [d for d in extraction.devices if d.model == SWITCH]
     if not units:
         raise CentroidError(f"no {UNIT} found")

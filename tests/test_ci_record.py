@@ -12,7 +12,8 @@ CASES = Path(__file__).parent / "cases"
 
 def _report(name, verdict, items):
     return {"name": name, "verdict": verdict,
-            "checks": {"spec": {"status": "fail" if verdict == "OPEN" else "pass", "seconds": 12.5, "items": items},
+            "checks": {"spec": {"status": "fail" if verdict == "OPEN" else "pass", "seconds": 12.5, "items": items,
+                                "notes": ["stretch row drift_stretch, missed: 14.9 % (at most 4)"]},
                        "faults": {"status": "pass", "seconds": 3.0,
                                   "items": [{"name": "ramp_cb_mim_short", "status": "pass", "text": "caught"}]}}}
 
@@ -29,6 +30,7 @@ def test_record_holds_commit_times_verdicts_and_items():
     assert "| signoff/wento_dac.toml | 250 | 0 | PASS |" in text
     assert "| drift | pending | 14.58 % / at ss_cold |" in text   # a bar in a text cannot break the table
     assert "230 passed" in text
+    assert "- stretch row drift_stretch, missed: 14.9 % (at most 4)" in text
 
 
 @pytest.mark.parametrize("case", ["ci_run_garbled.tsv", "ci_run_no_config.tsv", "no_such_run.tsv"])

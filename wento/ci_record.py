@@ -77,6 +77,10 @@ def record(run: dict, reports: dict[str, dict]) -> str:
                 lines += ["", f"### {check}", "", "| item | status | text |", "|---|---|---|"]
                 lines += [f"| {_cell(i.get('name', '?'))} | {_cell(i.get('status', '?'))} | {_cell(i.get('text', ''))} |"
                           for i in items]
+            # the stretch rows and what a check left out are notes, not items
+            notes = body.get("notes") or []
+            if check in ("spec", "faults") and notes:
+                lines += ["", f"Notes of {check}:", ""] + [f"- {_cell(n)}" for n in notes]
     return "\n".join(lines) + "\n"
 
 

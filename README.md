@@ -56,62 +56,79 @@ devices); the top `circuits/wento_osc.spice` wires them (nets: `docs/blocks.md`)
 
 ## Results
 
-Every figure below comes from one run, "CI": `bash .ci/run` on a clean clone of commit 4f42681 with
-an empty HOME and a copy of the shared folder beside it, 2026-12-25 15:26-15:59 UTC on 8 cores
-(32 min 49 s in all: pytest 205 passed; `signoff run` 1902 s for both configurations; wento.toml
-SIGNOFF OPEN with 30 of 32 spec items met and the other two on `signoff/pending`, wento_dac.toml
-SIGNOFF OPEN; all four planted faults caught; exit 0). One whole-circuit trim measurement took
-24.6 s (median of 264 runs, 42.7 s the longest) on one core; a trim is 5 to 8 of them. The model
-bench takes about 7 minutes a corner.
+Every figure below comes from one run, "CI": `bash .ci/run` on a clean clone of commit 638dd1c with
+an empty HOME and a copy of the shared folder beside it, 2026-12-25, on 8 cores; its record, made
+by the run itself from the sign-off reports, is `docs/records/ci-638dd1c.md` (the commit, each
+configuration's wall time and verdict, and every row's text). The run took 25 min 46 s in all
+(pytest 259 passed; `signoff run` of wento.toml 1498 s and of wento_dac.toml 217 s, side by
+side), exit 0: wento.toml SIGNOFF OPEN with 34 of 36 spec items met and the two out of reach on
+`signoff/pending`, wento_dac.toml SIGNOFF OPEN with its row dac_step_drawn out of reach; all five
+planted faults caught. One whole-circuit trim measurement took 27.8 s (median of the trim bench's
+164 runs, 49.2 s the longest) on one core; a trim is 4 to 6 of them, and a nominal corner's bench
+adds its spans.
 
-**Extracted or schematic.** The DAC array is drawn (`layout/wento_dac.tcl`, 390.6 × 357.1 µm,
-DRC clean, LVS match) and every bench that holds it runs Magic's capacitance-only extraction:
-dac, loop, body, power, trim, drift and startup ("DAC extracted" below). The bias, op-amp, ramps,
-comparators and latch are schematic, so cmp, ramp, bias_start and jitter's comparator are schematic
-alone. The model's figure holds the model against the whole circuit (DAC extracted); the logic rows
-come from Icarus, the flow rows from the stock flow's routed block. Rows marked "own" are the
-project's (not in the locked file).
+**Extracted or schematic.** The DAC array is drawn (`layout/wento_dac.tcl`, 390.6 × 361.7 µm,
+DRC clean, LVS match) and every bench that holds it runs Magic's capacitance-only extraction
+("DAC extracted" below): dac, dac_write, loop, body, power, ramp, cmp_slope, jitter, trim, drift,
+startup and the model. The bias, op-amp, ramps, comparators and latch are schematic with
+wire-load estimates, so cmp, bias_start and the ramps' own figures are schematic. The model's
+figure holds the model against the whole circuit; the logic rows come from Icarus, the flow rows
+from the stock flow's routed block. Rows marked "own" are the project's (not in the locked file);
+"printed" rows gate nothing.
 
-| row | figure | limit | value | range, code | from | corner | status |
+| row | figure | limit | value (CI) | range, code | from | corner | status |
 |---|---|---|---|---|---|---|---|
-| trim_typical | trim.error_pct | ≤ 0.5 % | 0.014 % | RANGE 0, code 28 | DAC extracted | tt, 0.6 V, 27 °C | met |
-| trim_every_corner | trim.error_pct | ≤ 0.5 % | 0.063 % worst | tt 0/28, ss_cold 0/143, ff_hot 1/69 | DAC extracted | tt, ss, ff at 0.6 V, 27 °C | met |
-| trim_every_seed | trim.error_pct | ≤ 0.5 % | 0.130 % worst (tt sample 4) | tt 0/22-37, ss_cold 0/136-155, ff_hot 1/62-78 | DAC extracted | ten samples at each corner | met |
-| trim_span_down | trim.span_down_pct | ≥ 25 % | 26.87 % worst | the range each corner trims to | DAC extracted | ss_cold (27 °C, 0.6 V) | met |
-| trim_span_up | trim.span_up_pct | ≥ 25 % | 26.37 % worst | the range each corner trims to | DAC extracted | ss_cold (27 °C, 0.6 V) | met |
-| dac_step | dac.step_max_pct | ≤ 0.3 % | 0.2953 % worst | every code of both ranges | DAC extracted | tt, ss_cold, ff_hot | met |
-| dac_step_seeds | dac.step_max_pct | ≤ 0.3 % | 0.464 % worst (0.314 to 0.464 %) | every code of both ranges | DAC extracted | ten tt samples | unmet, pending: out of reach by analysis (R5), three attempts |
-| dac_step_drawn (wento_dac.toml) | dac_alone.step_max_pct | ≤ 0.3 % | 0.464 % worst (0.314 to 0.464 %); 0.2952 % nominal | every code of both ranges | DAC extracted | ten tt samples | unmet, pending with dac_step_seeds |
-| loop_phase_margin | loop.pm_deg | ≥ 55° | 60.7° worst (69.7° tt, 78.8° ss_cold) | both ranges, codes 0 and 255 | DAC extracted | ff_hot | met |
-| loop_gain | loop.gain_db | ≥ 40 dB | 52.0 dB worst (72.1 tt, 68.0 ss_cold) | both ranges, codes 0 and 255 | DAC extracted | ff_hot | met |
-| body_forward_bias | body.forward_mv | ≤ 150 mV | 124.6 mV worst | RANGE 0, code 32 | DAC extracted | ff_hot, 70 °C, 0.65 V | met |
-| drift | drift.drift_pct | ≤ 7 % | 14.58 % worst (11.82 ff_hot, 12.52 tt) | trimmed setting held | DAC extracted, resistor TC restored | ss_cold | unmet, pending: out of reach by analysis (R14), three attempts |
-| drift_stretch | drift.drift_pct | ≤ 4 % (stretch) | 14.58 % | | | ss_cold | missed (stretch, gates nothing) |
-| power | power.power_nw | ≤ 400 nW | 129.7 nW | RANGE 0, code 255 (the highest setting) | DAC extracted | tt, 0.6 V, 27 °C | met |
-| power_stretch | power.power_nw | ≤ 200 nW (stretch) | 129.7 nW | RANGE 0, code 255 | DAC extracted | tt | met |
-| startup | startup.error_pct | ≤ 1 % | 0.297 % worst (0.102 tt, 0.168 ss_cold) | trimmed setting | DAC extracted | ff_hot, 0.55 V | met |
-| bias_startup | bias_start.settle_us | ≤ 1000 µs | 114.5 µs worst | | schematic | ss_cold, 0.55 V | met |
-| model_agreement | model.error_pct | ≤ 0.5 % | 0.252 % worst (0.166 tt, 0.089 ss_cold) | codes 0, 128, 255 of both ranges | model against transistors (DAC extracted) | ff_hot (RANGE 1, code 0) | met |
-| logic_bench | logic.failures | 0 | 0 failed of 1375 checks | every bit, both ranges, frames of 0-25 bits, reset mid-frame | RTL and model (Icarus) | SCK 1 and 20 MHz | met |
-| logic_reset | logic.reset_unknown_bits | 0 | 0 (all 9 outputs x before the reset) | | RTL (Icarus) | | met |
-| flow_route | flow.route_violations | 0 | 0 | 116 cells, 56.7 × 56.7 µm | flow (stock sky130hd) | | met |
-| flow_setup_slow, flow_hold_slow | flow.*_slack_slow_ns | ≥ 0 ns | 18.85 / 0.891 ns | SCK 10 MHz, 5 % derate | flow, routed, OpenSTA | ss, 100 °C, 1.60 V | met |
-| flow_setup_fast, flow_hold_fast | flow.*_slack_fast_ns | ≥ 0 ns | 19.54 / 0.210 ns | SCK 10 MHz, 5 % derate | flow, routed, OpenSTA | ff, −40 °C, 1.95 V | met |
-| dac_span_down_dc (own) | dac.span_down_pct | ≥ 25 % | 27.29 % worst | each range | DAC extracted | ss_cold | met |
-| dac_span_up_dc (own) | dac.span_up_pct | ≥ 25 % | 27.08 % worst | each range | DAC extracted | ss_cold | met |
-| handover_overlap (own) | ramp.overlap_ns | ≤ 0 ns | 0 ns | 39 nA | schematic | tt, ss_cold, ff_hot | met |
-| iout_headroom (own) | ramp.iout_margin_mv | ≥ 0 mV | 4.2 mV (IOUT 445.8 mV) | 52 nA, the slow corner's trimmed current | schematic | ss_cold, 0.55 V | met |
-| cmp_delay (own) | cmp.td_us | ≤ 0.8 µs | 0.649 µs worst (0.400 tt, 0.248 ff_hot) | 39 nA ramp | schematic | ss_cold | met |
-| cmp_offset (own) | cmp.offset_mv | σ ≤ 10 mV | 6.98 mV | | schematic | ten tt samples | met |
-| cmp_stage1_gain (own) | cmp.stage1_gain_db | ≥ 20 dB | 24.0 dB worst (29.1 tt) | | schematic | ss_cold | met |
-| opamp_offset (own) | body.vr_error_mv | σ ≤ 3 mV | 2.69 mV | RANGE 0, code 32 | DAC extracted | ten tt samples | met |
-| clk_duty (own) | ramp.duty_pct | 45 to 55 % | 49.74 % to 50.00 % | 39 nA | schematic | ss_cold (the farthest from 50) | met |
-| cycle_jitter (own) | jitter.cycle_jitter_ppm | ≤ 5000 ppm | 1677 ppm (51.2 ns) at tt; 1622 ss_cold, 1634 ff_hot | the trimmed current | estimate from .noise (DAC extracted) | tt | met |
+| trim_typical | trim.error_pct | ≤ 0.5 % | 0.100 % | RANGE 0, code 28 | DAC extracted | tt, 0.6 V, 27 °C | met |
+| trim_every_corner | trim.error_pct | ≤ 0.5 % | 0.100 % worst (0.067 ss_cold, 0.011 ff_hot) | tt 0/28, ss_cold 0/143, ff_hot 1/69 | DAC extracted | tt, 0.6 V, 27 °C | met |
+| trim_every_seed | trim.error_pct | ≤ 0.5 % | 0.103 % worst (tt sample 3) | tt 0/20-47, ss_cold 0/133-169, ff_hot 1/59-89 | DAC extracted | ten samples at each corner, 0.6 V, 27 °C | met |
+| trim_span_down | trim.span_down_pct | ≥ 25 % | 26.9065 % worst (3 values from 26.907 to 27.2) | the range each corner trims to | DAC extracted | ss_cold, 0.6 V, 27 °C | met |
+| trim_span_up | trim.span_up_pct | ≥ 25 % | 26.3977 % worst (3 values from 26.398 to 26.889) | the range each corner trims to | DAC extracted | ss_cold, 0.6 V, 27 °C | met |
+| dac_step | dac.step_max_pct | ≤ 0.3 % | 0.2955971 % worst (3 values from 0.29546 to 0.2956) | every code of both ranges | DAC extracted | ff_hot | met |
+| dac_step_seeds | dac.step_max_pct | ≤ 0.3 % | 0.470 % worst (0.315 to 0.470 % over the ten samples) | every code of both ranges | DAC extracted | ten tt samples | unmet, pending: out of reach by analysis (R5), three attempts |
+| loop_phase_margin | loop.pm_deg | ≥ 55° | 60.68516 deg worst (3 values from 60.685 to 78.837) | both ranges, codes 0 and 255 | DAC extracted | ff_hot | met |
+| loop_gain | loop.gain_db | ≥ 40 dB | 51.96214 dB worst (3 values from 51.962 to 72.062) | both ranges, codes 0 and 255 | DAC extracted | ff_hot | met |
+| body_forward_bias | body.forward_mv | ≤ 150 mV | 124.599 mV worst (6 values from 98.912 to 124.6) | RANGE 0, code 32 | DAC extracted | ff_hot, 70 °C, 0.65 V | met |
+| drift | drift.drift_pct | ≤ 7 % | 14.94 % worst (11.80 ff_hot, 13.02 tt) | trimmed setting held | DAC extracted, resistor TC restored | ss_cold | unmet, pending: out of reach by analysis (R14), three attempts |
+| drift_stretch | drift.drift_pct | ≤ 4 % (stretch) | 14.9363 % worst (3 values from 11.799 to 14.936, 3 outside) | trimmed setting held | DAC extracted, resistor TC restored | ss_cold | missed (gates nothing) |
+| power | power.power_nw | ≤ 400 nW | 129.048 nW | RANGE 0, code 255 | DAC extracted | tt, 0.6 V, 27 °C | met |
+| power_stretch | power.power_nw | ≤ 200 nW (stretch) | 129.048 nW | RANGE 0, code 255 | DAC extracted | tt, 0.6 V, 27 °C | met |
+| startup | startup.error_pct | ≤ 1 % | 0.21583 % worst (3 values from 0.099157 to 0.21583) | trimmed setting, 0.55 V | DAC extracted | ff_hot, 0.55 V | met |
+| bias_startup | bias_start.settle_us | ≤ 1000 µs | 114.5 us worst (6 values from 101.5 to 114.5) |  | schematic | ss_cold, 0.55 V | met |
+| model_agreement | model.error_pct | ≤ 0.5 % | 0.129967 % worst (3 values from 0.066624 to 0.12997) | codes 0, 128, 255 of both ranges | model against transistors (DAC extracted) | ss_cold | met |
+| logic_bench | logic.failures | 0 | 0 | every bit, both ranges, frames of 0-25 bits, reset cases | RTL and model (Icarus) | tt | met |
+| logic_reset | logic.reset_unknown_bits | 0 | 0 |  | RTL (Icarus) | tt | met |
+| flow_route | flow.route_violations | 0 | 0 | 116 cells, 56.7 × 56.7 µm | flow (stock sky130hd) | tt | met |
+| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 ns | 18.8501 ns | SCK 10 MHz, 5 % derate | flow, OpenSTA, ss 100 °C 1.60 V | tt | met |
+| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 ns | 0.8907 ns | SCK 10 MHz, 5 % derate | flow, OpenSTA, ss 100 °C 1.60 V | tt | met |
+| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 ns | 19.5417 ns | SCK 10 MHz, 5 % derate | flow, OpenSTA, ff −40 °C 1.95 V | tt | met |
+| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 ns | 0.2101 ns | SCK 10 MHz, 5 % derate | flow, OpenSTA, ff −40 °C 1.95 V | tt | met |
+| dac_step_drawn (wento_dac.toml) | dac_alone.step_max_pct | ≤ 0.3 % | 0.470 % worst (0.315 to 0.470 %) | every code of both ranges | DAC extracted, alone | ten tt samples | unmet, pending with dac_step_seeds |
+| dac_span_down_dc (own) | dac.span_down_pct | ≥ 25 % | 27.37074 % worst (3 values from 27.371 to 27.384) | each range | DAC extracted | ss_cold | met |
+| dac_span_up_dc (own) | dac.span_up_pct | ≥ 25 % | 27.15697 % worst (3 values from 27.157 to 27.17) | each range | DAC extracted | ss_cold | met |
+| dac_write_settle (own) | dac_write.error_max_pct | ≤ 0.02 % | 0.01079719 % worst (3 values from 0.0006091 to 0.010797) | 128↔127, 0↔255, RANGE 0↔1, 2 ms after each | DAC extracted | tt | met |
+| handover_overlap (own) | ramp.overlap_ns | ≤ 0 ns | 0 ns worst (3 values from 0 to 0) | the trimmed setting | schematic ramps, DAC extracted | tt | met |
+| clk_duty (own) | ramp.duty_pct | 45 to 55 % | 49.6788 % worst (3 values from 49.679 to 49.996) | the trimmed setting | schematic ramps, DAC extracted | ss_cold | met |
+| cmp_delay (own) | cmp_slope.td_us | ≤ 0.8 µs | 0.5625 us worst (3 values from 0.2195 to 0.5625) | the trimmed setting, the ramp's own slope | schematic comparator in the whole circuit | ss_cold | met |
+| cmp_offset (own) | cmp.offset_mv | σ ≤ 10 mV | 4.642626 mV | ten tt samples | schematic | tt, sigma of 10 samples | met |
+| cmp_stage1_gain (own) | cmp.stage1_gain_db | ≥ 20 dB | 21.2212 dB worst (3 values from 21.221 to 29.023) |  | schematic | ss_cold | met |
+| cmp_idle (own) | cmp.idle_na | ≤ 40 nA | 27.6371 nA worst (3 values from 0.80303 to 27.637) | ramp held at 0 V | schematic | ff_hot | met |
+| cmp_vref_load (own) | cmp.vref_load_na | ≤ 1 nA | 2.42002e-05 nA worst (3 values from 2.4233e-06 to 2.42e-05) | both comparators | schematic | ss_cold | met |
+| cmp_forward (own, printed) | cmp.forward_mv | ≤ 150 mV (stretch) | 182.017 mV |  | schematic | ff_hot | missed (gates nothing) |
+| opamp_offset (own) | body.vr_error_mv | σ ≤ 3 mV | 2.694686 mV | RANGE 0, code 32, ten tt samples | DAC extracted | tt, sigma of 10 samples | met |
+| iout_headroom (own) | ramp.iout_margin_mv | ≥ 0 mV | 62.7088 mV | RANGE 0, code 160 | schematic ramps, DAC extracted | ss_cold | met |
+| model_residual (own) | model.residual_pct | ≤ 0.2 % | 0.0601428 % worst (3 values from 0.016681 to 0.060143) | three currents | model against its ramp block | ff_hot | met |
+| power_trimmed (own, printed) | power.power_nw | ≤ 400 nW (stretch) | 273.511 nW worst (3 values from 66.386 to 273.51) | each corner's trimmed setting | DAC extracted | ff_hot | met |
+| cycle_jitter (own) | jitter.cycle_jitter_ppm | ≤ 5000 ppm | 2144.08 ppm worst (3 values from 1691.2 to 2144.1) | the trimmed setting | estimate from .noise (DAC extracted) | ff_hot | met |
+| dac_centroid (own, wento_dac.toml) | centroid.worst_offset_pitch | ≤ 0.5 row pitch | 0.5 | every group | drawn GDS | tt | met |
+| dac_ring_active (own, wento_dac.toml) | centroid.ring_active | 0 | 0 | the dummy ring | drawn GDS | tt | met |
+| dac_ring_empty (own, wento_dac.toml) | centroid.ring_empty | 0 | 0 | the dummy ring | drawn GDS | tt | met |
 
-The range bit: RANGE 1 adds 60 units to MP's 121, so the two ranges differ by 1.490 at every code
-and overlap by 17.4 % (dac bench); tt and ss trim in RANGE 0, ff in RANGE 1. Runs outside CI
-(crossing corners, VREF sequencing, the resistor TC restored) are in `docs/listed-runs.md`, every
-one met. The drawn array: ![DAC layout](docs/wento_dac_layout.png)
+The range bit: RANGE 1 adds 60 units to MP's 121, which divides the DAC current by 1.493 to 1.497
+and the frequency by 1.476 to 1.485 over the corners and codes (the model bench's loop block and
+transistor runs, `make datasheet-runs`), and the two ranges overlap by about 17 %; tt and ss trim
+in RANGE 0, ff in RANGE 1. Runs outside CI (crossing corners, VREF sequencing, the resistor TC
+restored) are in `docs/listed-runs.md`, on the circuits before the comparator's p-well feed and the
+DAC's source pull-downs. The drawn array: ![DAC layout](docs/wento_dac_layout.png)
 
 ## On a fresh machine
 
@@ -135,16 +152,17 @@ reason; the project is not signed off while it does.
 
 Planted faults (`[[fault]]` entries: a patch that the sign-off applies to a copy, whose row must then fail):
 
-| fault | slip | caught by (CI run on 4f42681) |
+| fault | slip | caught by (CI run on 638dd1c) |
 |---|---|---|
-| opamp_mirror_diode_swapped | the op-amp's mirror diode on the wrong side: positive feedback | loop_gain, −100 dB |
-| ramp_cb_mim_short | ramp B's MIM drawn 21.6 µm long, not 31.6 µm; the model's ramp B capacitance moves with it (its MIM block on the patched copy at tt: 2.016 to 1.381 pF) | clk_duty, 58.6 to 59.0 % |
+| opamp_mirror_diode_swapped | the op-amp's mirror diode on the wrong side: positive feedback | loop_gain, −100 dB at every corner |
+| ramp_cb_mim_short | ramp B's MIM drawn 21.6 µm long, not 31.6 µm; it also moves the model's frequency at RANGE 0, code 128 from 41518 to 49049 Hz at tt (docs/model.md) | clk_duty, 58.7 to 59.0 % |
 | trim_lsb_first | the trim register shifts its frame in the wrong direction (bit order reversed) | logic_bench, 1106 failed checks |
 | dac_bit7_unit_in_ring (wento_dac.toml) | one bit-7 unit of the drawn array left in the dummy ring | LVS |
+| dac_centroid_slip (wento_dac.toml) | the layout script's pair slot loses its column mirror: bit 2's centroid moves 121 µm, bit 3's 55 µm, and LVS still matches | dac_centroid, 22.41 row pitches |
 
 | make target | what it runs |
 |---|---|
-| `make signoff` | `signoff run` on every configuration in `signoff/` (about 32 minutes on 8 cores; run it in the background) |
+| `make signoff` | `signoff run` on every configuration in `signoff/`, one after the other (about 30 minutes on 8 cores; run it in the background) |
 | `make layout`, `make layout-png` | the drawn DAC array and its merged extraction under `build/layout/`; the PNG in `docs/` |
 | `make crossings`, `make vref-sequencing`, `make tc-restored` | the listed runs outside CI (`benches/listed.toml`, record in `docs/listed-runs.md`) |
 | `make sim BENCH=loop CORNER=ss_cold` | one bench at one corner, no mismatch samples, while designing |

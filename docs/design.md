@@ -469,7 +469,8 @@ ten, between the 4th and the 14th rising CLK edge.
 At ff_hot the steer already conducts before its gate reaches VDD/2, so ca_start and cb_start there
 include the first part of IOUT's charge moving over. The start, residual and current figures may
 read slightly negative, so the sign-off takes them as printed. iout_headroom runs at ss_cold at
-RANGE 0 code 160, above every code a slow-corner sample trims to, where IOUT rises highest.
+RANGE 0 code 160, near the top of the codes that slow-corner samples trim to (133 to 169 in the
+CI run on 638dd1c), where IOUT rises highest.
 
 ### cmp: one comparator
 

@@ -6,8 +6,9 @@ and S2 from a second reading of it), on the first whole circuit (C1-C6), on the 
 (V1-V5), on the built specification (D1-D9) and on the plan of the drawn core (E1-E5). Each row
 gives the failing case as the review found it, its severity, what was done about it, the test or
 run that would fail if it came back, and its result now. "Pending" means the item is listed on
-``signoff/pending``. "CI run on 4f42681" is ``bash .ci/run`` on a clean clone of commit 4f42681,
-2026-12-25, 32 min 49 s on 8 cores, whose figures the README's results table carries.
+``signoff/pending``. "CI run on 638dd1c" is ``bash .ci/run`` on a clean clone of commit 638dd1c,
+2026-12-25, 25 min 46 s on 8 cores, whose record is ``docs/records/ci-638dd1c.md`` and whose figures the
+README's results table carries.
 ``docs/review.md`` maps each finding to its guard alone.
 
 Severity is given on one scale. Critical means the part does not work or a locked row fails,
@@ -31,8 +32,8 @@ document, a margin or the reach of a check.
        gain_db = -100 and pm_deg = -180.
      - Rows loop_gain and loop_phase_margin (``benches/loop.sp``), planted fault
        opamp_mirror_diode_swapped.
-     - Met: 52.0 dB and 60.7° worst, at ff_hot. The fault reads -100 dB and is caught (CI run on
-       4f42681).
+     - Met: 52.0 dB and 60.7° worst, at ff_hot. The fault reads -100 dB at every corner and is caught
+       (CI run on 638dd1c).
    * - R2, make-before-break handover corrupts the ramps
      - The overlap grounds IOUT (0.35-0.7 pF) or shorts CA onto CB, so a new ramp starts mV to tens
        of mV up, moving with corner and temperature.
@@ -40,9 +41,9 @@ document, a margin or the reach of a check.
      - Break-before-make from the latch's (0,0) passage, and the bit switches on the source side.
      - ``benches/ramp.sp`` prints ca_start_mv, cb_start_mv and iout_handover_mv (no row judges
        them). Row handover_overlap (S2).
-     - Pending, as the ramp bench is now fed by the drawn DAC. With the 39 nA stand-in the ramps
-       started within 0.6 mV of 0 at tt, ss_cold and ff_hot (ramp bench, by hand and by
-       ``signoff sim``, 2026-12-25).
+     - handover_overlap 0 ns at every corner, with the ramp bench fed by the drawn DAC at each
+       corner's trimmed setting (CI run on 638dd1c); ca_start_mv and cb_start_mv are printed, within
+       0.3 mV of 0 V at tt (ramp bench, signoff sim, 2026-12-25).
    * - R3, DAC gate line too heavy for a plain Miller stage
      - Units sized for σ(unit) of 5 % give C_VG of about 90 pF, so VG settles in 2.6 ms at tt and 4.9 ms at
        ss_cold against the 2 ms startup row.
@@ -50,7 +51,8 @@ document, a margin or the reach of a check.
      - C_VG at most 50 pF, a nulling resistor, and the op-amp's power-on clamp of its pair gate
        line. The VG preset is not built, as the startup row is met without it.
      - Rows loop_phase_margin and startup.
-     - Met: 60.7° worst, start-up 0.297 % worst (CI run on 4f42681). vg_preset is pending.
+     - Met: 60.7° worst, start-up 0.216 % worst (CI run on 638dd1c). vg_preset is pending, and so is
+       startup_chatter (CLK toggles for the first 0.5 ms at ff_hot, 0.55 V).
    * - R4, R and the range centred on R·C alone
      - With t_d and C_p at about 3 % of T/2 each, ss_cold needs k/k0 of about 1.83 against 1.76,
        so trim_every_corner fails there.
@@ -58,8 +60,8 @@ document, a margin or the reach of a check.
      - R chosen from T/2 = (C + C_p)R/k + t_d and set from the whole-circuit trims at ss and ff
        (3067 µm), with the range bit (C2).
      - Rows trim_every_corner, trim_every_seed, trim_span_down and trim_span_up.
-     - Met: tt at RANGE 0 code 28, ss_cold at RANGE 0 code 143, ff_hot at RANGE 1 code 69, error
-       0.063 % worst, spans 26.37 % worst (CI run on 4f42681).
+     - Met: tt at RANGE 0 code 28, ss_cold at RANGE 0 code 143, ff_hot at RANGE 1 code 69, error 0.100
+       % worst, spans 26.40 % worst (CI run on 638dd1c).
    * - R5, dac_step without mismatch hides the binary array's DNL
      - With σ(unit) of 5 % the 0 → 1 and 127 → 128 steps together miss 0.3 % on about 9 parts in
        10, while the nominal figure always passes.
@@ -69,8 +71,8 @@ document, a margin or the reach of a check.
        is out of reach by analysis after three attempts, as the lock records.
      - Rows dac_step and dac_step_seeds (``benches/dac.sp``), dac_step_drawn
        (``signoff/wento_dac.toml``).
-     - dac_step met, 0.2953 % worst. dac_step_seeds and dac_step_drawn unmet and pending, 0.314 to
-       0.464 % over the ten tt samples (CI run on 4f42681).
+     - dac_step met, 0.2956 % worst. dac_step_seeds and dac_step_drawn unmet and pending, out of reach
+       by analysis: 0.315 to 0.470 % over the ten tt samples (CI run on 638dd1c).
    * - R6, latch stuck with both outputs low
      - Both ramps above VREF (comparators unbiased during the supply ramp, VREF late or dipping)
        give S = R = 1 and Q = QB = 0, nothing discharges and CLK stops for good.
@@ -78,9 +80,9 @@ document, a margin or the reach of a check.
      - The (0,0) state discharges both ramps and clears itself, and one latch side is dominant.
      - Row startup (every node from 0 V, no .ic). ``make vref-sequencing`` (listed): VREF 1 ms
        late, VREF before VDD and a 50 µs dip to 0.1 V, at tt and ss_cold.
-     - Startup met, 0.297 % worst (CI run on 4f42681). All eight listed cases run again within
-       0.28 % of the normal start (``make vref-sequencing``, tree of f3c1bf3, 2026-12-25). With
-       VREF 1 ms late at ss_cold f overshoots by +1.08 % on its way (vref_late_overshoot, pending).
+     - Startup met, 0.216 % worst (CI run on 638dd1c). The eight listed VREF cases ran on the circuits
+       before the comparator's p-well feed, f within 0.28 %, with the overshoot of VREF 1 ms late at
+       ss_cold pending (vref_late_overshoot; docs/listed-runs.md).
    * - R7, offsets not budgeted at the range ends
      - A body-driven pair's offset is about 2.9 times the gate figure (8 mV, 2.7 % of 0.3 V, in
        one paper), while only about 1.4 % is left per end at ss_cold and ff_hot.
@@ -89,8 +91,8 @@ document, a margin or the reach of a check.
        range bit (C2, V1).
      - Rows opamp_offset (σ at most 3 mV), cmp_offset (σ at most 10 mV) and trim_every_seed (ten
        samples at every corner).
-     - Met: op-amp 2.69 mV, comparator 6.98 mV, every sample within 0.130 %, ss_cold samples at
-       codes 136-155 and ff_hot samples at RANGE 1 codes 62-78 (CI run on 4f42681).
+     - Met: op-amp 2.69 mV, comparator 4.64 mV, every sample within 0.103 %, ss_cold samples at RANGE
+       0 codes 133-169 and ff_hot samples at RANGE 1 codes 59-89 (CI run on 638dd1c).
    * - R8, trim procedure on bad or surprising measurements
      - Interpolation past the ends wraps (code 263 or -1 in 8 bits), a dead run (f = 0 or NaN)
        becomes a code, and an unsettled run biases every f(code).
@@ -99,7 +101,7 @@ document, a margin or the reach of a check.
        periods that differ by over 0.05 %, report a pair that does not bracket, start from a
        checked operating point and discard 3 cycles.
      - ``tests/test_trim.py`` and ``tests/test_measure.py``.
-     - Pass (pytest, 205 passed, CI run on 4f42681).
+     - Pass (pytest, 259 passed, CI run on 638dd1c).
    * - R9, start-up figures judged against their own end values
      - A bias that never starts reads flat leakage and "settles", and a slowly drifting
        oscillator moves its own f_final.
@@ -108,7 +110,7 @@ document, a margin or the reach of a check.
        start-up bench exits non-zero with no crossings.
      - Rows bias_startup (``benches/bias_start.sp``, at 0.55 and 0.65 V) and startup
        (``wento/bench_startup.py``).
-     - Met: bias 114.5 µs worst, start-up 0.297 % worst (CI run on 4f42681).
+     - Met: bias 114.5 µs worst, start-up 0.216 % worst (CI run on 638dd1c).
    * - R10, CLK at 0.6 V into a 1.8 V domain
      - A kit gate on VDDD never reads 0.6 V as 1 and draws µA of crowbar current, more than the
        whole power budget.
@@ -116,7 +118,7 @@ document, a margin or the reach of a check.
      - CLK serves the sleep counter on VDD, and the power bench and the command benches load CLK
        with a kit inverter on VDD. A level shifter to 1.8 V is left to later work.
      - Row power (``benches/power.sp``, CLK loaded by a kit inverter on VDD).
-     - Met: 129.7 nW with that load (CI run on 4f42681).
+     - Met: 129.0 nW with that load (CI run on 638dd1c).
    * - R11, comparator stack and delay do not close
      - PMOS inputs need a source above 0.62 V at ss_cold, a diode-loaded NMOS pair gives t_d of
        about 1.5 µs, and at t_d = 1 µs span_up reads 24.5 % at ff_hot.
@@ -124,8 +126,8 @@ document, a margin or the reach of a check.
      - An nfet_01v8_lvt pair with current-source loads (mirror loads since V3), t_d at most
        0.8 µs at every corner.
      - Rows cmp_delay and cmp_stage1_gain (``benches/cmp.sp``), trim_span_up.
-     - Met: t_d 0.649 µs worst at ss_cold, 0.400 µs at tt, 0.248 µs at ff_hot (CI run on
-       4f42681).
+     - Met: t_d 0.563 µs worst at ss_cold at the whole circuit's slope there (CI run on 638dd1c; 0.46
+       µs at tt, 0.22 µs at ff_hot, row cmp_delay).
    * - R12, CI time
      - About 171 whole-circuit transients of 60 s each, and about ten times slower with the
        extracted array: 3 to 4 hours.
@@ -134,8 +136,8 @@ document, a margin or the reach of a check.
        bit's units, and faults aimed at the short benches.
      - The trim bench's time for each measurement, and CI's wall time in the run log of
        ``.ci/run``.
-     - 24.6 s a measurement (median of 264, 42.7 s the longest), CI 32 min 49 s on 8 cores (CI run
-       on 4f42681). The 30-minute budget is E5.
+     - 27.8 s a measurement (median of 164 in the trim bench, 49.2 s the longest), CI 25 min 46 s on 8
+       cores (CI run on 638dd1c).
    * - R13, a fixed gate bias on the body-driven pair
      - The pair's Vt magnitude of 0.60 V at ss_cold and 0.28 V at ff_hot moves its source by about
        0.3 V, so a bias set for ss_cold leaves the pair out of saturation at ff_hot and loop_gain
@@ -144,8 +146,7 @@ document, a margin or the reach of a check.
      - Gate bias from a replica pair device with its n-well at VREF and its source held at
        VREF + 0.10 V.
      - Rows body_forward_bias (``benches/body.sp``) and loop_gain.
-     - Met: 124.6 mV worst at ff_hot, 70 °C, 0.65 V, and loop gain 52.0 dB worst (CI run on
-       4f42681).
+     - Met: 124.6 mV worst at ff_hot, 70 °C, 0.65 V, and loop gain 52.0 dB worst (CI run on 638dd1c).
    * - R14, the resistor's temperature coefficient is lost in ngspice
      - The kit's res_xhigh_po body is behavioural and ngspice ignores its tc1 and tc2 (100 µm
        reads 737.38 kΩ at 0, 27 and 70 °C), so drift reads 1-3 % where the stated TC gives +11 %
@@ -156,7 +157,8 @@ document, a margin or the reach of a check.
        of reach by analysis after three attempts, as the lock records.
      - ``tests/test_restore_tc.py`` (100 µm reads 784.1, 733.7 and 659.5 kΩ at 0, 27 and
        70 °C), row drift.
-     - Tests pass. drift unmet and pending, 14.58 % worst at ss_cold (CI run on 4f42681).
+     - Tests pass. drift unmet and pending, out of reach by analysis: 14.94 % worst at ss_cold (CI run
+       on 638dd1c).
    * - S1, trim range has no room for mismatch at the passive extremes
      - The plan's range factors multiply to 1.745 against the array's 1.760, about 0.43 % per end,
        so a slow part with a -1σ op-amp offset sits outside ±0.5 % at code 255. trim_every_corner,
@@ -164,8 +166,7 @@ document, a margin or the reach of a check.
      - critical
      - The range bit (C2) and ten samples at every corner (C1).
      - Rows trim_every_corner and trim_every_seed.
-     - Met: 0.063 % worst over the corners, 0.130 % worst over the 30 samples (CI run on
-       4f42681).
+     - Met: 0.100 % worst over the corners, 0.103 % worst over the 30 samples (CI run on 638dd1c).
    * - S2, a ramp's steer and discharge switches overlap
      - Steer A closes while discharge A is still on for one inverter delay, IOUT's charge drains
        through ramp A, and up to 2 µs of a 15.3 µs half period is lost, moving with corner and
@@ -174,8 +175,7 @@ document, a margin or the reach of a check.
      - Each ramp's drives are a non-overlapping pair sensed at the switch gates, and (0,0) still
        discharges both ramps.
      - Row handover_overlap (``benches/ramp.sp``).
-     - Pending, as the ramp bench is now fed by the drawn DAC. 0 ns at every corner with the
-       39 nA stand-in (CI run on 4f42681).
+     - Met: 0 ns at every corner, the ramps fed by the drawn DAC (CI run on 638dd1c).
    * - C1, two locked rows judged less than they say
      - trim_every_corner and dac_step carried samples, so sign-off ran ten tt seeds and no other
        corner, and the ss_cold and ff_hot trims (codes 255 and 0) were judged by no row.
@@ -183,8 +183,8 @@ document, a margin or the reach of a check.
      - The lock splits them: trim_every_corner and dac_step nominal at every corner,
        trim_every_seed on ten samples at every corner, dac_step_seeds on ten tt samples.
      - The split rows of ``signoff/wento.limits.toml``.
-     - trim_every_corner met (0.063 % worst), trim_every_seed met (0.130 % worst), dac_step met
-       (0.2953 % worst), dac_step_seeds unmet and pending as in R5 (CI run on 4f42681).
+     - trim_every_corner met (0.100 % worst), trim_every_seed met (0.103 % worst), dac_step met
+       (0.2956 % worst), dac_step_seeds unmet and pending as in R5 (CI run on 638dd1c).
    * - C2, the process corners use the whole 8-bit range
      - ss trims to code 255 and ff to code 0. With mismatch, 2 of 4 ss_cold seeds trim 7.41 % and
        4.3 % off, and 1 of 3 ff_hot seeds 9.34 % off.
@@ -193,8 +193,8 @@ document, a margin or the reach of a check.
        with the code), and a trim that chooses the range from the end codes.
      - Rows trim_every_corner and trim_every_seed. The trim bench prints range, code and both
        ranges' spans.
-     - tt at RANGE 0 code 28, ss_cold at RANGE 0 code 143, ff_hot at RANGE 1 code 69. Samples at
-       tt codes 22-37, ss_cold codes 136-155, ff_hot RANGE 1 codes 62-78 (CI run on 4f42681).
+     - tt at RANGE 0 code 28, ss_cold at RANGE 0 code 143, ff_hot at RANGE 1 code 69. Samples at tt
+       codes 20-47, ss_cold codes 133-169, ff_hot RANGE 1 codes 59-89 (CI run on 638dd1c).
    * - C3, comparator offset of about 23 mV σ
      - Over ten tt seeds t_d runs from -1.94 to +2.68 µs (σ 1.19 µs), as the diode-loaded first
        stage has a gain near 1, and the whole circuit's tt seeds trim to codes 74-181.
@@ -203,7 +203,7 @@ document, a margin or the reach of a check.
        sized by area.
      - Rows cmp_offset (σ over ten tt samples, at most 10 mV) and cmp_stage1_gain (at least
        20 dB).
-     - Met: σ 6.98 mV, gain 24.0 dB worst at ss_cold and 29.1 dB at tt (CI run on 4f42681).
+     - Met: σ 4.64 mV, gain 21.2 dB worst at ss_cold and 29.0 dB at tt (CI run on 638dd1c).
    * - C4, the resistor's TC is missing outside the drift bench
      - Loop, body, bias_start and startup run at 0 and 70 °C with R at its 27 °C value, about
        11 % high at 70 °C.
@@ -220,16 +220,16 @@ document, a margin or the reach of a check.
      - The steering PMOS sized at W = 16.
      - Row iout_headroom (``benches/ramp.sp`` at ss_cold and 0.55 V, fed by the drawn DAC at
        RANGE 0 code 160).
-     - Pending, as the bench is now fed by the drawn DAC. 4.2 mV of margin with a 52 nA stand-in
-       (CI run on 4f42681).
+     - Met: 62.7 mV of margin at ss_cold, RANGE 0 code 160, the ramps fed by the drawn DAC (CI run on
+       638dd1c); slow-corner samples trim as high as code 169, nine codes above the row's setting.
    * - C6, the power row's largest current moves
      - The power bench runs code 255, which with the range bit is no longer the largest I_dac.
      - major
      - Power runs RANGE 0 code 255 (the highest setting), the loop both ranges at codes 0 and 255,
        the dac bench every code of both ranges.
      - Rows power, loop_gain, loop_phase_margin, dac_span_down_dc and dac_span_up_dc.
-     - Met: 129.7 nW, loop 52.0 dB and 60.7° worst at ff_hot, DAC spans 27.08 % worst (CI run on
-       4f42681).
+     - Met: power 129.0 nW at code 255, loop 52.0 dB and 60.7° worst at ff_hot, DAC spans 27.16 %
+       worst (CI run on 638dd1c).
    * - V1, σVos of 4 mV cannot keep t_d, and a range ratio of 1.25 is too narrow
      - 4 mV needs 10 µm² a pair device and gives t_d of about 1.0 µs at ss_cold, and a ratio of
        1.25 leaves ±10-11.5 % per end against a worst of ten samples near 10.8 %.
@@ -238,8 +238,8 @@ document, a margin or the reach of a check.
        on √(k_ss·k_ff), and a fast comparator with σVos at most 10 mV.
      - Rows cmp_offset, cmp_delay and trim_every_seed. The dac bench prints the ratio and the
        overlap.
-     - Met: σ 6.98 mV, t_d 0.649 µs worst, every sample within 0.130 %, ratio 1.490, overlap
-       17.4 % (CI run on 4f42681).
+     - Met: σ 4.64 mV, t_d 0.563 µs worst, every sample within 0.103 %, current ratio 1.493-1.497 (CI
+       run on 638dd1c; the ratio from make datasheet-runs).
    * - V2, linear interpolation in code is biased by t_d
      - T/2 = a/(336 + code) + t_d is not linear in code, so the prediction runs 0.7-2.2 codes high
        and the rule returns the second-best code. At t_d = 1.0 µs 0.47 % of parts exceed 0.5 %
@@ -248,15 +248,14 @@ document, a margin or the reach of a check.
      - T/2 interpolated linearly in 1/(336 + code).
      - ``tests/test_trim.py``: a table built from that form with t_d = 5 % of T/2, whose known
        answer the linear-in-code rule misses.
-     - Pass (pytest, 205 passed, CI run on 4f42681).
+     - Pass (pytest, 259 passed, CI run on 638dd1c).
    * - V3, current-source loads lose their operating point at ss_cold
      - The tail node sits near 20 mV, so loads that balance at tt ask 35 % more than the tail
        passes, the outputs go to the rail and the gain falls to about 7 dB.
      - major
      - Mirror loads that follow the tail's own current.
      - Row cmp_stage1_gain at every corner. The cmp bench prints stage1_out_mv.
-     - Met: 24.0 dB at ss_cold (CI run on 4f42681), the first stage's output at 110 mV there
-       (``signoff sim signoff/wento.toml cmp``, 2026-12-25).
+     - Met: 21.2 dB at ss_cold (CI run on 638dd1c).
    * - V4, t_d eats the frequency span at ff
      - span_up of 25 % needs t_d at most 7.45 % of T_c, and with T_c of 11.6 µs at ff a t_d of
        0.8 µs gives 24.95-25.16 %.
@@ -264,7 +263,7 @@ document, a margin or the reach of a check.
      - t_d at most 6 % of T_c in the range each corner trims to (about 0.6 µs at ff), and the
        trim bench prints both ranges' spans.
      - Rows trim_span_down, trim_span_up and cmp_delay.
-     - Met: span_up 26.37 % worst at ss_cold, t_d 0.248 µs at ff_hot (CI run on 4f42681).
+     - Met: span_up 26.40 % worst at ss_cold, t_d 0.22 µs at ff_hot (CI run on 638dd1c).
    * - V5, VDDD off must not select a range
      - With "1 switches the segment off" and an NMOS source switch, an absent VDDD turns the
        segment off, which reads as RANGE 1.
@@ -273,7 +272,7 @@ document, a margin or the reach of a check.
        VDDD, so VDDD off reads as RANGE 0, code 0.
      - The dac bench's RANGE 0 runs, with the bit at 0 and the segment off (``benches/dac.sp``).
      - In place: RANGE 0 gives k = (336 + code)/121, and tt and ss_cold trim there (CI run on
-       4f42681).
+       638dd1c).
    * - D1, the comparator pair's p-well is forward-biased by 0.3 V
      - With the p-well on INN (VREF) and the sources at a few mV while the ramp is low, the
        junction sits at 300 mV idle, VREF supplies 4.6 nA at 70 °C, a comparator idles at 170 nA at
@@ -283,7 +282,9 @@ document, a margin or the reach of a check.
        p-well/deep-n-well junction and vertical NPN in the schematic.
      - Project rows cmp_idle (at most 40 nA at every corner) and cmp_vref_load (at most 1 nA at
        70 °C) on ``benches/cmp.sp``, which prints the forward bias.
-     - Pending (cmp_idle_ff, cmp_pwell).
+     - Met: idle 27.6 nA worst at ff_hot, VREF's load of both comparators 2.4e-5 nA worst, forward
+       bias printed (182 mV at ff_hot, a stretch row at 150 mV, missed), t_d 0.563 µs worst (CI run on
+       638dd1c). cmp_pwell and cmp_idle_ff stay pending.
    * - D2, a trim write settles for milliseconds on the drawn DAC
      - Code 128 → 127 on the extracted array reads +3.67 % at 50 µs, +0.61 % at 200 µs and
        +0.037 % at 2 ms, as the off bit's source (2.11 pF of wiring) drains through its 128 off
@@ -293,7 +294,8 @@ document, a margin or the reach of a check.
        write stated in the datasheet and the trim recipe.
      - Project row dac_write_settle: within 0.02 % by 2 ms after a write (128 ↔ 127, 0 ↔ 255,
        RANGE 0 ↔ 1) at every corner.
-     - Pending.
+     - Met: 0.0108 % worst at 2 ms (tt, RANGE 0 to 1), with a pull-down on each off source; the spans
+       27.16 % worst (CI run on 638dd1c).
    * - D3, the model's C_p and t_d are a fitted residual
      - Doubling the MIM's C or C + C_p, or moving VTH by 50 mV, changes no model frequency, the
        typical set has C_p = -20.2 fF, and ramp_cb_mim_short moves a parameter that no model
@@ -305,9 +307,9 @@ document, a margin or the reach of a check.
      - Row model_residual (at most 0.2 %), row model_agreement, the known-answer tests of
        ``tests/test_model.py`` (every capacitance doubled halves f exactly, t_d or s_x scaled adds
        (C + C_p) s_x Δt_d / I), planted fault ramp_cb_mim_short.
-     - model_residual 0.144 % and model_agreement 0.085 % at tt (``signoff sim signoff/wento.toml
-       model --corner tt``, 2026-12-25, before the comparator repair). The fault moving the
-       model's frequency is pending.
+     - Met: model_residual 0.060 % worst and model_agreement 0.130 % worst (CI run on 638dd1c); the
+       known-answer tests pass; ramp_cb_mim_short moves the model's frequency at RANGE 0 code 128 from
+       41518 to 49049 Hz at tt (docs/model.md).
    * - D4, benches assume twice the ramp slope at the crossing
      - At tt with the extracted DAC the ramp rises 23.1 mV/µs at 0.1-0.2 V but 9.75 mV/µs at
        0.28-0.30 V, as the steer enters triode and IOUT's 2.1 pF charges with the ramp, while the
@@ -318,16 +320,16 @@ document, a margin or the reach of a check.
        capacitance, and the cmp bench runs at the whole circuit's slope.
      - ``benches/ramp.sp`` (slope_mv_us), row cycle_jitter (``benches/jitter.sp``), row cmp_delay
        (``benches/cmp.sp``).
-     - Ramp slope 9.48 mV/µs at tt against an I/C of 20.2 mV/µs. Jitter bench slope 9.67 mV/µs,
-       cycle jitter 1952 ppm at tt (``signoff sim`` of the ramp and jitter benches, 2026-12-25).
-       cmp_delay at the whole circuit's slope is pending.
+     - Met: cmp_delay 0.563 µs worst at the whole circuit's slope; slopes at VREF 9.5 / 17.5 / 8.7
+       mV/µs at tt / ss_cold / ff_hot against an I/C of 20.2 mV/µs; cycle jitter 2144 ppm worst (CI
+       run on 638dd1c).
    * - D5, the documented macro does not exist
      - README and datasheet give wento_osc the pins SCK, SDI, CS_N and RST_N, but the cell has
        VDD VSS VREF T0..T7 RANGE CLK VDDD and nothing joins it to wento_trim.
      - minor
      - The two cells' ports listed apart until the macro's top cell joins them.
      - No test. The port tables of the README and ``docs/datasheet.md``.
-     - Pending.
+     - Done: README and the datasheet list wento_osc and wento_trim apart.
    * - D6, nothing checks the array's common centroid
      - A one-token slip in the layout script's pair slot moves bit 2's centroid by -121 µm and
        bit 3's by +55 µm, yet LVS matches. The merged extraction keeps the same devices, and its
@@ -349,7 +351,8 @@ document, a margin or the reach of a check.
      - This table, and a committed record of each cited run generated from the sign-off reports
        by ``wento/ci_record.py`` (``docs/records/``).
      - ``tests/test_ci_record.py``, the committed records.
-     - Pending.
+     - Done: this table, and the record of the CI run on 638dd1c (docs/records/ci-638dd1c.md), which
+       README, datasheet and this table cite.
    * - D8, the trim register's bench never sees frame_ok's reset value
      - A register that resets frame_ok to 1 passes all 1375 checks and the reset test, then
        loads code 0 on one CS_N pulse without SCK.
@@ -366,7 +369,7 @@ document, a margin or the reach of a check.
      - minor
      - An electrical-characteristics table with conditions and sources, and integration notes.
      - ``docs/datasheet.md`` and its runs (``make datasheet-runs``).
-     - Pending.
+     - Done: docs/datasheet.md (CI run on 638dd1c and make datasheet-runs on the same circuits).
    * - E1, the drawn resistor extracts under another name
      - Magic extracts ``sky130_fd_pr__res_xhigh_po_0p35``, a separate class in netgen, so LVS
        fails, and the TC restore misses that name, so drift would silently lose the timing
@@ -382,7 +385,7 @@ document, a margin or the reach of a check.
      - major
      - The forward body stays with its costs bounded (D1), sized at the whole circuit's slope.
      - As D1, and row cmp_delay at the whole circuit's slope.
-     - Pending.
+     - As D1: cmp_delay 0.563 µs worst at ss_cold at the whole circuit's slope (CI run on 638dd1c).
    * - E3, an off bit's source tied to VG leaves the units on at ff_hot
      - The units run at a VSG of 60-80 mV at ff_hot, so a tied unit carries 11-19 % of an on unit
        and span_up at ff_hot, RANGE 1 falls to 21 %. A write moves 0.84 pC into VG at ss_cold.
@@ -390,7 +393,8 @@ document, a margin or the reach of a check.
      - The VG tie is not used. Pulling the source to VSS makes the units conduct backwards at
        ss_cold, so the fix is made under D2.
      - As D2, and rows dac_span_down_dc and dac_span_up_dc at ff_hot.
-     - Pending.
+     - As D2: the off sources are pulled to VSS, and the spans at ff_hot hold (27.17 % up in RANGE 0;
+       CI run on 638dd1c).
    * - E4, the model counts t_d in full, the circuit about half
      - IOUT's charge cancels in steady state, so T/2 = C(VREF + s_x t_d)/I with s_x about half of
        I/C at tt, and the full t_d overstates T/2 by 1.5, 2.5 and 1.0 % at tt, ss_cold and ff_hot
@@ -408,4 +412,4 @@ document, a margin or the reach of a check.
        rows. Loop phase margin stays in the main configuration, and the macro's full trim is a
        make target.
      - CI's wall time in the run log of ``.ci/run``.
-     - Pending.
+     - Met: CI 25 min 46 s on 8 cores, the two configurations side by side (CI run on 638dd1c).

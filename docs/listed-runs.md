@@ -7,6 +7,10 @@ the benches; it holds no rows, so CI never runs it. Each target ends in one tabl
 against the project's limits (`wento/listed_table.py`, written to `build/listed/MODE.md`) that
 lists every failure.
 
+These runs were made on the circuits before the comparator's p-well was fed from the bias and
+before the DAC's off sources got their pull-downs, and have not been made again on the circuits
+of the CI run on 638dd1c; their figures stand for that earlier design.
+
 | target | what | status |
 |---|---|---|
 | `make crossings` | each block's shortest bench at the four crossing corners | run on the final comparator and op-amp: every row met; comparator current at ff 3 to 4 × the plan's budget (no row) |

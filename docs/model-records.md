@@ -1,7 +1,9 @@
 # Model records: the full sweep and the long record
 
 Records too long for CI, on the real-number model (docs/model.md); every figure here comes from the
-model. Run on 2026-12-25 on commit 44f4ca5's model and benches (later commits change only docs, the
+model. They were made on the model as it was before it counted each ramp's charge (its C_p and t_d
+then a fit to the ramp block's period) and on the circuits before the comparator's p-well feed,
+and have not been made again since. Run on 2026-12-25 on commit 44f4ca5's model and benches (later commits change only docs, the
 Makefile's targets and the generated typical parameters): the parameters of each corner and of
 ten fixed-seed mismatch samples at each corner from the model bench's block simulations alone
 (`signoff sim benches/records.toml model_params --corner tt,ss_cold,ff_hot`, with and without

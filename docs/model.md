@@ -51,10 +51,11 @@ s_x taken as the slope just below VTH, that check read 0.44 % at ff_hot (design 
 
 ## Agreement with the transistors (row model_agreement, at most 0.5 %)
 
-`signoff sim signoff/wento.toml model --corner tt,ss_cold,ff_hot` on the repaired comparator,
-2026-12-25 (DAC extracted, the other blocks schematic): the largest miss over codes 0, 128 and 255
-of both ranges is 0.066 % at tt and 0.119 % at ff_hot, with residuals of 0.017 % and 0.060 %. The
-CI run's figures at every corner are in its record (docs/records/).
+The CI run on 638dd1c (docs/records/ci-638dd1c.md; DAC extracted, the other blocks schematic,
+each corner at its own supply and temperature): the largest miss over codes 0, 128 and 255 of
+both ranges is 0.067 % at tt, 0.130 % at ss_cold and 0.119 % at ff_hot, and the ramp block's
+residual 0.017 %, 0.035 % and 0.060 %. The model runs slightly slow at every setting; the worst
+points are RANGE 1 code 0 at tt and ff_hot and RANGE 0 code 128 at ss_cold.
 
 ## Known answers
 

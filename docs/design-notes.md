@@ -389,11 +389,11 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   for over 0.3 ms), so both ramps sit near or above VREF between flips. Not fixed: the startup row (f within 1 % by 2 ms) is met, the datasheet
   says when CLK is valid, and the VG preset on signoff/pending is the fix that the plan holds.
 
-## The centroid check after the source pull-downs (CI run on 5443d5f, 2026-12-25)
+## The centroid check after the source pull-downs (`bash .ci/run` on a clean clone of 5443d5f, 2026-12-25; its wento_dac.toml run failed, and its reports were not kept)
 - **The centroid bench found the array off its grid.** With the nine source pull-downs drawn below
   the buses, the bench read "unit columns are not evenly spaced" and the rows dac_centroid,
   dac_ring_active and dac_ring_empty had no value, so the planted slip could catch nothing. Cause:
   the pull-downs are the units' kit device (pfet_01v8_lvt), and the bench took every such device
-  for a unit; the check and the pull-downs were built side by side and first met in that CI run.
+  for a unit; the check and the pull-downs were built side by side and first met in that run.
   Fix: a device with a diffusion on VSS is not a unit (no unit touches VSS), with a test case that
   holds pull-downs beside a centred array.

@@ -202,12 +202,13 @@ far below VREF, and after the crossing its output has to travel from that rail t
 level on a current that grows only with the overdrive. With the output on the ramp's side (first
 cut) S1 rested at VDD and had ~0.35 V to travel at ss_cold: t_d 1.4 to 2.4 µs there. With the diode
 on the ramp's side, a low ramp leaves the diode, and so the mirror, without current: S1 rests near
-the tail node, tens of mV under the balance level, and the whole stage idles (1.3 nA at ss_cold,
-24 nA at tt on the bench's 1 to 7 µs window, when the ramp is 0.1 to 0.2 V). Since it draws its
+the tail node, tens of mV under the balance level, and the whole stage idles (with the p-well fed
+from the bias, 0.8 / 1.7 / 27.6 nA at ss_cold / tt / ff_hot with the ramp held at 0 V, CI run on
+638dd1c). Since it draws its
 tail only near the crossing, the tail can be large (12 units, ~47 nA at tt) at little average
 power: the oscillator's power at code 255 fell from 130.1 to 119.6 nW with this comparator
-(schematic DAC; `signoff sim signoff/wento.toml power --corner tt`, 2026-12-25), and reads 129.7 nW
-with the extracted array (CI run on 0d6c039).
+(schematic DAC; `signoff sim signoff/wento.toml power --corner tt`, 2026-12-25), and reads 129.0 nW
+with the extracted array and the fed p-well (CI run on 638dd1c).
 
 **Second stage.** XM5 (gate S1) against its replica XM6 (gate D), XM6's current mirrored into N2 by
 XM7/XM8: N2's threshold is S1 = D, whatever the tail's current. XM8 is twice XM7, which trips N2 a

@@ -39,7 +39,7 @@ The analog core and the trim register are two cells today; the macro's top cell 
 | VDD, VSS | supply | 0.55 to 0.65 V |
 | VREF | in | the patch's 0.3 V reference (through its 10 kΩ) |
 | T0..T7 | in | trim code, 0 or VDDD, from the trim register |
-| RANGE | in | range bit, 0 or VDDD, stored with the code: at VDDD it adds the DAC's range segment (60 of MP's 181 units), which divides the DAC current by 1.490 at every code and the frequency by 1.470 to 1.482 (by corner); VDDD off reads as RANGE 0, code 0 |
+| RANGE | in | range bit, 0 or VDDD, stored with the code: at VDDD it adds the DAC's range segment (60 of MP's 181 units), which divides the DAC current by 1.49 to 1.50 and the frequency by 1.476 to 1.485 (by corner and code; figures below); VDDD off reads as RANGE 0, code 0 |
 | CLK | out | 32.768 kHz, 0 to VDD, to the sleep counter on VDD |
 | VDDD | supply | the trim register's 1.6 to 1.95 V rail (gates of the bit and range switches) |
 
@@ -125,7 +125,8 @@ from the stock flow's routed block. Rows marked "own" are the project's (not in 
 
 The range bit: RANGE 1 adds 60 units to MP's 121, which divides the DAC current by 1.493 to 1.497
 and the frequency by 1.476 to 1.485 over the corners and codes (the model bench's loop block and
-transistor runs, `make datasheet-runs`), and the two ranges overlap by about 17 %; tt and ss trim
+transistor runs, `make datasheet-runs`), and the two ranges' DAC currents overlap by 17.2 to
+17.5 % (dac bench, CI run on 638dd1c); tt and ss trim
 in RANGE 0, ff in RANGE 1. Runs outside CI (crossing corners, VREF sequencing, the resistor TC
 restored) are in `docs/listed-runs.md`, on the circuits before the comparator's p-well feed and the
 DAC's source pull-downs. The drawn array: ![DAC layout](docs/wento_dac_layout.png)

@@ -90,18 +90,20 @@ Min, typ and max are over the three corners; typ is tt.
 - **Reset setting.** RST_N gives RANGE 0, code 128: 41.59 kHz at tt, about 27 % fast, until the
   part's trimmed setting is written (transistor, ds model bench).
 - **VDDD lost.** The switch gates fall and the core reads RANGE 0, code 0: 30.31 kHz at tt, about
-  7.5 % slow; it keeps running on VDD.
+  7.5 % slow (transistor, ds model bench); it keeps running on VDD.
 - **Wait after a write.** Measure (or count) 2 ms or more after each write: the DAC current then
   lies within 0.02 % of its settled value after any write at every corner (row dac_write_settle;
   the slowest, RANGE 0 to 1 at tt, needs 1.7 ms). The tester's recipe does the same (wento/trim.py).
 - **CLK after power-up.** After a 100 µs supply ramp CLK runs, but a sleep counter should ignore
   it for the first 1.3 ms: every period lies within 1 % of the final frequency from 0.83 ms (tt),
-  0.72 ms (ss_cold) and 1.28 ms (ff_hot) at 0.55 V, and at ff_hot CLK toggles at about 2.5 MHz for
-  the first half millisecond (signoff/pending, startup_chatter).
+  0.72 ms (ss_cold) and 1.28 ms (ff_hot) at 0.55 V (transistor, ds), and at ff_hot CLK toggles at about 2.5 MHz for
+  the first half millisecond (a 0.4 ms run of the startup deck, 2026-12-25; signoff/pending,
+  startup_chatter).
 - **CLK level.** CLK swings 0 to VDD. A 1.8 V domain needs a level shifter, which is not part of
   the macro; a kit gate on VDDD never reads 0.6 V as 1 and draws crowbar current.
 - **VREF.** Its source sees no DC load from the comparators (their p-wells are fed from the bias,
-  not from VREF); the op-amp's n-well junctions return a few pA into it.
+  not from VREF; cmp bench, CI); the op-amp's n-well junctions return 0.4 to 7.6 pA into it
+  (power bench, ds).
 
 ## Curves
 

@@ -22,10 +22,8 @@ XM2  S1  INN T   PW sky130_fd_pr__nfet_01v8_lvt w=6 l=0.42 as=1.74 ad=1.74 ps=12
 XQW  VDD PW  T   VSS sky130_fd_pr__npn_05v5_W1p00L1p00  $ the well's vertical NPN (n+ source, p-well, deep n-well); its B-C junction stands for the p-well/deep-n-well diode
 
 * p-well feed
-* PW takes I_B/128 (~37 pA at tt) and rests one forward junction above T, 0.33 V at ss_cold and
-* 0.17 V at ff_hot: the feed bounds the body's current, and the junction lowers its bias when hot.
-* Unit devices keep the ratio across corners. More feed costs gain at ss_cold: I_B/64 leaves S1
-* near T, under 20 dB
+* I_B/128 bounds the body's current, and its junction's forward bias falls when hot; I_B/64 drops
+* the first stage under 20 dB at ss_cold
 XMW1 WB  VBN W1  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ four VBN units stacked: I_B/4
 XMW2 W1  VBN W2  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMW3 W2  VBN W3  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -125,7 +125,7 @@ document, a margin or the reach of a check.
      - critical
      - An nfet_01v8_lvt pair with current-source loads (mirror loads since V3), t_d at most
        0.8 µs at every corner.
-     - Rows cmp_delay and cmp_stage1_gain (``benches/cmp.sp``), trim_span_up.
+     - Rows cmp_delay (``benches/cmp_slope.sp``) and cmp_stage1_gain (``benches/cmp.sp``), trim_span_up.
      - Met: t_d 0.563 µs worst at ss_cold at the whole circuit's slope there (CI run on 638dd1c; 0.46
        µs at tt, 0.22 µs at ff_hot, row cmp_delay).
    * - R12, CI time
@@ -319,7 +319,7 @@ document, a margin or the reach of a check.
        to, the jitter bench takes its comparator slope from a transient of the ramps with IOUT's
        capacitance, and the cmp bench runs at the whole circuit's slope.
      - ``benches/ramp.sp`` (slope_mv_us), row cycle_jitter (``benches/jitter.sp``), row cmp_delay
-       (``benches/cmp.sp``).
+       (``benches/cmp_slope.sp``).
      - Met: cmp_delay 0.563 µs worst at the whole circuit's slope; slopes at VREF 9.5 / 17.5 / 8.7
        mV/µs at tt / ss_cold / ff_hot against an I/C of 20.2 mV/µs; cycle jitter 2144 ppm worst (CI
        run on 638dd1c).

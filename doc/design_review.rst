@@ -1,14 +1,14 @@
 Wento: design review
 ====================
 
-This table holds every finding of the design reviews held on Wento: on the plan (R1-R14, and S1
-and S2 from a second reading of it), on the first whole circuit (C1-C6), on the revised plan
-(V1-V5), on the built specification (D1-D9) and on the plan of the drawn core (E1-E5). Each row
-gives the failing case as the review found it, its severity, what was done about it, the test or
-run that would fail if it came back, and its result now. "Pending" means the item is listed on
-``signoff/pending``. "CI run on 638dd1c" is ``bash .ci/run`` on a clean clone of commit 638dd1c,
-2026-12-25, 25 min 46 s on 8 cores, whose record is ``docs/records/ci-638dd1c.md`` and whose figures the
-README's results table carries.
+This table holds every finding of the design reviews held on Wento: on the plan (R1-R14, and S1 and
+S2 from a second reading of it), on the first whole circuit (C1-C6), on the revised plan (V1-V5), on
+the built specification (D1-D9), on the plan of the drawn core (E1-E5) and on the documents (F1).
+Each row gives the failing case as the review found it, its severity, what was done about it, the
+test or run that would fail if it came back, and its result now. "Pending" means the item is listed
+on ``signoff/pending``. "CI run on 638dd1c" is ``bash .ci/run`` on a clean clone of commit 638dd1c,
+2026-12-25, 25 min 46 s on 8 cores, whose record is ``docs/records/ci-638dd1c.md`` and whose figures
+the README's results table carries.
 ``docs/review.md`` maps each finding to its guard alone.
 
 Severity is given on one scale. Critical means the part does not work or a locked row fails,
@@ -413,3 +413,10 @@ document, a margin or the reach of a check.
        make target.
      - CI's wall time in the run log of ``.ci/run``.
      - Met: CI 25 min 46 s on 8 cores, the two configurations side by side (CI run on 638dd1c).
+   * - F1, three conditions the documents left out
+     - Corner figures without the resistor's TC, VREF late at the fs corner, and the RTL's first
+       frame after power-up.
+     - minor
+     - Stated in the datasheet, design, model and trim-register documents.
+     - None, documents alone.
+     - Stated.

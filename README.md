@@ -117,7 +117,7 @@ from the stock flow's routed block. Rows marked "own" are the project's (not in 
 | opamp_offset (own) | body.vr_error_mv | σ ≤ 3 mV | 2.694686 mV | RANGE 0, code 32, ten tt samples | DAC extracted | tt, sigma of 10 samples | met |
 | iout_headroom (own) | ramp.iout_margin_mv | ≥ 0 mV | 62.7088 mV | RANGE 0, code 160 | schematic ramps, DAC extracted | ss_cold | met |
 | model_residual (own) | model.residual_pct | ≤ 0.2 % | 0.0601428 % worst (3 values from 0.016681 to 0.060143) | three currents | model against its ramp block | ff_hot | met |
-| power_trimmed (own, printed) | power.power_nw | ≤ 400 nW (stretch) | 273.511 nW worst (3 values from 66.386 to 273.51) | each corner's trimmed setting | DAC extracted | ff_hot | met |
+| power_trimmed (own, printed) | power.power_nw | ≤ 400 nW (stretch) | 273.511 nW worst (3 values from 66.386 to 273.51) | each corner's trimmed setting | DAC extracted, resistor TC left out | ff_hot | met |
 | cycle_jitter (own) | jitter.cycle_jitter_ppm | ≤ 5000 ppm | 2144.08 ppm worst (3 values from 1691.2 to 2144.1) | the trimmed setting | estimate from .noise (DAC extracted) | ff_hot | met |
 | dac_centroid (own, wento_dac.toml) | centroid.worst_offset_pitch | ≤ 0.5 row pitch | 0.5 | every group | drawn GDS | tt | met |
 | dac_ring_active (own, wento_dac.toml) | centroid.ring_active | 0 | 0 | the dummy ring | drawn GDS | tt | met |

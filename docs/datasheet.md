@@ -12,10 +12,14 @@ latch.
 the kit's models, the DAC array from its drawn layout's extraction, the other blocks schematic with
 junction areas and wire-load estimates), *model* (the real-number SystemVerilog model, its
 parameters from block simulations at the same corner, docs/model.md), *flow* (the trim register
-through OpenROAD's stock flow), or *estimate*. Runs, all on 2026-12-25: "CI" is `bash .ci/run` on
-a clean clone of commit 638dd1c, whose record is `docs/records/ci-638dd1c.md`; "ds" is `make
-datasheet-runs` on the circuits, benches and model of that commit (run from 7951db1: drift,
-start-up, model and power at each corner's own supply and temperature); "records" is `make model-sweep` and `make model-long` on the model before it counted
+through OpenROAD's stock flow), or *estimate*. Transistor figures leave out the timing resistor's
+temperature coefficient, which ngspice drops, except in the rows marked resistor TC restored. With
+it, f is about 6 % lower at 0 °C and 11 % higher at 70 °C than the f rows show (the kit's stated
+tc1 and tc2, docs/design.md, Known limits), and the power at ff_hot is higher than given. Runs, all
+on 2026-12-25: "CI" is `bash .ci/run` on a clean clone of commit 638dd1c, whose record is
+`docs/records/ci-638dd1c.md`; "ds" is `make datasheet-runs` on the circuits, benches and model of
+that commit (run from 7951db1: drift, start-up, model and power at each corner's own supply and
+temperature); "records" is `make model-sweep` and `make model-long` on the model before it counted
 the ramps' charge (commit 44f4ca5, docs/model-records.md). Corners: tt (0.6 V, 27 °C); ss_cold (ss,
 0.55 V, 0 °C, slow passives); ff_hot (ff, 0.65 V, 70 °C, fast passives).
 
@@ -61,16 +65,16 @@ Min, typ and max are over the three corners; typ is tt.
 |---|---|---|---|---|---|
 | frequency after trim, error to 32.768 kHz | 0.6 V, 27 °C, trimmed on the transistors | 0.011 % (ff) | 0.100 % | 0.100 % over the corners; 0.103 % over ten mismatch samples at each corner (limit 0.5 %) | transistor, CI |
 | setting each corner trims to | 0.6 V, 27 °C | | RANGE 0 code 28 | ss RANGE 0 code 143; ff RANGE 1 code 69 | transistor, CI |
-| f at codes 0 to 255, RANGE 0 | each corner's own supply and temperature | 22.81–39.33 kHz (ss_cold) | 30.31–52.71 kHz | 40.91–71.24 kHz (ff_hot) | transistor, ds (model bench) |
-| f at codes 0 to 255, RANGE 1 | the same | 15.40–26.65 kHz (ss_cold) | 20.41–35.54 kHz | 27.54–48.01 kHz (ff_hot) | transistor, ds (model bench) |
+| f at codes 0 to 255, RANGE 0 | each corner's own supply and temperature, resistor TC left out (see Sources) | 22.81–39.33 kHz (ss_cold) | 30.31–52.71 kHz | 40.91–71.24 kHz (ff_hot) | transistor, ds (model bench) |
+| f at codes 0 to 255, RANGE 1 | the same, resistor TC left out (see Sources) | 15.40–26.65 kHz (ss_cold) | 20.41–35.54 kHz | 27.54–48.01 kHz (ff_hot) | transistor, ds (model bench) |
 | range ratio, DAC current | I(RANGE 0)/I(RANGE 1) at code 128 | 1.493 (ff_hot) | 1.494 | 1.497 (ss_cold) | transistor, ds (model bench's loop block) |
 | range ratio, frequency | f(RANGE 0)/f(RANGE 1) at codes 0, 128, 255 | 1.476 (ss_cold, code 255) | 1.483–1.485 | 1.485 (ff_hot) | transistor, ds (model bench) |
 | span about code 128 | the range each corner trims to, 0.6 V, 27 °C | 26.40 % | | | transistor, CI (limit 25 %) |
 | trim step, DAC current | every code of both ranges | | 0.2955 % | 0.2956 % without mismatch; 0.315 to 0.470 % over ten tt samples (limit 0.3 %: unmet, out of reach by analysis) | transistor, CI (the samples from its dac_step_seeds values) |
 | drift, code held at its 27 °C, 0.6 V trim | 0 to 70 °C, 0.55 to 0.65 V | 11.80 % (ff_hot) | 13.02 % (−7.2 % at 0 °C to +12.0 % at 70 °C, 0.6 V) | 14.94 % (ss_cold) | transistor, resistor TC restored, ds (limit ±7 %: unmet, out of reach by analysis) |
-| power at the trimmed setting | each corner's own supply and temperature | 66.4 nW (ss_cold) | 112.2 nW | 273.5 nW (ff_hot) | transistor, ds (power bench, row power_trimmed) |
+| power at the trimmed setting | each corner's own supply and temperature, resistor TC left out (see Sources) | 66.4 nW (ss_cold) | 112.2 nW | 273.5 nW (ff_hot) | transistor, ds (power bench, row power_trimmed) |
 | power at code 255, RANGE 0 | 0.6 V, 27 °C | | 129.0 nW | | transistor, CI (limit 400 nW, stretch 200 nW) |
-| VDD supply current, trimmed setting | each corner's own supply and temperature | 121 nA (ss_cold) | 187 nA | 421 nA (ff_hot) | transistor, ds (power bench) |
+| VDD supply current, trimmed setting | each corner's own supply and temperature, resistor TC left out (see Sources) | 121 nA (ss_cold) | 187 nA | 421 nA (ff_hot) | transistor, ds (power bench) |
 | VDDD supply current | the same, bits driven from VDDD through 1 kΩ | | under 1 pA | under 1 pA | transistor, ds (power bench; the gate leakage of the switches, at the simulator's resolution) |
 | VREF DC load | the same | | −0.6 pA | −7.6 pA (ff_hot) | transistor, ds (power bench: the op-amp's n-well junctions return current into VREF); both comparators under 1e-4 nA (row cmp_vref_load, cmp bench) |
 | CLK duty cycle (high while ramp A charges) | the trimmed setting | 49.68 % (ss_cold) | 49.97 % | 50.00 % (ff_hot) | schematic ramps and comparators, DAC extracted; CI (ramp bench, row clk_duty 45–55 %) |
@@ -101,9 +105,11 @@ Min, typ and max are over the three corners; typ is tt.
   startup_chatter).
 - **CLK level.** CLK swings 0 to VDD. A 1.8 V domain needs a level shifter, which is not part of
   the macro; a kit gate on VDDD never reads 0.6 V as 1 and draws crowbar current.
-- **VREF.** Its source sees no DC load from the comparators (their p-wells are fed from the bias,
-  not from VREF; cmp bench, CI); the op-amp's n-well junctions return 0.4 to 7.6 pA into it
-  (power bench, ds).
+- **VREF.** VREF must be present by the end of VDD's ramp. With VREF 1 ms late, CLK recovers at
+  tt and ss_cold, but at the fs corner at 0 and 27 °C the V-to-I loop can stay in a low state, and
+  CLK then runs far slow or stops (docs/design.md, Special cases). Its source sees no DC load from
+  the comparators (their p-wells are fed from the bias, not from VREF; cmp bench, CI); the op-amp's
+  n-well junctions return 0.4 to 7.6 pA into it (power bench, ds).
 
 ## Curves
 

@@ -272,9 +272,13 @@ extremes keep the same room for mismatch; the typical part lands in the overlap.
 - **Start-up**: from all nodes at 0 V the bias starts within ~0.1 ms of a 100 µs ramp; VG settles
   without a preset at every corner, with the op-amp's power-on clamp holding its pair gate line
   low for the first ~0.4 ms (the start-up row).
-- **VREF late**: the clamp is set off by VDD's ramp alone; with VREF 1 ms late at ss_cold, f
+- **VREF late**: the clamp is set off by VDD's ramp alone, so VREF must be present by the end of
+  VDD's ramp. VREF 1 ms late was run at tt and ss_cold, where CLK recovers; at ss_cold f
   overshoots by about 1 % some 1.5 ms after VREF arrives and is back within 0.3 % by 3 ms
-  (`make vref-sequencing`, docs/listed-runs.md).
+  (`make vref-sequencing`, docs/listed-runs.md). At the kit's fs corner (fast nfet, slow pfet; not
+  one of the specification's corners) at 0 and 27 °C, the same delay can leave the V-to-I loop
+  low: VGB sits at 0 V once the clamp releases, the replica XMR cannot lift it while VRP is below
+  its threshold, so VR stays far below VREF and CLK runs far slow or stops.
 - **VDDD off**: every bit and RANGE read 0, so the oscillator runs at RANGE 0, code 0.
 
 ## Known limits

@@ -42,6 +42,10 @@ must be positive, or the bench fails.
 | VTH (VTHA_V, VTHB_V) | ramps, both comparators and the latch on a slow ramp (1 nA, 0.5 mV/µs): the ramp's level as each comparator's output rises, two charges a side, after the bias has started |
 | s_x, t_d (SXAi, TDAi, ...), VK, V_IOUT(I) | the same assembly fed a stand-in current with IOUT's capacitance from the loop's `.ac`, at the lowest, middle and highest current of the settings: t_d from each VTH crossing to its own steer opening, s_x·t_d the ramp's rise over it, VK the ramp's level below 0 V as its steer turns on, and IOUT's mean level over whole periods |
 
+ngspice gives R without its TC, so at ss_cold and ff_hot the model carries the same offset against
+a part as the transistor figures: a part runs about 6 % slower at 0 °C and 11 % faster at 70 °C
+than both (docs/datasheet.md, Sources).
+
 The ramp block's half periods then check the equation without feeding it: from the other ramp's
 crossing to this one's, the source's charge goes into the other ramp for its t_d and into this
 ramp from −VK to VTH, so the block's half period must equal

@@ -46,3 +46,4 @@ back. The failing cases, severities, fixes and results now are in `doc/design_re
 | E3 an off bit's source tied to VG | as D2, rows dac_span_down_dc and dac_span_up_dc |
 | E4 the model counts t_d in full | as D3 |
 | E5 CI budget and the single rows | CI's wall time in the run log of `.ci/run` |
+| F1 three conditions the documents left out | none, the datasheet's Sources and VREF note, design.md's VREF-late case, model.md, trim-register.md |

@@ -23,6 +23,10 @@ counts from zero, and SCK activity with CS_N high (another device on the tester'
 The verdict is a register of its own, not the count itself, so that CS_N's rising edge, which also
 clears the count, never races the load (docs/trim-flow.md).
 
+In RTL simulation the count is cleared on an edge, so with CS_N high from time 0 the first frame
+after power-up loads only if CS_N has been pulsed once before it. The gates clear the count while
+CS_N is high, so a part is not affected.
+
 ### Bench: benches/logic/wento_trim_tb.sv
 
 A self-checking Icarus bench (`iverilog -g2012`, Icarus 13) of the register driving the

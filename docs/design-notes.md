@@ -398,7 +398,7 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
   Fix: a device with a diffusion on VSS is not a unit (no unit touches VSS), with a test case that
   holds pull-downs beside a centred array.
 
-## The model bench on a slower host (`bash .ci/run` on a clean clone of 2c09a28, 2026-12-26 06:54 to 08:16 UTC, 8 cores)
+## The model bench on a slower host (`bash .ci/run` on a clean clone of 2c09a28, 2026-12-26 06:54 to 08:16 UTC, 8 cores; record docs/records/ci-2c09a28.md)
 - **model_agreement and model_residual had no value: the model bench had not finished after 20
   minutes at any corner.** The circuits were those of the CI run on 638dd1c, whose model bench took
   about 6 minutes a corner. Cause: this host is slower a core. One whole-circuit trim measurement

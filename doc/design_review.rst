@@ -413,8 +413,8 @@ document, a margin or the reach of a check.
        make target.
      - CI's wall time in the run log of ``.ci/run``.
      - Met: CI 25 min 46 s on 8 cores, the two configurations side by side (CI run on 638dd1c).
-       Unmet on a host about 2.6 times slower a core: 81 min 34 s (CI run on 2c09a28, 2026-12-26),
-       pending ci_time.
+       Unmet on a host where the trim bench's median run took 3.6 times as long: 81 min 34 s (CI run
+       on 2c09a28, 2026-12-26), pending ci_time.
    * - F1, three conditions the documents left out
      - Corner figures without the resistor's TC, VREF late at the fs corner, and the RTL's first
        frame after power-up.

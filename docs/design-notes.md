@@ -400,10 +400,11 @@ Each entry: symptom, cause, fix, and the run that showed it (command, corner, da
 
 ## The model bench on a slower host (`bash .ci/run` on a clean clone of 2c09a28, 2026-12-26 06:54 to 08:16 UTC, 8 cores; record docs/records/ci-2c09a28.md)
 - **model_agreement and model_residual had no value: the model bench had not finished after 20
-  minutes at any corner.** The circuits were those of the CI run on 638dd1c, whose model bench took
-  about 6 minutes a corner. Cause: this host is slower a core. One whole-circuit trim measurement
-  (RANGE 0, code 128, tt) took 72 s alone on one ngspice thread, and the trim bench's 164 runs a
-  median of 101 s under CI's load, against 27.8 s in the CI run on 638dd1c. The model bench's four
+  minutes at any corner.** The circuits were those of the CI run on 638dd1c (the model bench about
+  6 minutes a corner there, as docs/model.md gives it). Cause: this host is slower a core. The
+  trim bench's 164 runs took a median of 101 s under CI's load, against 27.8 s in the CI run on
+  638dd1c, and one of them (RANGE 0, code 128, tt) took 72 s alone when its deck was run again
+  with `ngspice -b` and the run's .spiceinit (one thread) after CI had ended. The model bench's four
   ramp blocks alone took 16 minutes at tt, and the whole run 4894 s. The other benches finished
   inside their time-outs, the slowest being startup at ff_hot (2220 s of 45 minutes). Fix: the
   model bench's time-out is 45 minutes, as drift's and startup's are. It guards against a hung run

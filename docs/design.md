@@ -275,10 +275,13 @@ extremes keep the same room for mismatch; the typical part lands in the overlap.
 - **VREF late**: the clamp is set off by VDD's ramp alone, so VREF must be present by the end of
   VDD's ramp. VREF 1 ms late was run at tt and ss_cold, where CLK recovers; at ss_cold f
   overshoots by about 1 % some 1.5 ms after VREF arrives and is back within 0.3 % by 3 ms
-  (`make vref-sequencing`, docs/listed-runs.md). At the kit's fs corner (fast nfet, slow pfet; not
-  one of the specification's corners) at 0 and 27 °C, the same delay can leave the V-to-I loop
-  low: VGB sits at 0 V once the clamp releases, the replica XMR cannot lift it while VRP is below
-  its threshold, so VR stays far below VREF and CLK runs far slow or stops.
+  (`make vref-sequencing` on the circuits before the comparator's p-well feed,
+  docs/listed-runs.md). At the kit's fs corner (fast nfet, slow pfet; not one of the
+  specification's corners) at 0 and 27 °C, the same delay can leave the V-to-I loop low: VGB sits
+  at 0 V once the clamp releases, the replica XMR cannot lift it while VRP is below its threshold,
+  so VR stays far below VREF and CLK runs far slow or stops. This comes from the whole-circuit runs
+  behind review finding F1, not from a listed run; their figures are in the message of commit
+  d41d8de.
 - **VDDD off**: every bit and RANGE read 0, so the oscillator runs at RANGE 0, code 0.
 
 ## Known limits
